@@ -1,0 +1,21 @@
+# ============================================================================
+# Makefile  livetherm build, checks and main run
+# ============================================================================
+
+PDK_ROOT ?= /opt/pdk
+XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+CELLS    := bias mirror ring_p ring_n buffer
+NETLISTS := $(CELLS:%=build/xschem/%.spice)
+
+.PHONY: all netlist
+all: netlist
+
+netlist: $(NETLISTS)
+
+# Leaf cells
+# xschem exits 0 on some failures, so the netlist's .subckt line is checked.
+build/xschem/%.spice: xschem/%.sch xschem/%.sym
+	@mkdir -p build/xschem $(HOME)/.xschem
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory' \
+	  -o build/xschem -N $*.spice $<
+	@grep -q '^\.subckt $* ' $@ || { echo "no .subckt $* in $@"; rm -f $@; exit 1; }
