@@ -7,15 +7,37 @@ XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 CELLS    := bias mirror ring_p ring_n buffer
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
-.PHONY: all netlist
-all: netlist
+.PHONY: sensor all netlist check test signoff
+
+# Typical sensor conversion at 0, 35 and 70 C
+sensor: all
+	signoff sim signoff/livetherm.toml sensor --corner tt --at temp=0,35,70
+
+all: netlist ctrl
+
+include mk/ctrl.mk
+
+# ----------------------------------------------------------------------------
+# Leaf cells
+# ----------------------------------------------------------------------------
 
 netlist: $(NETLISTS)
 
-# Leaf cells
 # xschem exits 0 on some failures, so the netlist's .subckt line is checked.
 build/xschem/%.spice: xschem/%.sch xschem/%.sym
 	@mkdir -p build/xschem $(HOME)/.xschem
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory' \
 	  -o build/xschem -N $*.spice $<
 	@grep -q '^\.subckt $* ' $@ || { echo "no .subckt $* in $@"; rm -f $@; exit 1; }
+
+# ----------------------------------------------------------------------------
+# Checks
+# ----------------------------------------------------------------------------
+
+check: all test check-rtl signoff
+
+test:
+	python3 -m pytest -q tests
+
+signoff:
+	signoff run signoff/livetherm.toml

@@ -1,0 +1,52 @@
+#!/usr/bin/env python3
+# ============================================================================
+# sensor_figures.py  ratio count against the rings' edge times
+# ============================================================================
+
+import os
+import pathlib
+import sys
+
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent / "python"))
+
+from livetherm import measure, waves  # noqa: E402
+from livetherm.bench import emit, fail, run_folder  # noqa: E402
+
+BITS = [f"code{bit}" for bit in range(15, -1, -1)]
+
+
+def main():
+    if len(sys.argv) != 2:
+        fail("usage: sensor_figures.py PERIODS")
+    periods = int(sys.argv[1])
+    level = float(os.environ["SIGNOFF_VDD"]) / 2
+
+    try:
+        wave = waves.read_wrdata(run_folder() / "sensor.txt", ["time", "clk_p", "clk_n", "swap", "done"] + BITS)
+        time = wave["time"]
+        slow = measure.crossings(time, wave["clk_p"], level, "rise")
+        fast = measure.crossings(time, wave["clk_n"], level, "rise")
+        swap_fall = measure.crossings(time, wave["swap"], level, "fall")
+        done_rise = measure.crossings(time, wave["done"], level, "rise")
+        if swap_fall.size == 0 or done_rise.size == 0:
+            fail("no complete conversion: swap never fell or done never rose")
+        if done_rise[0] < swap_fall[0]:
+            fail("done rose before the first window closed")
+
+        start, end = measure.count_window(slow, swap_fall[0], periods)
+        reference = measure.count_reference(fast, start, end)
+        code = measure.read_code(time, [wave[bit] for bit in BITS], time[-1], level)
+        inside = fast[(fast >= start) & (fast <= end)]
+    except (measure.MeasureError, waves.WaveError) as error:
+        fail(str(error))
+
+    emit("count_error_lsb", abs(code - reference))
+    emit("count_error_signed", code - reference)
+    emit("code", code)
+    emit("ratio", reference / periods)
+    emit("t_p_us", (end - start) / periods * 1e6)
+    emit("t_n_us", measure.mean_period(inside) * 1e6)
+
+
+if __name__ == "__main__":
+    main()

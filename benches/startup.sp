@@ -1,0 +1,33 @@
+* ============================================================================
+* startup.sp  sensor core from a 10 us supply ramp
+* ============================================================================
+
+.include $ROOT/spice/livetherm_core.spice
+
+vdd     vdd 0  pwl(0 0 10u {vdd})
+
+* Controller held in reset (TRIM = 16, normal state)
+rtrim4  trim4 vdd  1k
+rtrim3  trim3 0    1k
+rtrim2  trim2 0    1k
+rtrim1  trim1 0    1k
+rtrim0  trim0 0    1k
+rswap   swap  0    1k
+rchop   chop  0    1k
+
+xcore trim4 trim3 trim2 trim1 trim0 swap chop clk_p clk_n vdd 0 livetherm_core
+
+cload_p clk_p 0  2f
+cload_n clk_n 0  2f
+
+.save v(clk_p) v(clk_n) @m.xcore.xbias.BIASDEVICE[id]
+
+.control
+set num_threads=1
+tran 0.1u 1.5m uic
+let ibias = @m.xcore.xbias.BIASDEVICE[id]
+set wr_singlescale
+set wr_vecnames
+wrdata startup.txt clk_p clk_n ibias
+.endc
+.end

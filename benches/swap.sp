@@ -1,0 +1,67 @@
+* ============================================================================
+* swap.sp  ring counts in both steering states against the mirror
+* ============================================================================
+
+.include $ROOT/spice/livetherm_core.spice
+
+vdd     vdd 0  {vdd}
+
+* TRIM = 16
+rtrim4  trim4 vdd  1k
+rtrim3  trim3 0    1k
+rtrim2  trim2 0    1k
+rtrim1  trim1 0    1k
+rtrim0  trim0 0    1k
+
+vswap   swap_drive 0  0
+rswap   swap_drive swap  1k
+vchop   chop_drive 0  0
+rchop   chop_drive chop  1k
+
+xcore trim4 trim3 trim2 trim1 trim0 swap chop clk_p clk_n vdd 0 livetherm_core
+
+cload_p clk_p 0  2f
+cload_n clk_n 0  2f
+
+* Mirror currents at DC
+* A second bias and mirror, normal state, outputs held at the rings' mid-swing.
+* Its devices equal the core's only without mismatch, so this bench runs at
+* the nominal corners and never with samples.
+xbias_dc  nbias_dc pbias_dc vdd 0 bias
+xmirror_dc nbias_dc pbias_dc trim4 trim3 trim2 trim1 trim0 0 0 sink_dc source_dc vdd 0 mirror
+vsink   sink_dc   0  {vdd - 0.5}
+vsource source_dc 0  0.25
+
+.save v(clk_p) v(clk_n) i(vsink) i(vsource)
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+option reltol=1e-4
+
+op
+let x_dc = i(vsource) / (-i(vsink))
+echo "x_dc = $&x_dc"
+let supply = v(vdd)
+set high = $&supply
+
+foreach state 0 1 2
+  if $state = 0
+    alter vswap dc=0
+    alter vchop dc=0
+  end
+  if $state = 1
+    alter vswap dc=$high
+    alter vchop dc=0
+  end
+  if $state = 2
+    alter vswap dc=$high
+    alter vchop dc=$high
+  end
+  tran 0.2u 2m uic
+  wrdata swap_$state.txt clk_p clk_n
+  destroy all
+end
+.endc
+.end

@@ -1,0 +1,118 @@
+=============================
+livetherm design review table
+=============================
+
+1 Scope
+=======
+
+The plan of livetherm was reviewed before design by reading and arithmetic, from the specification and the plan alone. The findings were fixed in the plan, and no requirement was eased. Section 2 holds the first review (R1 to R11) and section 3 a second review of the same plan (S1 to S5), made when the first circuit was being built. Each entry gives the failing case, its severity, the fix or the reason for none, and the test or run that covers it. "Pending" names the part that will cover a case once it is built, and each pending part stands in ``signoff/pending``.
+
+2 First review
+==============
+
+The findings of the first review are listed in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 27 25
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - A conversion counted in three gated windows (normal, swapped with CHOP low and high) adds up to three counts of quantisation. At LENGTH 4 the count misses 1 LSB in 16% of runs, and a calibration comparison is a third of a trim step off.
+     - serious
+     - Every count (conversion, A, B) is one continuous window. Both counters run through the SWAP and CHOP changes.
+     - RTL counter test in ``make check`` (incommensurate clocks, random phase, \|CODE − M·R\| ≤ 1). Rows function_tt and function. Model cal_error: pending.
+   * - R2
+     - A trip device's threshold offset scales R by 1 + ΔV/V(T). The 35 C trim removes only its 35 C part. With trip devices of 1 to 4 µm² the 3σ error at the range ends is 1.2 to 3.1 C.
+     - serious
+     - Trip devices of at least 20 µm², C0 near 1 pF, and a 0.5 C budget line of their own.
+     - Ring schematics (sizes beside each trip device). Model inaccuracy rows: pending.
+   * - R3
+     - Timing-node leakage allowed at 0.1% of the ring current leaves 0.9 to 1.8 C at 70 C, because leakage grows tenfold from 35 to 70 C and the trim removes a tenth of it.
+     - serious
+     - Net leakage difference of the two rings under 0.02% of the ring current at ff, 1.98 V, 70 C. Long-channel devices on every timing node.
+     - Project row leakage (bench leakage) at the fast corner.
+   * - R4
+     - A timing node saw the LN or LP cascode in the normal state and a turnaround drain in the swapped state. About 1 fF of difference moves the search's end point by 1.6 to 2.6%.
+     - serious
+     - One common final cascode for each ring. The steering switches act at its source.
+     - Project row swap (bench swap): A/B from the rings in both states against x² from the mirror's DC currents, within 0.1%.
+   * - R5
+     - Channel lengths of 10 to 50 µm have no model in this kit (bins stop at 20.2 µm), so every run would stop.
+     - serious
+     - L at most 20 µm, longer channels as series stacks.
+     - Every bench run. The trim weights are series stacks of the 20 µm unit.
+   * - R6
+     - An LSB weight built in a narrower width bin than the LP base carries another temperature coefficient, which moves the step by 1.4 times from 0 to 70 C.
+     - serious
+     - LP base and every trim weight built from one unit device in one bin, ratios by unit count and series stacking. Step 0.2315%.
+     - Rows trim_step, trim_range_low and trim_range_high at every corner.
+   * - R7
+     - Four ratio devices of 1000 µm² give σ(IREFP/IREFN) of 0.92 to 0.99% at 0 C, so 3σ is 2.75 to 2.96% against ±3%.
+     - major
+     - PMOS units about 2500 µm² and NMOS units about 1200 µm² in each ratio device.
+     - Row mirror_spread, 30 fixed-seed samples at every corner.
+   * - R8
+     - About 100 flip-flops clocked at 67 to 100 kHz draw 150 to 250 nA and lose the 0.8 µW stretch row.
+     - major
+     - Rings slowed to 10 to 20 kHz. Registers that load once a count are clocked through dlclkp gates.
+     - Rows power and power_stretch, with the controller's share printed beside the total.
+   * - R9
+     - A sensor run at LENGTH 4 simulated about 150 slow periods with the controller as transistors, an estimated 8 to 36 minutes.
+     - major
+     - Warm-up of 2^(LENGTH−6) periods, at least 4. One tt run is timed before the benches are fixed.
+     - CI prints the time of one sensor run.
+   * - R10
+     - The bench table came to 167 CPU minutes and the CI run to about 29 minutes before layout.
+     - major
+     - Short benches. CI prints its own wall time.
+     - CI wall time, printed by ``.ci/run``.
+   * - R11
+     - With \|Vthp\| near 1 V ring P is twice as slow as first planned. At slow and 0 C a period can pass 330 µs and leave fewer than two periods in the 1 ms start-up row.
+     - major
+     - Iref at least 10 nA at slow and 0 C, T_P under 330 µs there.
+     - Row startup_rings at the slow corner. The mirror bench prints iref_na.
+
+3 Second review
+===============
+
+A second reading of the plan found the cases below. Each was checked with the shortest run that shows it, where the part exists.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 27 25
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - S1
+     - With the section 5 thresholds and their slopes, a slow corner that raises both thresholds by 30 mV lowers the ratio's slope by 14%, against 1.7% allowed. A one-point trim then leaves about 4.9 C at the range ends.
+     - serious
+     - The single 35 C reading must set gain and offset through one fixed rule that predicts the slope from W. The rule belongs to the model and the host conversion.
+     - Slope printed by the linearity bench at tt, slow and fast. Model inaccuracy rows: pending.
+   * - S2
+     - Vthp/Vthn with linear thresholds bows by about 1.4 C about its best-fit line over eight temperatures, against the 1.2 C row, because the ratio divides by Vthn.
+     - serious
+     - Convert T_N/T_P if the simulated bow of T_P/T_N misses, and trim to the typical word at 35 C.
+     - Row nonlinearity (schematic item at every corner; extracted item pending).
+   * - S3
+     - Without cascodes of their own, LP and LN see Vsd near 0.2 V in the normal state and up to 1.35 V when they drive a turnaround. With a 200 V Early voltage IREFP moves 0.58% and IREFN 0.35%, and the search settles 0.11% off.
+     - serious
+     - A fixed cascode on LN and on LP ahead of the steering switches.
+     - Mirror bench figure leg_shift_pct. Project row swap.
+   * - S4
+     - SWAP and CHOP crossed in the livetherm netlist leave three quarters of each conversion in the normal state, and the calibration settles at x = sqrt(t). Every row still passes.
+     - serious
+     - A sensor-bench check, with a fixed mismatch seed, that the edge-time period ratio in each part of the window matches the mirror's currents in that state.
+     - Still open and listed in ``signoff/pending``.
+   * - S5
+     - LENGTH 10 shortens each calibration count to 128 periods, so a trim step is 1.2 counts and the search residual reaches 0.3%.
+     - serious
+     - Calibration counts of 2048 periods for every LENGTH from 8 to 14. Shortened searches only at LENGTH 4 to 7, which are test lengths.
+     - The search is not built yet (pending). The rule is part of its description in the datasheet.

@@ -1,0 +1,206 @@
+# ============================================================================
+# measure.py  edge timing, count error, line fit and settling
+# ============================================================================
+
+import numpy as np
+
+
+class MeasureError(ValueError):
+    pass
+
+
+# ----------------------------------------------------------------------------
+# Edges and periods
+# ----------------------------------------------------------------------------
+
+def crossings(time, value, level, edge="rise"):
+    """Interpolated times at which value crosses level on the given edge."""
+    time = np.asarray(time, dtype=float)
+    value = np.asarray(value, dtype=float)
+    if time.shape != value.shape or time.size < 2:
+        raise MeasureError("time and value must be equal arrays of two or more points")
+    if edge not in ("rise", "fall"):
+        raise MeasureError(f"edge must be rise or fall, not {edge!r}")
+
+    above = value > level
+    if edge == "rise":
+        index = np.nonzero(~above[:-1] & above[1:])[0]
+    else:
+        index = np.nonzero(above[:-1] & ~above[1:])[0]
+    v0, v1 = value[index], value[index + 1]
+    t0, t1 = time[index], time[index + 1]
+    return t0 + (level - v0) * (t1 - t0) / (v1 - v0)
+
+
+def mean_period(edges):
+    """Mean period from the first to the last of at least two edges."""
+    edges = np.asarray(edges, dtype=float)
+    if edges.size < 2:
+        raise MeasureError("a period needs two edges")
+    if np.any(np.diff(edges) <= 0):
+        raise MeasureError("edges are not in order")
+    return (edges[-1] - edges[0]) / (edges.size - 1)
+
+
+# ----------------------------------------------------------------------------
+# Ratio count
+# ----------------------------------------------------------------------------
+
+def count_window(slow_edges, swap_fall, periods):
+    """Start and end of the count window that closes at swap's falling edge.
+
+    The window ends on the last slow-ring rising edge before swap falls and
+    starts the given number of slow periods earlier.
+    """
+    slow_edges = np.asarray(slow_edges, dtype=float)
+    before = np.nonzero(slow_edges <= swap_fall)[0]
+    if before.size == 0:
+        raise MeasureError("no slow-ring edge before swap falls")
+    last = before[-1]
+    first = last - periods
+    if first < 0:
+        raise MeasureError(f"fewer than {periods} slow periods before swap falls")
+    return slow_edges[first], slow_edges[last]
+
+
+def count_reference(fast_edges, start, end):
+    """Fast-ring periods in the window, from the fast edges inside it."""
+    if end <= start:
+        raise MeasureError("window ends before it starts")
+    fast_edges = np.asarray(fast_edges, dtype=float)
+    inside = fast_edges[(fast_edges >= start) & (fast_edges <= end)]
+    return (end - start) / mean_period(inside)
+
+
+def read_code(time, bits, at, level):
+    """Word on the bit waveforms, most significant first, at one time."""
+    if not bits:
+        raise MeasureError("no bits to read")
+    if not time[0] <= at <= time[-1]:
+        raise MeasureError("the read time lies outside the waveform")
+    word = 0
+    for bit in bits:
+        word = 2 * word + int(np.interp(at, time, bit) > level)
+    return word
+
+
+# ----------------------------------------------------------------------------
+# Ratio against temperature and supply
+# ----------------------------------------------------------------------------
+
+def line_fit(x, y):
+    """Least-squares slope and intercept."""
+    x = np.asarray(x, dtype=float)
+    y = np.asarray(y, dtype=float)
+    if x.shape != y.shape or x.size < 3:
+        raise MeasureError("a line fit needs three or more equal-length points")
+    if np.ptp(x) == 0:
+        raise MeasureError("all points share one abscissa")
+    slope, intercept = np.polyfit(x, y, 1)
+    return slope, intercept
+
+
+def nonlinearity_c(temps, ratios):
+    """Largest residual of the ratio about its best-fit line, in C of that line."""
+    slope, intercept = line_fit(temps, ratios)
+    span = abs(slope) * np.ptp(np.asarray(temps, dtype=float))
+    if span <= 1e-9 * np.max(np.abs(ratios)):
+        raise MeasureError("the ratio does not move with temperature")
+    residual = np.asarray(ratios, dtype=float) - (slope * np.asarray(temps, dtype=float) + intercept)
+    return float(np.max(np.abs(residual)) / abs(slope))
+
+
+def supply_sensitivity_c_per_v(vdds, ratios, slope_per_k):
+    """Ratio change over the supply span, in C through a line of the given slope."""
+    vdds = np.asarray(vdds, dtype=float)
+    ratios = np.asarray(ratios, dtype=float)
+    if vdds.shape != ratios.shape or vdds.size < 2:
+        raise MeasureError("need two or more supply points")
+    if slope_per_k == 0:
+        raise MeasureError("the line has no slope")
+    low, high = np.argmin(vdds), np.argmax(vdds)
+    if vdds[high] == vdds[low]:
+        raise MeasureError("all points share one supply")
+    return float((ratios[high] - ratios[low]) / (vdds[high] - vdds[low]) / slope_per_k)
+
+
+# ----------------------------------------------------------------------------
+# Settling
+# ----------------------------------------------------------------------------
+
+def settle_time(time, value, tolerance):
+    """First time after which value stays within a relative tolerance of its last value."""
+    time = np.asarray(time, dtype=float)
+    value = np.asarray(value, dtype=float)
+    if time.shape != value.shape or time.size < 2:
+        raise MeasureError("time and value must be equal arrays of two or more points")
+    final = value[-1]
+    if final == 0:
+        raise MeasureError("the final value is zero")
+    outside = np.nonzero(np.abs(value / final - 1) > tolerance)[0]
+    if outside.size == 0:
+        return float(time[0])
+    if outside[-1] >= time.size - 2:
+        raise MeasureError("the value never settles")
+    return float(time[outside[-1] + 1])
+
+
+# ----------------------------------------------------------------------------
+# Supply power
+# ----------------------------------------------------------------------------
+
+def average_power(time, current, vdd, start, end):
+    """Mean of vdd times the supply current between two times."""
+    time = np.asarray(time, dtype=float)
+    current = np.asarray(current, dtype=float)
+    if time.shape != current.shape or time.size < 2:
+        raise MeasureError("time and current must be equal arrays of two or more points")
+    if not time[0] <= start < end <= time[-1]:
+        raise MeasureError("the window lies outside the waveform")
+    inside = (time > start) & (time < end)
+    t = np.concatenate(([start], time[inside], [end]))
+    i = np.concatenate(([np.interp(start, time, current)], current[inside], [np.interp(end, time, current)]))
+    charge = np.sum(0.5 * (i[1:] + i[:-1]) * np.diff(t))
+    return float(vdd * charge / (end - start))
+
+
+# ----------------------------------------------------------------------------
+# Free-running rings
+# ----------------------------------------------------------------------------
+
+def steady_period(edges, skip, least=3):
+    """Mean period after the first edges of a start-up are dropped."""
+    edges = np.asarray(edges, dtype=float)
+    kept = edges[skip:]
+    if kept.size < least + 1:
+        raise MeasureError(f"only {max(kept.size - 1, 0)} periods after the first {skip} edges")
+    return mean_period(kept)
+
+
+# ----------------------------------------------------------------------------
+# Start-up
+# ----------------------------------------------------------------------------
+
+def start_time(time, current, tolerance, least):
+    """Settling time of a generator's current, or the run's end if it never got there.
+
+    A final current under `least` counts as a generator that never started.
+    """
+    time = np.asarray(time, dtype=float)
+    current = np.asarray(current, dtype=float)
+    if time.shape != current.shape or time.size < 2:
+        raise MeasureError("time and current must be equal arrays of two or more points")
+    if abs(current[-1]) < least:
+        return float(time[-1])
+    try:
+        return settle_time(time, current, tolerance)
+    except MeasureError:
+        return float(time[-1])
+
+
+def nth_edge(edges, count, end):
+    """Time of the count-th edge, or the run's end if there were fewer."""
+    edges = np.asarray(edges, dtype=float)
+    if count < 1:
+        raise MeasureError("edges are counted from one")
+    return float(edges[count - 1]) if edges.size >= count else float(end)

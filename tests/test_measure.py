@@ -1,0 +1,226 @@
+# ============================================================================
+# test_measure.py  known-answer tests of the bench measurements
+# ============================================================================
+
+import numpy as np
+import pytest
+
+from livetherm import measure
+from livetherm.measure import MeasureError
+
+
+def square(period, duration, phase=0.0, step=None, high=1.8):
+    step = step or period / 200
+    time = np.arange(0.0, duration, step)
+    value = np.where(((time - phase) % period) < period / 2, high, 0.0)
+    return time, value
+
+
+# Edges and periods
+
+def test_rising_edges_of_a_square_wave():
+    time, value = square(10e-6, 100e-6, phase=2e-6)
+    edges = measure.crossings(time, value, 0.9, "rise")
+    assert np.allclose(np.diff(edges), 10e-6, atol=0.06e-6)
+    assert edges[0] == pytest.approx(2e-6, abs=0.1e-6)
+
+
+def test_falling_edges_sit_half_a_period_after_rising_ones():
+    time, value = square(10e-6, 100e-6, phase=2e-6)
+    rise = measure.crossings(time, value, 0.9, "rise")
+    fall = measure.crossings(time, value, 0.9, "fall")
+    assert fall[0] - rise[0] == pytest.approx(5e-6, abs=0.1e-6)
+
+
+def test_crossing_is_interpolated_on_a_ramp():
+    time = np.array([0.0, 1.0, 2.0])
+    value = np.array([0.0, 0.0, 2.0])
+    assert measure.crossings(time, value, 0.5)[0] == pytest.approx(1.25)
+
+
+def test_crossings_reject_unequal_arrays_and_bad_edges():
+    with pytest.raises(MeasureError):
+        measure.crossings([0.0, 1.0], [0.0], 0.5)
+    with pytest.raises(MeasureError):
+        measure.crossings([0.0, 1.0], [0.0, 1.0], 0.5, "both")
+
+
+def test_mean_period_and_its_failures():
+    assert measure.mean_period([1.0, 3.0, 5.0, 7.0]) == pytest.approx(2.0)
+    with pytest.raises(MeasureError):
+        measure.mean_period([1.0])
+    with pytest.raises(MeasureError):
+        measure.mean_period([1.0, 3.0, 2.0])
+
+
+# Ratio count
+
+def test_count_reference_gives_the_period_ratio():
+    slow = np.arange(0.0, 400e-6, 100e-6 / 3)
+    fast = np.arange(1e-6, 400e-6, 47e-6)
+    start, end = slow[2], slow[2 + 8]
+    reference = measure.count_reference(fast, start, end)
+    assert reference == pytest.approx(8 * (100e-6 / 3) / 47e-6, rel=1e-9)
+
+
+def test_window_closes_on_the_last_slow_edge_before_swap_falls():
+    slow = np.arange(0.0, 30.0, 1.0)
+    start, end = measure.count_window(slow, 20.3, 16)
+    assert (start, end) == (4.0, 20.0)
+
+
+def test_window_needs_enough_periods():
+    with pytest.raises(MeasureError):
+        measure.count_window(np.arange(0.0, 10.0), 9.5, 16)
+    with pytest.raises(MeasureError):
+        measure.count_window(np.arange(1.0, 10.0), 0.5, 4)
+
+
+def test_reference_fails_on_an_empty_or_reversed_window():
+    with pytest.raises(MeasureError):
+        measure.count_reference([1.0, 2.0, 3.0], 5.0, 4.0)
+    with pytest.raises(MeasureError):
+        measure.count_reference([1.0, 9.0], 2.0, 8.0)
+
+
+def test_code_is_read_most_significant_bit_first():
+    time = np.array([0.0, 1.0])
+    high, low = np.array([1.8, 1.8]), np.array([0.0, 0.0])
+    assert measure.read_code(time, [high, low, low], 0.5, 0.9) == 4
+    assert measure.read_code(time, [low, low, high], 0.5, 0.9) == 1
+    with pytest.raises(MeasureError):
+        measure.read_code(time, [high], 2.0, 0.9)
+    with pytest.raises(MeasureError):
+        measure.read_code(time, [], 0.5, 0.9)
+
+
+# Ratio against temperature and supply
+
+def test_straight_line_has_no_nonlinearity():
+    temps = np.linspace(0, 70, 8)
+    assert measure.nonlinearity_c(temps, 2.0 + 0.002 * temps) == pytest.approx(0.0, abs=1e-9)
+
+
+def test_nonlinearity_of_a_parabola_in_kelvin_of_the_line():
+    temps = np.array([0.0, 35.0, 70.0])
+    ratios = 2.0 + 0.002 * temps + np.array([0.0, 0.0003, 0.0])
+    # Residuals are +2/3 and -1/3 of the bow; the slope stays 0.002 per kelvin.
+    assert measure.nonlinearity_c(temps, ratios) == pytest.approx(0.0002 / 0.002, rel=1e-6)
+
+
+def test_nonlinearity_is_independent_of_slope_sign():
+    temps = np.linspace(0, 70, 8)
+    bow = 1e-5 * (temps - 35) ** 2
+    up = measure.nonlinearity_c(temps, 2.0 + 0.001 * temps + bow)
+    down = measure.nonlinearity_c(temps, 2.0 - 0.001 * temps + bow)
+    assert up == pytest.approx(down, rel=1e-9)
+    assert up > 0
+
+
+def test_nonlinearity_fails_on_flat_or_short_input():
+    with pytest.raises(MeasureError):
+        measure.nonlinearity_c([0.0, 35.0, 70.0], [2.0, 2.0, 2.0])
+    with pytest.raises(MeasureError):
+        measure.nonlinearity_c([0.0, 70.0], [2.0, 2.1])
+
+
+def test_supply_sensitivity_sign_and_scale():
+    vdds = [1.62, 1.8, 1.98]
+    ratios = [2.0, 2.0009, 2.0018]
+    # 0.0018 over 0.36 V at 0.002 per kelvin is 2.5 C/V.
+    assert measure.supply_sensitivity_c_per_v(vdds, ratios, 0.002) == pytest.approx(2.5)
+    assert measure.supply_sensitivity_c_per_v(vdds, ratios, -0.002) == pytest.approx(-2.5)
+    assert measure.supply_sensitivity_c_per_v(vdds[::-1], ratios[::-1], 0.002) == pytest.approx(2.5)
+
+
+def test_supply_sensitivity_fails_without_a_span():
+    with pytest.raises(MeasureError):
+        measure.supply_sensitivity_c_per_v([1.8, 1.8], [2.0, 2.1], 0.002)
+    with pytest.raises(MeasureError):
+        measure.supply_sensitivity_c_per_v([1.62, 1.98], [2.0, 2.1], 0.0)
+
+
+# Settling
+
+def test_settle_time_of_an_exponential():
+    time = np.linspace(0, 1e-3, 10001)
+    current = 20e-9 * (1 - np.exp(-time / 50e-6))
+    # Within 5% of the end value after ln(20) time constants.
+    assert measure.settle_time(time, current, 0.05) == pytest.approx(50e-6 * np.log(20), rel=1e-2)
+
+
+def test_settle_time_sees_a_late_excursion():
+    time = np.linspace(0, 1.0, 101)
+    value = np.ones_like(time)
+    value[60] = 1.2
+    assert measure.settle_time(time, value, 0.05) == pytest.approx(0.61)
+
+
+def test_settle_time_fails_when_never_settled_or_zero():
+    with pytest.raises(MeasureError):
+        measure.settle_time([0.0, 1.0], [1.0, 0.0], 0.05)
+    with pytest.raises(MeasureError):
+        measure.settle_time([0.0, 1.0, 2.0], [1.0, 1.0, 2.0], 0.05)
+
+
+# Supply power
+
+def test_average_power_of_a_pulse_train():
+    time = np.linspace(0, 100e-6, 100001)
+    current = np.where((time % 10e-6) < 1e-6, 1e-6, 0.0)
+    # 1 uA for a tenth of the time at 1.8 V.
+    assert measure.average_power(time, current, 1.8, 0.0, 100e-6) == pytest.approx(0.18e-6, rel=2e-3)
+
+
+def test_average_power_uses_only_the_window():
+    time = np.linspace(0, 2.0, 2001)
+    current = np.where(time < 1.0, 1.0, 3.0)
+    assert measure.average_power(time, current, 2.0, 1.2, 1.8) == pytest.approx(6.0)
+    assert measure.average_power(time, current, 2.0, 0.2, 0.8) == pytest.approx(2.0)
+
+
+def test_average_power_fails_outside_the_waveform():
+    with pytest.raises(MeasureError):
+        measure.average_power([0.0, 1.0], [1.0, 1.0], 1.8, 0.5, 2.0)
+    with pytest.raises(MeasureError):
+        measure.average_power([0.0, 1.0], [1.0, 1.0], 1.8, 0.8, 0.2)
+
+
+# Free-running rings
+
+def test_steady_period_drops_the_start_up_edges():
+    edges = np.array([0.0, 5.0, 7.0, 10.0, 12.0, 14.0, 16.0])
+    assert measure.steady_period(edges, 3) == pytest.approx(2.0)
+    assert measure.steady_period(edges, 0, least=2) == pytest.approx(16.0 / 6)
+
+
+def test_steady_period_needs_enough_periods():
+    with pytest.raises(MeasureError, match="only 2 periods"):
+        measure.steady_period([0.0, 1.0, 2.0, 3.0, 4.0], 2)
+
+
+# Start-up
+
+def test_start_time_of_a_rising_current():
+    time = np.linspace(0, 1e-3, 10001)
+    current = 20e-9 * (1 - np.exp(-np.maximum(time - 100e-6, 0) / 50e-6))
+    assert measure.start_time(time, current, 0.05, 1e-9) == pytest.approx(100e-6 + 50e-6 * np.log(20), rel=1e-2)
+
+
+def test_a_dead_generator_reads_as_the_run_end():
+    time = np.linspace(0, 1e-3, 101)
+    # A leakage-level current is steady, but it is no started generator.
+    assert measure.start_time(time, np.full_like(time, 3e-12), 0.05, 1e-9) == pytest.approx(1e-3)
+
+
+def test_a_generator_still_swinging_reads_as_the_run_end():
+    time = np.linspace(0, 1e-3, 101)
+    current = 20e-9 * (1 + 0.2 * (-1) ** np.arange(101))
+    assert measure.start_time(time, current, 0.05, 1e-9) == pytest.approx(1e-3)
+
+
+def test_nth_edge_or_the_run_end():
+    assert measure.nth_edge([1.0, 2.0, 3.0], 2, 9.0) == 2.0
+    assert measure.nth_edge([1.0], 2, 9.0) == 9.0
+    with pytest.raises(MeasureError):
+        measure.nth_edge([1.0], 0, 9.0)
