@@ -10,7 +10,7 @@ import sys
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent / "python"))
 
 from livetherm import measure, waves  # noqa: E402
-from livetherm.bench import emit, fail, ring_ratio  # noqa: E402
+from livetherm.bench import SETTLED, emit, fail, ring_ratio  # noqa: E402
 
 
 def main():
@@ -20,7 +20,7 @@ def main():
     level = float(os.environ["SIGNOFF_VDD"]) / 2
 
     try:
-        ratios = [ring_ratio(f"linearity_{temp:g}.txt", level)[2] for temp in temps]
+        ratios = [ring_ratio(f"linearity_{temp:g}.txt", level, SETTLED)[2] for temp in temps]
         slope, intercept = measure.line_fit(temps, ratios)
         bow = measure.nonlinearity_c(temps, ratios)
     except (measure.MeasureError, waves.WaveError) as error:

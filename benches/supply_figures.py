@@ -9,7 +9,7 @@ import sys
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent / "python"))
 
 from livetherm import line, measure, waves  # noqa: E402
-from livetherm.bench import emit, fail, ring_ratio  # noqa: E402
+from livetherm.bench import SETTLED, emit, fail, ring_ratio  # noqa: E402
 
 
 def main():
@@ -20,7 +20,7 @@ def main():
     try:
         ratios = []
         for supply in supplies:
-            ratios.append(ring_ratio(f"supply_{supply}.txt", float(supply) / 2)[2])
+            ratios.append(ring_ratio(f"supply_{supply}.txt", float(supply) / 2, SETTLED)[2])
         volts = [float(supply) for supply in supplies]
         sensitivity = measure.supply_sensitivity_c_per_v(volts, ratios, line.SLOPE_PER_K)
     except (measure.MeasureError, waves.WaveError) as error:

@@ -11,7 +11,7 @@ import sys
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent / "python"))
 
 from livetherm import measure, waves  # noqa: E402
-from livetherm.bench import emit, fail, ring_ratio, run_folder  # noqa: E402
+from livetherm.bench import SETTLED, emit, fail, ring_ratio, run_folder  # noqa: E402
 
 
 def main():
@@ -21,9 +21,9 @@ def main():
         x = waves.read_figures(run_folder() / "run.log").get("x_dc")
         if x is None:
             fail("the deck printed no x_dc")
-        normal = ring_ratio("swap_0.txt", level)[2]
-        swapped_low = ring_ratio("swap_1.txt", level)[2]
-        swapped_high = ring_ratio("swap_2.txt", level)[2]
+        normal = ring_ratio("swap_0.txt", level, SETTLED)[2]
+        swapped_low = ring_ratio("swap_1.txt", level, SETTLED)[2]
+        swapped_high = ring_ratio("swap_2.txt", level, SETTLED)[2]
     except (measure.MeasureError, waves.WaveError) as error:
         fail(str(error))
 

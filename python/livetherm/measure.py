@@ -168,12 +168,12 @@ def average_power(time, current, vdd, start, end):
 # Free-running rings
 # ----------------------------------------------------------------------------
 
-def steady_period(edges, skip, least=3):
-    """Mean period after the first edges of a start-up are dropped."""
+def steady_period(edges, after, least=3):
+    """Mean period of the edges after a start-up time."""
     edges = np.asarray(edges, dtype=float)
-    kept = edges[skip:]
+    kept = edges[edges > after]
     if kept.size < least + 1:
-        raise MeasureError(f"only {max(kept.size - 1, 0)} periods after the first {skip} edges")
+        raise MeasureError(f"only {max(kept.size - 1, 0)} periods after {after:g} s")
     return mean_period(kept)
 
 

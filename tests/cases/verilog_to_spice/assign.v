@@ -1,0 +1,17 @@
+// ============================================================================
+// assign.v  output driven by an assign statement
+// ============================================================================
+
+module alias(a, y, z);
+  input a;
+  wire a;
+  output y;
+  wire y;
+  output z;
+  wire z;
+  sky130_fd_sc_hd__inv_1 g1 (
+    .A(a),
+    .Y(y)
+  );
+  assign z = y;
+endmodule

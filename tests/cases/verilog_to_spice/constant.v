@@ -1,0 +1,15 @@
+// ============================================================================
+// constant.v  constant on an input pin
+// ============================================================================
+
+module constant(a, y);
+  input a;
+  wire a;
+  output y;
+  wire y;
+  sky130_fd_sc_hd__nand2_1 g1 (
+    .A(a),
+    .B(1'h1),
+    .Y(y)
+  );
+endmodule
