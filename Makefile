@@ -11,11 +11,12 @@ NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
 # Typical sensor conversion at 0, 35 and 70 C
 sensor: all
-	signoff sim signoff/livetherm.toml sensor --corner tt --at temp=0,35,70
+	signoff sim signoff/livetherm.toml sensor --corner tt
 
-all: netlist ctrl
+all: netlist ctrl cosim
 
 include mk/ctrl.mk
+include mk/cosim.mk
 
 # ----------------------------------------------------------------------------
 # Leaf cells

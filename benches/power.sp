@@ -33,16 +33,18 @@ rmark   done  done_late  100meg
 cmark   done_late 0  0.1p
 
 .save v(clk_p) v(swap) v(done_late) i(vdd_core) i(vdd_ctrl)
++ v(code15) v(code14) v(code13) v(code12) v(code11) v(code10) v(code9) v(code8)
++ v(code7) v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0)
 
 .control
 set num_threads=1
-option reltol=1e-4
+option method=gear reltol=1e-4 chgtol=1e-16
 stop when v(done_late) > 0.8
-tran 0.2u 30m uic
+tran 1u 30m 0 5u uic
 let core_current = -i(vdd_core)
 let ctrl_current = -i(vdd_ctrl)
 set wr_singlescale
 set wr_vecnames
-wrdata power.txt clk_p swap core_current ctrl_current
+wrdata power.txt clk_p swap core_current ctrl_current code15 code14 code13 code12 code11 code10 code9 code8 code7 code6 code5 code4 code3 code2 code1 code0
 .endc
 .end

@@ -2,9 +2,14 @@
 * sensor.sp  one conversion of the whole sensor at LENGTH 4
 * ============================================================================
 
-.include $ROOT/build/ctrl/livetherm_ctrl.spice
 .include $ROOT/spice/livetherm_core.spice
-.include $ROOT/spice/livetherm.spice
+.include $ROOT/spice/livetherm_ctrl_cosim.spice
+
+* Controller through d_cosim
+* A transistor-level conversion of the controller alone takes about ten
+* minutes, so this bench runs its RTL behind kit buffers, wired as in the
+* livetherm netlist. The power bench keeps the transistor netlist.
+.model livetherm_ctrl_rtl d_cosim simulation="ivlng" delay=100p sim_args=["$ROOT/build/ctrl/livetherm_ctrl_cosim.vvp"]
 
 * Supply and reset
 vdd     vdd       0  pwl(0 0 10u {vdd})
@@ -17,11 +22,13 @@ rlen2   length2 vdd  1k
 rlen1   length1 0    1k
 rlen0   length0 0    1k
 
-xdut rst_n length3 length2 length1 length0
+xcore trim4 trim3 trim2 trim1 trim0 swap chop clk_p clk_n vdd 0 livetherm_core
+
+xctrl clk_p clk_n rst_n length3 length2 length1 length0
 + code15 code14 code13 code12 code11 code10 code9 code8
 + code7 code6 code5 code4 code3 code2 code1 code0
 + done cal_done trim_code4 trim_code3 trim_code2 trim_code1 trim_code0
-+ vdd 0 livetherm
++ trim4 trim3 trim2 trim1 trim0 swap chop vdd 0 livetherm_ctrl_cosim
 
 * Output loads
 .subckt pinload node
@@ -51,18 +58,15 @@ xlc  cal_done pinload
 rmark   done  done_late  100meg
 cmark   done_late 0  0.1p
 
-.save v(xdut.clk_p) v(xdut.clk_n) v(xdut.swap) v(done) v(done_late)
+.save v(clk_p) v(clk_n) v(swap) v(done) v(done_late)
 + v(code15) v(code14) v(code13) v(code12) v(code11) v(code10) v(code9) v(code8)
 + v(code7) v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0)
 
 .control
 set num_threads=1
-option reltol=1e-4
+option reltol=1e-4 method=gear
 stop when v(done_late) > 0.8
-tran 0.2u 30m uic
-let clk_p = v(xdut.clk_p)
-let clk_n = v(xdut.clk_n)
-let swap = v(xdut.swap)
+tran 1u 30m 0 1u uic
 set wr_singlescale
 set wr_vecnames
 wrdata sensor.txt clk_p clk_n swap done code15 code14 code13 code12 code11 code10 code9 code8 code7 code6 code5 code4 code3 code2 code1 code0

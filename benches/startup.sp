@@ -20,12 +20,12 @@ xcore trim4 trim3 trim2 trim1 trim0 swap chop clk_p clk_n vdd 0 livetherm_core
 cload_p clk_p 0  2f
 cload_n clk_n 0  2f
 
-.save v(clk_p) v(clk_n) @m.xcore.xbias.BIASDEVICE[id]
+.save v(clk_p) v(clk_n) @m.xcore.xbias.xmcopy.msky130_fd_pr__nfet_01v8[id]
 
 .control
 set num_threads=1
 tran 0.1u 1.5m uic
-let ibias = @m.xcore.xbias.BIASDEVICE[id]
+let ibias = @m.xcore.xbias.xmcopy.msky130_fd_pr__nfet_01v8[id]
 set wr_singlescale
 set wr_vecnames
 wrdata startup.txt clk_p clk_n ibias

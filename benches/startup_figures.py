@@ -35,7 +35,7 @@ def main():
     emit("rings_us", max(second) * 1e6)
     emit("ring_p_us", second[0] * 1e6)
     emit("ring_n_us", second[1] * 1e6)
-    emit("ibias_na", wave["ibias"][-1] * 1e9)
+    emit("copy_branch_na", wave["ibias"][-1] * 1e9)
 
 
 if __name__ == "__main__":

@@ -27,11 +27,11 @@ cload_n clk_n 0  2f
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-option reltol=1e-4
+option method=gear reltol=1e-5 gmin=1e-15
 foreach supply 1.62 1.8 1.98
   alter vdd dc=$supply
-  tran 0.2u 2m uic
-  wrdata supply_$supply.txt clk_p clk_n
+  tran 0.1u 1.3m 0 0.1u uic
+  wrdata supply_{$supply}.txt clk_p clk_n
   destroy all
 end
 .endc

@@ -23,28 +23,27 @@ xcore trim4 trim3 trim2 trim1 trim0 swap chop clk_p clk_n vdd 0 livetherm_core
 cload_p clk_p 0  2f
 cload_n clk_n 0  2f
 
-* Mirror currents at DC
+* Mirror currents
 * A second bias and mirror, normal state, outputs held at the rings' mid-swing.
-* Its devices equal the core's only without mismatch, so this bench runs at
-* the nominal corners and never with samples.
+* Its currents are read at the end of the first run, once its start-up has
+* settled, because an operating point can settle on the generator's zero
+* state. Its devices equal the core's only without mismatch, so this bench
+* runs at the nominal corners and never with samples.
 xbias_dc  nbias_dc pbias_dc vdd 0 bias
 xmirror_dc nbias_dc pbias_dc trim4 trim3 trim2 trim1 trim0 0 0 sink_dc source_dc vdd 0 mirror
 vsink   sink_dc   0  {vdd - 0.5}
 vsource source_dc 0  0.25
 
 .save v(clk_p) v(clk_n) i(vsink) i(vsource)
+.csparam supply_level = {vdd}
 
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-option reltol=1e-4
+option method=gear reltol=1e-5 gmin=1e-15
 
-op
-let x_dc = i(vsource) / (-i(vsink))
-echo "x_dc = $&x_dc"
-let supply = v(vdd)
-set high = $&supply
+set high = $&supply_level
 
 foreach state 0 1 2
   if $state = 0
@@ -59,8 +58,14 @@ foreach state 0 1 2
     alter vswap dc=$high
     alter vchop dc=$high
   end
-  tran 0.2u 2m uic
-  wrdata swap_$state.txt clk_p clk_n
+  tran 0.1u 1.3m 0 0.1u uic
+  if $state = 0
+    meas tran irefp find i(vsource) at=1.25m
+    meas tran irefn find i(vsink) at=1.25m
+    let x_dc = irefp / (-irefn)
+    echo "x_dc = $&x_dc"
+  end
+  wrdata swap_{$state}.txt clk_p clk_n
   destroy all
 end
 .endc

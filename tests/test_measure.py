@@ -190,13 +190,13 @@ def test_average_power_fails_outside_the_waveform():
 
 def test_steady_period_drops_the_start_up_edges():
     edges = np.array([0.0, 5.0, 7.0, 10.0, 12.0, 14.0, 16.0])
-    assert measure.steady_period(edges, 3) == pytest.approx(2.0)
-    assert measure.steady_period(edges, 0, least=2) == pytest.approx(16.0 / 6)
+    assert measure.steady_period(edges, 8.0) == pytest.approx(2.0)
+    assert measure.steady_period(edges, -1.0, least=2) == pytest.approx(16.0 / 6)
 
 
 def test_steady_period_needs_enough_periods():
     with pytest.raises(MeasureError, match="only 2 periods"):
-        measure.steady_period([0.0, 1.0, 2.0, 3.0, 4.0], 2)
+        measure.steady_period([0.0, 1.0, 2.0, 3.0, 4.0], 1.5)
 
 
 # Start-up
@@ -224,3 +224,13 @@ def test_nth_edge_or_the_run_end():
     assert measure.nth_edge([1.0], 2, 9.0) == 9.0
     with pytest.raises(MeasureError):
         measure.nth_edge([1.0], 0, 9.0)
+
+
+# Nominal line
+
+def test_nominal_line_reads_35_c_at_its_own_ratio():
+    from livetherm import line
+
+    assert line.temperature(line.RATIO_AT_35C) == pytest.approx(35.0)
+    # The ratio falls with temperature, so a higher ratio reads colder.
+    assert line.temperature(line.RATIO_AT_35C + 10 * abs(line.SLOPE_PER_K)) == pytest.approx(25.0)

@@ -7,7 +7,7 @@ import pathlib
 import sys
 
 # Ring periods are taken after the bias and both rings have settled.
-SETTLED = 0.8e-3
+SETTLED = 0.6e-3
 
 
 def run_folder():

@@ -2,7 +2,12 @@
 # line.py  nominal ratio-to-temperature line fixed at typical
 # ============================================================================
 
-# Least-squares line of T_P/T_N over 0 to 70 C from the linearity bench at tt,
-# schematic, TRIM = 16 (signoff sim signoff/livetherm.toml linearity --corner tt).
-SLOPE_PER_K = None
-RATIO_AT_35C = None
+# Least-squares line of T_P/T_N over 0 to 70 C, schematic, tt, TRIM = 16,
+# from `signoff sim signoff/livetherm.toml linearity --corner tt`.
+SLOPE_PER_K = -0.0014087
+RATIO_AT_35C = 1.71132
+
+
+def temperature(ratio):
+    """Temperature in C on the nominal line."""
+    return 35.0 + (ratio - RATIO_AT_35C) / SLOPE_PER_K

@@ -1,0 +1,109 @@
+==================================================
+livetherm clock-free ratio temperature sensor (IP)
+==================================================
+
+1 Description
+=============
+
+livetherm measures die temperature on SKY130 as the period ratio of two CMOS-thyristor ring oscillators. Ring P is timed by a sink current that discharges a 1 pF MIM capacitor until a PMOS trip device fires, and ring N by a source current that charges an equal capacitor until an NMOS trip device fires. The ratio T_P/T_N follows \|Vthp\|/Vthn, while the common bias current's temperature law cancels. The reference and the use of the two rings follow "A CMOS-Thyristor Based Temperature Sensor with +0.37 °C/−0.32 °C Inaccuracy" (J. Li et al., Electronics, 2020), sections 2 and 3.
+
+A self-biased subthreshold generator feeds a long-channel mirror bank. Leg LN sinks IREFN and leg LP sources IREFP, which carries a five-bit binary trim. The steering network has two states. In the normal state ring P runs on IREFN and ring N on IREFP. In the swapped state the same legs feed the other ring through 1:1 turnaround mirrors, which are chopped halfway through the swapped half. Each ring input is the drain of one final cascode that both currents share, so a timing node sees the same devices in both states.
+
+The controller counts ring N during M = 2^LENGTH periods of ring P in one continuous window. The first half of the window is counted in the normal state and the second half in the swapped state, so the first-order effect of the IREFP/IREFN ratio cancels in the sum. The host converts the ratio word CODE/M to temperature with one nominal line fixed at typical, after one trim point at 35 C.
+
+2 Ports
+=======
+
+The ports of the top cell ``livetherm`` are listed in the following table. Digital ports are 1.8 V CMOS.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 12 70
+
+   * - Port
+     - Direction
+     - Function
+   * - VDD, VSS
+     - supply
+     - 1.62 to 1.98 V
+   * - RST_N
+     - input
+     - Asynchronous reset of the controller. The analog blocks run whenever VDD is present.
+   * - LENGTH[3:0]
+     - input
+     - Count length, M = 2^LENGTH ring P periods. Values below 4 are taken as 4 and values above 14 as 14.
+   * - CODE[15:0]
+     - output
+     - Ring N count of the last conversion, near M·T_P/T_N.
+   * - DONE
+     - output
+     - High for one ring P period, two periods after CODE is loaded.
+   * - CAL_DONE
+     - output
+     - High once the start-up search has ended. Held low in this release, which has no search.
+   * - TRIM_CODE[4:0]
+     - output
+     - Trim code in use. Held at 16 (untrimmed) in this release.
+
+3 Operation
+===========
+
+After RST_N rises both rings run for 2^(LENGTH−6) ring P periods, at least 4, with the trim at 16 and the steering network in the normal state. Conversions then follow back to back, each closing on the ring P edge that opens the next. Within a window of M periods the steering signals change on ring P edges as given in the following table.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Ring P periods of the window
+     - SWAP
+     - CHOP
+   * - 0 to M/2 − 1
+     - 0
+     - 0
+   * - M/2 to 3M/4 − 1
+     - 1
+     - 0
+   * - 3M/4 to M − 1
+     - 1
+     - 1
+
+The ring N counter runs through both changes. It is enabled through a two-flop synchroniser in its own clock domain, and the window starts and ends through the same synchroniser, so its latency cancels and \|CODE − M·R\| is at most 1 LSB. CODE and the registers that load once a window are clocked through sky130_fd_sc_hd__dlclkp gates, so only the two ring counters toggle at the ring rate.
+
+The start-up search over TRIM is not part of this release. When it is added, each comparison count will last 2048 ring P periods for every LENGTH from 8 to 14, so that a count resolves an eighth of a trim step. LENGTH 4 to 7 will run a shortened search and serve as test lengths only.
+
+4 Blocks
+========
+
+The IP contains the cells listed below. Leaf cells are xschem schematics and the levels above them are SPICE netlists.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Source
+     - Contents
+   * - bias
+     - ``xschem/bias.sch``
+     - Self-biased subthreshold generator with its start-up branch. NBIAS and PBIAS come from an NMOS and a PMOS diode in one branch.
+   * - mirror
+     - ``xschem/mirror.sch``
+     - LN and LP legs with their own cascodes, the five-bit trim, the chopped turnarounds, the steering switches and one final cascode for each ring.
+   * - ring_p, ring_n
+     - ``xschem/ring_p.sch``, ``xschem/ring_n.sch``
+     - Two-stage thyristor rings with 22 µm × 22 µm MIM timing capacitors, joined through a set-reset latch.
+   * - buffer
+     - ``xschem/buffer.sch``
+     - Two inverters from a regenerated ring node to a controller clock pin.
+   * - livetherm_core
+     - ``spice/livetherm_core.spice``
+     - The analog cells and the estimated wire loads.
+   * - livetherm_ctrl
+     - ``rtl/livetherm_ctrl.sv``
+     - Controller, synthesised by Yosys onto sky130_fd_sc_hd.
+   * - livetherm
+     - ``spice/livetherm.spice``
+     - livetherm_core with the synthesised controller.
+
+5 Results
+=========
+
+The measured figures, each with the run that made it, are in the results table of the README.

@@ -1,0 +1,111 @@
+=======================
+livetherm design notes
+=======================
+
+1 Design failures
+=================
+
+Each failure met while the first circuit was built is listed below with its cause and its fix. Figures are from schematic runs at tt unless a corner is named.
+
+1.1 Rings
+---------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Failure
+     - Cause
+     - Fix
+   * - A stage of the plain two-stage ring was re-armed one reset delay after its reset began, so the timing node was never fully reset.
+     - In the chained ring a reset lasts only as long as the edge takes to travel round the loop.
+     - The stages are joined through a set-reset latch (NOR in ring P, NAND in ring N), so each stage is held in reset for the whole of the other stage's ramp.
+   * - The latch hung at about 0.78 V.
+     - A stage cleared its own raw node before the latch had flipped.
+     - A raw node is cleared only while its own stage is in reset and the other stage is timing.
+   * - Ring N deadlocked at power-up.
+     - Raw nodes start at 0 V, which reads as both stages fired.
+     - An extra clearing term on stage 1 breaks that state.
+   * - The ratio moved by 6.6%/V with supply.
+     - Charge injected into the timing node by a long (L = 10 µm) reset device.
+     - A minimum-size reset device next to the timing node, in series with a long one that blocks leakage.
+   * - T_N moved by about 1%/V with supply.
+     - The latch threshold, proportional to VDD, fired ahead of regeneration.
+     - Fire detectors whose threshold is tied to the trip device's rail.
+   * - R(T) bowed by 8 to 33 K about its chord.
+     - 4 µm × 5 µm trip devices with 7 to 30 fF of gate-drain capacitance in weak inversion couple the ramp onto the floating raw node, and a short regeneration PMOS added to it.
+     - Trip devices of 1 µm × 20 µm and an L = 1 µm regeneration PMOS.
+   * - Ring periods were 0.2% off with outliers, and a latch once hung in simulation.
+     - Trapezoidal integration at reltol 1e-3 or 1e-4 rings on the fast regeneration edges that end each slow ramp.
+     - Gear integration. The ring benches use a tighter tolerance and a step cap, see section 2.
+
+1.2 Controller
+--------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Failure
+     - Cause
+     - Fix
+   * - The first transistor-level run of the controller took gigabytes and hours.
+     - With no maximum step given, ngspice took the print step (20 ns) as the step cap over milliseconds.
+     - A 1 µs print step with a 5 µs step cap, and saved nodes limited to those a bench reads.
+   * - Flip-flops of the transistor netlist missed captures (code 15 or 33 where 34 was right).
+     - The kit cell netlists carry no parasitics, so at the default charge tolerance (1e-14 C) ngspice stepped across clock edges.
+     - chgtol = 1e-16 in every bench that simulates the controller netlist, with sharp clock edges.
+   * - Synthesis inserted 11 buffers between constant outputs and tie cells.
+     - hilomap left assigns between ports and tie nets, and insbuf turned them into buffers.
+     - opt_clean after hilomap, so each constant bit has its own conb_1.
+   * - The RTL stayed unknown in the reset test, and d_cosim runs never left reset.
+     - An asynchronous reset held low from time zero gives no falling edge to the always_ff block, both in Icarus and behind the d_cosim bridge.
+     - The testbench drives rst_n from x to 0. The d_cosim wrapper holds reset for the first nanosecond.
+   * - The gate-level reset check raced the flip-flops.
+     - It sampled at 1 ns, the kit models' unit delay.
+     - The check runs 10 ns after reset.
+   * - The d_cosim controller printed "time reversal" errors in the Icarus shim, which void a run.
+     - ngspice rejects and shortens a step after the digital side has moved on. It happened with trapezoidal integration at 0 and 35 C.
+     - Gear integration in the sensor bench.
+
+1.3 Benches
+-----------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Failure
+     - Cause
+     - Fix
+   * - The first linearity run at tt gave ratios scattered by 8% and a nonlinearity of 31 C.
+     - Trapezoidal integration at reltol 1e-4 let ring P fire early now and then, so single periods came out 10 to 50% short.
+     - Gear integration at reltol 1e-5 with a 0.1 µs step cap at every ring bench, periods taken after 0.6 ms, when the bias has settled.
+   * - ngspice's default gmin (1e-12 S) added about 9 pA of false leakage to each timing node.
+     - gmin is placed across every junction.
+     - gmin = 1e-15 in every ring bench.
+
+2 Simulation settings
+=====================
+
+The settings that the benches share are given in the following table, with the reason for each.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Integration
+     - Tolerances
+     - Reason
+   * - linearity, supply, swap
+     - gear
+     - reltol 1e-5, step cap 0.1 µs, gmin 1e-15
+     - Period ratios to about 1e-5. At reltol 1e-4, or with a 0.5 µs step cap, single periods still came out up to 1% short.
+   * - sensor
+     - gear
+     - reltol 1e-4, step cap 1 µs
+     - The count is judged to one LSB, and d_cosim needs few rejected steps.
+   * - power
+     - trapezoidal
+     - reltol 1e-4, chgtol 1e-16, step cap 5 µs
+     - Flip-flop captures of the transistor netlist.
