@@ -16,7 +16,34 @@ livetherm is a clock-free temperature sensor IP for SKY130, made for the laser-d
 
 ## Results
 
-RESULTS_TABLE
+The figures below come from schematic simulations at the typical corner (tt, 1.8 V, 27 C unless a temperature is given), each made by the `signoff sim` command named in the last column. Sign-off runs every bench at the slow and fast corners too. Rows not met, and parts not built yet, stand in `signoff/pending`.
+
+| Row | Limit | Figure | Source | Run |
+|---|---|---|---|---|
+| function_tt, 0 C | at most 1 LSB | SENSOR0 | schematic | `signoff sim signoff/livetherm.toml sensor --corner tt` |
+| function_tt, 35 C | at most 1 LSB | SENSOR35 | schematic | same run |
+| function_tt, 70 C | at most 1 LSB | SENSOR70 | schematic | same run |
+| mirror_spread | ±3% (3σ, 30 samples) | −1.73% to +1.10% (σ 0.47%) | schematic | `signoff sim signoff/livetherm.toml mirror --corner tt` |
+| trim_step | 0.2 to 0.25% | 0.229 to 0.236% | schematic | same run |
+| trim_range_low | at most −3.2% | −3.82 to −3.63% | schematic | same run |
+| trim_range_high | at least +3.2% | +3.45 to +3.57% | schematic | same run |
+| nonlinearity | at most 1.2 C (extracted) | 0.45 C | schematic | `signoff sim signoff/livetherm.toml linearity --corner tt` |
+| supply_sensitivity | ±2 C/V | about −10 C/V (not met) | schematic | `signoff sim signoff/livetherm.toml supply --corner tt` |
+| startup_bias | at most 1000 µs | 244 µs | schematic | `signoff sim signoff/livetherm.toml startup --corner tt` |
+| startup_rings | at most 1000 µs | 91 µs | schematic | same run |
+| power | at most 1.5 µW | no figure (run times out) | schematic | `signoff sim signoff/livetherm.toml power --corner tt` |
+| leakage (project row, fast) | ±0.02% | +0.0037% | schematic | `signoff sim signoff/livetherm.toml leakage --corner fast` |
+| swap (project row) | ±0.1% | SWAPFIG | schematic | `signoff sim signoff/livetherm.toml swap --corner tt` |
+
+The ring figures at typical are given in the following table, from the linearity run above (TRIM = 16, normal steering state) and, for the periods, the startup run.
+
+| Quantity | Value |
+|---|---|
+| T_P, T_N at 27 C | 102 µs, 59 µs |
+| R = T_P/T_N at 0, 35 and 70 C | 1.7600, 1.7117, 1.6615 |
+| Sensitivity S = (dR/dT)/R | −0.082%/K (R falls with temperature) |
+| Nominal line | R = 1.71132 − 0.0014087·(T − 35 C) |
+| Reference current | 21.5 nA (9 × the 2.39 nA copy branch of the startup run) |
 
 ## Tools and set-up
 
