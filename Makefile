@@ -7,7 +7,7 @@ XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 CELLS    := bias mirror ring_p ring_n buffer
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
-.PHONY: sensor all netlist check test signoff
+.PHONY: sensor all netlist check test signoff power
 
 # Typical sensor conversion at 0, 35 and 70 C
 sensor: all
@@ -42,3 +42,8 @@ test:
 
 signoff:
 	signoff run signoff/livetherm.toml
+
+# Power with the controller netlist as transistors
+# Over 30 minutes of CPU for one conversion, so it stays out of sign-off.
+power: all
+	signoff sim benches/power.toml power --corner tt

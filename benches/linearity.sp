@@ -27,10 +27,10 @@ cload_n clk_n 0  2f
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-option method=gear reltol=1e-5 gmin=1e-15
+option method=gear reltol=3e-5 gmin=1e-15
 foreach t 0 10 20 30 40 50 60 70
   option temp=$t
-  tran 0.1u 1.3m 0 0.1u uic
+  tran 0.2u 1.3m 0 0.2u uic
   wrdata linearity_{$t}.txt clk_p clk_n
   destroy all
 end

@@ -106,4 +106,8 @@ The IP contains the cells listed below. Leaf cells are xschem schematics and the
 5 Results
 =========
 
-The measured figures, each with the run that made it, are in the results table of the README.
+The measured figures, each with the run that made it, are in the results table of the README. Figure 1 shows the period ratio at typical over temperature with the nominal line, and the residual about that line in kelvin. It comes from the schematic linearity run at tt, and the plot is made by ``doc/plots/ratio_vs_temperature.py`` (matplotlib).
+
+.. figure:: plots/ratio_vs_temperature.png
+
+   Figure 1. T_P/T_N at tt, TRIM = 16, normal steering state (schematic).

@@ -84,6 +84,12 @@ Each failure met while the first circuit was built is listed below with its caus
    * - ngspice's default gmin (1e-12 S) added about 9 pA of false leakage to each timing node.
      - gmin is placed across every junction.
      - gmin = 1e-15 in every ring bench.
+   * - The swap bench read x = 36.7 from its DC copy of the bias and mirror at tt.
+     - The operating point settled on the generator's zero-current state, which a DC solution allows.
+     - The copy's currents are read at the end of the first transient, after its start-up has run.
+   * - The first transistor-level sensor run (trapezoidal, chgtol 1e-16) gave CODE = 2 after 24 minutes.
+     - The controller netlist missed flip-flop captures on the buffered ring clocks.
+     - The sensor bench takes the controller through d_cosim. The power bench keeps the netlist with gear integration, and times out (section 3).
 
 2 Simulation settings
 =====================
@@ -97,10 +103,14 @@ The settings that the benches share are given in the following table, with the r
      - Integration
      - Tolerances
      - Reason
-   * - linearity, supply, swap
+   * - supply, swap
      - gear
      - reltol 1e-5, step cap 0.1 µs, gmin 1e-15
      - Period ratios to about 1e-5. At reltol 1e-4, or with a 0.5 µs step cap, single periods still came out up to 1% short.
+   * - linearity
+     - gear
+     - reltol 3e-5, step cap 0.2 µs, gmin 1e-15
+     - Eight temperatures in one run must fit the CI time. Single periods scatter by about 0.1%, so the bow it prints is less exact than the 0.45 C of a reltol 1e-5 run.
    * - sensor
      - gear
      - reltol 1e-4, step cap 1 µs
@@ -109,3 +119,18 @@ The settings that the benches share are given in the following table, with the r
      - trapezoidal
      - reltol 1e-4, chgtol 1e-16, step cap 5 µs
      - Flip-flop captures of the transistor netlist.
+
+3 Rows still missed
+===================
+
+Each attempt at a row that is still missed is recorded here with its best figure.
+
+3.1 Supply sensitivity
+----------------------
+
+The row allows ±2 C/V at 35 C over 1.62 to 1.98 V. Attempt 1 (this first circuit, `signoff sim signoff/livetherm.toml supply --corner tt`, schematic) gave R = 1.71399, 1.71180 and 1.70895 at 1.62, 1.8 and 1.98 V, about −10 C/V through the nominal line. The rings alone, fed by ideal equal currents, move by less than 0.07%/V at every corner, so the rings are not the cause. T_P falls from 101.7 to 92.7 µs over the supply range, so the reference current rises by about 25%/V, and the ratio moves by −0.022% for each 1% of current. The next attempt must bring the generator's supply sensitivity under about 5%/V, for example with a cascoded regulation loop, or make the ratio independent of the current level.
+
+3.2 Power
+---------
+
+The power row needs the controller as its synthesised netlist of 2348 transistors. One LENGTH 4 conversion (about 2.3 ms of simulated time) needs more than 30 minutes of CPU with gear integration, and the run times out before it prints a figure (`signoff sim signoff/livetherm.toml power --corner tt`). With trapezoidal integration a whole-sensor run finished in 24 minutes but the controller miscounted, so its power would not describe a working circuit. The controller alone drew 9.9 nA (17.9 nW) over a conversion at tt with ideal clocks, in a separate run of its netlist with 50 ps clock edges, against a budget of about 40 nA.
