@@ -20,9 +20,9 @@ The figures below come from schematic simulations at the typical corner (tt, 1.8
 
 | Row | Limit | Figure | Source | Run |
 |---|---|---|---|---|
-| function_tt, 0 C | at most 1 LSB | SENSOR0 | schematic | `signoff sim signoff/livetherm.toml sensor --corner tt` |
-| function_tt, 35 C | at most 1 LSB | SENSOR35 | schematic | same run |
-| function_tt, 70 C | at most 1 LSB | SENSOR70 | schematic | same run |
+| function_tt, 0 C | at most 1 LSB | 0.36 LSB (CODE 25) | schematic | `signoff sim signoff/livetherm.toml sensor --corner tt --at temp=0,70` |
+| function_tt, 35 C | at most 1 LSB | 0.14 LSB (CODE 25) | schematic | `signoff sim signoff/livetherm.toml sensor --corner tt --at temp=35` |
+| function_tt, 70 C | at most 1 LSB | 0.19 LSB (CODE 24) | schematic | same run |
 | mirror_spread | ±3% (3σ, 30 samples) | −1.73% to +1.10% (σ 0.47%) | schematic | `signoff sim signoff/livetherm.toml mirror --corner tt` |
 | trim_step | 0.2 to 0.25% | 0.229 to 0.236% | schematic | same run |
 | trim_range_low | at most −3.2% | −3.82 to −3.63% | schematic | same run |
@@ -31,9 +31,11 @@ The figures below come from schematic simulations at the typical corner (tt, 1.8
 | supply_sensitivity | ±2 C/V | about −10 C/V (not met) | schematic | `signoff sim signoff/livetherm.toml supply --corner tt` |
 | startup_bias | at most 1000 µs | 244 µs | schematic | `signoff sim signoff/livetherm.toml startup --corner tt` |
 | startup_rings | at most 1000 µs | 91 µs | schematic | same run |
-| power | at most 1.5 µW | no figure (run times out) | schematic | `signoff sim signoff/livetherm.toml power --corner tt` |
+| power | at most 1.5 µW | no figure: the run with the controller netlist needs over 30 min of CPU and timed out | schematic | `make power` (`signoff sim benches/power.toml power --corner tt`) |
 | leakage (project row, fast) | ±0.02% | +0.0037% | schematic | `signoff sim signoff/livetherm.toml leakage --corner fast` |
-| swap (project row) | ±0.1% | SWAPFIG | schematic | `signoff sim signoff/livetherm.toml swap --corner tt` |
+| swap (project row) | ±0.1% | +0.050% (A/B 0.99706, x² 0.99656) | schematic | `signoff sim signoff/livetherm.toml swap --corner tt` |
+
+The sensor bench runs the controller's RTL through ngspice's d_cosim behind transistor-level sky130_fd_sc_hd buffers, because one conversion of the synthesised netlist as transistors takes more than ten minutes. The power bench keeps that netlist and runs by `make power` outside sign-off. The sensor bench steps at up to 1 µs, so its printed ratio is coarser than the ring benches' and the ratios below come from the linearity bench.
 
 The ring figures at typical are given in the following table, from the linearity run above (TRIM = 16, normal steering state) and, for the periods, the startup run.
 
