@@ -130,7 +130,14 @@ Each attempt at a row that is still missed is recorded here with its best figure
 
 The row allows ±2 C/V at 35 C over 1.62 to 1.98 V. Attempt 1 (this first circuit, `signoff sim signoff/livetherm.toml supply --corner tt`, schematic) gave R = 1.71399, 1.71180 and 1.70895 at 1.62, 1.8 and 1.98 V, about −10 C/V through the nominal line. The rings alone, fed by ideal equal currents, move by less than 0.07%/V at every corner, so the rings are not the cause. T_P falls from 101.7 to 92.7 µs over the supply range, so the reference current rises by about 25%/V, and the ratio moves by −0.022% for each 1% of current. The next attempt must bring the generator's supply sensitivity under about 5%/V, for example with a cascoded regulation loop, or make the ratio independent of the current level.
 
-3.2 Power
+The CI run of this circuit gave 9.9, 7.3 and 13.0 C/V at tt, slow and fast (schematic, `signoff run signoff/livetherm.toml`).
+
+3.2 Nonlinearity at the slow corner
+-----------------------------------
+
+The linearity bench in sign-off runs at reltol 3e-5 with a 0.2 µs step cap so that eight temperatures fit the CI time. At tt it agrees with the 0.45 C of the reltol 1e-5 run, but at slow one CI run printed 145 C with a positive slope, which is the signature of glitching ring periods and not of the rings. The row stays pending for the extracted rings in any case. The next attempt must bring the settled start of the bench earlier, so that reltol 1e-5 fits the time.
+
+3.3 Power
 ---------
 
 The power row needs the controller as its synthesised netlist of 2348 transistors. One LENGTH 4 conversion (about 2.3 ms of simulated time) needs more than 30 minutes of CPU with gear integration, and the run times out before it prints a figure (`signoff sim signoff/livetherm.toml power --corner tt`). With trapezoidal integration a whole-sensor run finished in 24 minutes but the controller miscounted, so its power would not describe a working circuit. The controller alone drew 9.9 nA (17.9 nW) over a conversion at tt with ideal clocks, in a separate run of its netlist with 50 ps clock edges, against a budget of about 40 nA.
