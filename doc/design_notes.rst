@@ -135,7 +135,7 @@ The CI run of this circuit gave 9.9, 7.3 and 13.0 C/V at tt, slow and fast (sche
 3.2 Nonlinearity at the slow corner
 -----------------------------------
 
-The linearity bench in sign-off runs at reltol 3e-5 with a 0.2 µs step cap so that eight temperatures fit the CI time. At tt it agrees with the 0.45 C of the reltol 1e-5 run, but at slow one CI run printed 145 C with a positive slope, which is the signature of glitching ring periods and not of the rings. The row stays pending for the extracted rings in any case. The next attempt must bring the settled start of the bench earlier, so that reltol 1e-5 fits the time.
+The linearity bench in sign-off runs at reltol 3e-5 with a 0.2 µs step cap so that eight temperatures fit the CI time. At tt the CI run printed 0.85 C against 0.45 C from the reltol 1e-5 run, and at slow it printed 145 C with a positive slope, which is the signature of glitching ring periods and not of the rings. The row stays pending for the extracted rings in any case. The next attempt must bring the settled start of the bench earlier, so that reltol 1e-5 fits the time.
 
 3.3 Power
 ---------
