@@ -39,6 +39,34 @@ Each failure met while the first circuit was built is listed below with its caus
      - Trapezoidal integration at reltol 1e-3 or 1e-4 rings on the fast regeneration edges that end each slow ramp.
      - Gear integration. The ring benches use a tighter tolerance and a step cap, see section 2.
 
+1.4 Bias and mirror
+-------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Failure
+     - Cause
+     - Fix
+   * - A start-up kick gated by PBIAS never fired.
+     - The gates of 84 PMOS units tie PBIAS to VDD through the supply ramp.
+     - START and KICK are held at 0 V by MIM capacitors and released by a PMOS-copy against NMOS-copy comparison.
+   * - The bias took about 1 ms to settle.
+     - The reference branch was fed from PBIAS, whose 60 pF sat inside the loop.
+     - The branch is fed from an NBIAS copy through a small PMOS pair (199 to 363 µs).
+   * - Series-stacked trim weights were 1.2 to 1.55 times too large (step 0.266%).
+     - Two 4.8/20 units in series pass 0.60 of one unit in this kit, not 0.50.
+     - Weights 8 to 1 split one unit's current with 16 equal splitter devices.
+   * - Trim codes were not monotonic.
+     - Splitters gated at PCAS sat below LP's output, so current flowed backwards.
+     - Splitter gates on PBIAS.
+   * - DC sweeps stalled or gave wrong points at slow and fast.
+     - Idle turnaround nodes floated, and dumped weights carried only picoamperes.
+     - Rail clamps, a driven DUMP node, itl1 and itl2 of 5000 and a 100 TΩ shunt.
+
+Still open in the mirror: leg_shift_pct is 0.139% at slow against the 0.05% target, because the final PMOS cascode's gate bias pins at 0 V at 1.62 V and 0 C. The mirror bench needs about 2 minutes a sample at slow and fast.
+
 1.2 Controller
 --------------
 
