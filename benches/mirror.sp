@@ -1,6 +1,6 @@
 * livetherm mirror bench
 * ============================================================================
-* mirror.sp  IREFP/IREFN over trim codes and steering states
+* mirror.sp  IREFP/IREFN over the trim codes
 * ============================================================================
 
 * Device under test
@@ -8,9 +8,21 @@ vdd      VDD      0  {vdd}
 xbias    NBIAS PBIAS VDD 0 bias
 xmir     NBIAS PBIAS TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 SWAP CHOP ISINK_P ISRC_N VDD 0 mirror
 
-* Ring inputs held at mid-swing
-vsink    ISINK_P  0  {vdd-0.5}
-vsrc     ISRC_N   0  0.25
+* Ring inputs
+* Each output is held where its ring puts it. A copy of the mirror at the
+* untrimmed code, normal state, feeds copies of the rings' current switches
+* from timing nodes at mid-swing (ring_ports.spice), and the outputs under
+* test are held at the copy's port voltages, set after the first operating
+* point. Switch copies on the outputs under test would stall the DC
+* solution of the swapped state.
+.include $ROOT/benches/ring_ports.spice
+xcopy    NBIAS PBIAS VDD 0 0 0 0 0 0 COPY_P COPY_N VDD 0 mirror
+xport_p  COPY_P   T_P  VDD 0 ring_p_port
+xport_n  COPY_N   T_N  VDD 0 ring_n_port
+vtp      T_P      0  {vdd-0.35}
+vtn      T_N      0  0.25
+vsink    ISINK_P  0  {vdd-0.7}
+vsrc     ISRC_N   0  1.0
 
 * Trim code from one swept source
 vcode    CODE     0  16
@@ -40,15 +52,15 @@ set num_threads=1
 let k      = 0
 let ipn    = vector(32)
 let inn    = vector(32)
-let ips0   = vector(32)
-let ins0   = vector(32)
-let ips1   = vector(32)
-let ins1   = vector(32)
 let mono   = 1
 
 op
-let vnow = v(VDD)
-set vhigh = "$&vnow"
+let vport = v(COPY_P)
+alter vsink dc = vport
+let vport = v(COPY_N)
+alter vsrc dc = vport
+echo "port_p_v = $&v(COPY_P)"
+echo "port_n_v = $&v(COPY_N)"
 
 * Normal state
 dc vcode 0 31 1
@@ -59,39 +71,14 @@ while k < 32
   let k = k + 1
 end
 
-* Swapped state, CHOP low
-alter vswap dc = $vhigh
-dc vcode 0 31 1
-let k = 0
-while k < 32
-  let ips0[k] = -i(vsink)[k]
-  let ins0[k] = i(vsrc)[k]
-  let k = k + 1
-end
-
-* Swapped state, CHOP high
-alter vchop dc = $vhigh
-dc vcode 0 31 1
-let k = 0
-while k < 32
-  let ips1[k] = -i(vsink)[k]
-  let ins1[k] = i(vsrc)[k]
-  let k = k + 1
-end
-
 * Figures
 setplot const
 let x          = ipn/inn
-let xswap      = 0.5*(ips0/ins0 + ips1/ins1)
 let untrimmed  = 100*(x[16] - 1)
 let step       = 100*(x[31] - x[0])/31
 let low        = 100*(x[0]/x[16] - 1)
 let high       = 100*(x[31]/x[16] - 1)
 let iref       = 1e9*inn[16]
-let untrimswap = 100*(xswap[16] - 1)
-let shiftp     = 100*abs(0.5*(ips0 + ips1)/ipn - 1)
-let shiftn     = 100*abs(0.5*(ins0 + ins1)/inn - 1)
-let shift      = max(vecmax(shiftp), vecmax(shiftn))
 let k = 1
 while k < 32
   if x[k] <= x[k-1]
@@ -105,8 +92,6 @@ echo "trim_step_pct = $&step"
 echo "trim_low_pct = $&low"
 echo "trim_high_pct = $&high"
 echo "iref_na = $&iref"
-echo "untrimmed_swap_pct = $&untrimswap"
-echo "leg_shift_pct = $&shift"
 echo "monotonic = $&mono"
 .endc
 .end

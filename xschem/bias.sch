@@ -18,24 +18,35 @@ C {lab_pin.sym} 20 -430 0 1 {name=l1 lab=VDD}
 C {lab_pin.sym} 20 -370 0 1 {name=l2 lab=PBIAS}
 C {lab_pin.sym} -20 -400 0 0 {name=l3 lab=PBIAS}
 C {lab_pin.sym} 20 -400 0 1 {name=l4 lab=VDD}
-T {regulator 0.5/80, moderate inversion fixes Iref} -60 -300 0 0 0.3 0.3 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 -230 0 0 {name=MREG[1:4] L=20 W=0.5 nf=1 mult=1
+T {regulator 0.5/80, moderate inversion fixes Iref} -60 -130 0 0 0.3 0.3 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 -60 0 0 {name=MREG[1:4] L=20 W=0.5 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 20 -260 0 1 {name=l5 lab=PBIAS,reg[1:3]}
-C {lab_pin.sym} 20 -200 0 1 {name=l6 lab=reg[1:3],NBIAS}
-C {lab_pin.sym} -20 -230 0 0 {name=l7 lab=REG}
-C {lab_pin.sym} 20 -230 0 1 {name=l8 lab=VSS}
-T {NMOS diode: 9 LN units, 1190 um2 for matching} -60 -130 0 0 0.3 0.3 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 -60 0 0 {name=MND[1:9] L=11 W=12 nf=1 mult=1
+C {lab_pin.sym} 20 -90 0 1 {name=l5 lab=MREG_DRAIN,reg[1:3]}
+C {lab_pin.sym} 20 -30 0 1 {name=l6 lab=reg[1:3],NBIAS}
+C {lab_pin.sym} -20 -60 0 0 {name=l7 lab=REG}
+C {lab_pin.sym} 20 -60 0 1 {name=l8 lab=VSS}
+T {NMOS diode: 9 LN units, 1190 um2 for matching} -60 40 0 0 0.3 0.3 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 110 0 0 {name=MND[1:9] L=11 W=12 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 20 -90 0 1 {name=l9 lab=NBIAS}
-C {lab_pin.sym} 20 -30 0 1 {name=l10 lab=VSS}
-C {lab_pin.sym} -20 -60 0 0 {name=l11 lab=NBIAS}
-C {lab_pin.sym} 20 -60 0 1 {name=l12 lab=VSS}
+C {lab_pin.sym} 20 80 0 1 {name=l9 lab=NBIAS}
+C {lab_pin.sym} 20 140 0 1 {name=l10 lab=VSS}
+C {lab_pin.sym} -20 110 0 0 {name=l11 lab=NBIAS}
+C {lab_pin.sym} 20 110 0 1 {name=l12 lab=VSS}
+T {MREGC 5/4 at REG runs 0.13 V under the Vgs} -60 -330 0 0 0.25 0.25 {}
+T {of MREG[1], leaving about 0.13 V on each} -60 -313 0 0 0.25 0.25 {}
+T {at ss, 0 C and 1.62 V} -60 -296 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 -230 0 0 {name=MREGC L=4 W=5 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20 -260 0 1 {name=l65 lab=PBIAS}
+C {lab_pin.sym} 20 -200 0 1 {name=l66 lab=MREG_DRAIN}
+C {lab_pin.sym} -20 -230 0 0 {name=l67 lab=REG}
+C {lab_pin.sym} 20 -230 0 1 {name=l68 lab=VSS}
 T {reference branch at Iref/9, 2/10 pair keeps COPY fast} 460 -470 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} 520 -400 0 0 {name=MCD L=10 W=2 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -50,35 +61,57 @@ ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 800 -430 0 1 {name=l17 lab=VDD}
-C {lab_pin.sym} 800 -370 0 1 {name=l18 lab=REG}
+C {lab_pin.sym} 800 -370 0 1 {name=l18 lab=MREF_DRAIN}
 C {lab_pin.sym} 760 -400 0 0 {name=l19 lab=COPY}
 C {lab_pin.sym} 800 -400 0 1 {name=l20 lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 520 -230 0 0 {name=MCOPY L=11 W=12 nf=1 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 520 -60 0 0 {name=MCOPY L=11 W=12 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 540 -260 0 1 {name=l21 lab=COPY}
-C {lab_pin.sym} 540 -200 0 1 {name=l22 lab=VSS}
-C {lab_pin.sym} 500 -230 0 0 {name=l23 lab=NBIAS}
-C {lab_pin.sym} 540 -230 0 1 {name=l24 lab=VSS}
-T {regulator copy 0.5/80} 840 -300 0 0 0.3 0.3 {}
-C {sky130_fd_pr/nfet_01v8.sym} 780 -230 0 0 {name=MRG[1:4] L=20 W=0.5 nf=1 mult=1
+C {lab_pin.sym} 540 -90 0 1 {name=l21 lab=MCOPY_DRAIN}
+C {lab_pin.sym} 540 -30 0 1 {name=l22 lab=VSS}
+C {lab_pin.sym} 500 -60 0 0 {name=l23 lab=NBIAS}
+C {lab_pin.sym} 540 -60 0 1 {name=l24 lab=VSS}
+T {regulator copy 0.5/80} 840 -130 0 0 0.3 0.3 {}
+C {sky130_fd_pr/nfet_01v8.sym} 780 -60 0 0 {name=MRG[1:4] L=20 W=0.5 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 800 -260 0 1 {name=l25 lab=REG,ref[1:3]}
-C {lab_pin.sym} 800 -200 0 1 {name=l26 lab=ref[1:3],REF}
-C {lab_pin.sym} 760 -230 0 0 {name=l27 lab=REG}
-C {lab_pin.sym} 800 -230 0 1 {name=l28 lab=VSS}
-T {1.25/20 sets Iref = 20 nA at tt} 840 -100 0 0 0.3 0.3 {}
-C {sky130_fd_pr/nfet_01v8.sym} 780 -60 0 0 {name=MRD L=20 W=1.25 nf=1 mult=1
+C {lab_pin.sym} 800 -90 0 1 {name=l25 lab=REG,ref[1:3]}
+C {lab_pin.sym} 800 -30 0 1 {name=l26 lab=ref[1:3],REF}
+C {lab_pin.sym} 760 -60 0 0 {name=l27 lab=REG}
+C {lab_pin.sym} 800 -60 0 1 {name=l28 lab=VSS}
+T {1.13/20 sets Iref = 20 nA at tt} 840 70 0 0 0.3 0.3 {}
+C {sky130_fd_pr/nfet_01v8.sym} 780 110 0 0 {name=MRD L=20 W=1.13 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 800 -90 0 1 {name=l29 lab=REF}
-C {lab_pin.sym} 800 -30 0 1 {name=l30 lab=VSS}
-C {lab_pin.sym} 760 -60 0 0 {name=l31 lab=REF}
-C {lab_pin.sym} 800 -60 0 1 {name=l32 lab=VSS}
+C {lab_pin.sym} 800 80 0 1 {name=l29 lab=REF}
+C {lab_pin.sym} 800 140 0 1 {name=l30 lab=VSS}
+C {lab_pin.sym} 760 110 0 0 {name=l31 lab=REF}
+C {lab_pin.sym} 800 110 0 1 {name=l32 lab=VSS}
+T {MCOPYC 0.5/20 at REG puts MCOPY_DRAIN} 460 -330 0 0 0.25 0.25 {}
+T {50 mV above REF, leaving 0.13 V} 460 -313 0 0 0.25 0.25 {}
+T {on MCOPYC at ss, 0 C and 1.62 V} 460 -296 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8.sym} 520 -230 0 0 {name=MCOPYC L=20 W=0.5 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 540 -260 0 1 {name=l57 lab=COPY}
+C {lab_pin.sym} 540 -200 0 1 {name=l58 lab=MCOPY_DRAIN}
+C {lab_pin.sym} 500 -230 0 0 {name=l59 lab=REG}
+C {lab_pin.sym} 540 -230 0 1 {name=l60 lab=VSS}
+T {MREFC 10/1 at COPY runs 0.13 V under} 840 -330 0 0 0.25 0.25 {}
+T {the Vsg of MCD, so MREF_DRAIN stays} 840 -313 0 0 0.25 0.25 {}
+T {0.13 V below VDD at any supply} 840 -296 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_01v8.sym} 780 -230 0 0 {name=MREFC L=1 W=10 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 800 -260 0 1 {name=l61 lab=MREF_DRAIN}
+C {lab_pin.sym} 800 -200 0 1 {name=l62 lab=REG}
+C {lab_pin.sym} 760 -230 0 0 {name=l63 lab=COPY}
+C {lab_pin.sym} 800 -230 0 1 {name=l64 lab=VDD}
 T {start-up} 1240 -470 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1300 -400 0 0 {name=MSP L=20 W=9.6 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"

@@ -410,7 +410,7 @@ C {sky130_fd_pr/nfet_01v8.sym} 1040 0 0 0 {name=MLNS L=1 W=1 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1060 -30 0 1 {name=l189 lab=PTURN_GATE}
+C {lab_pin.sym} 1060 -30 0 1 {name=l189 lab=LN_S}
 C {lab_pin.sym} 1060 30 0 1 {name=l190 lab=LN_CAS}
 C {lab_pin.sym} 1020 0 0 0 {name=l191 lab=SWAP}
 C {lab_pin.sym} 1060 0 0 1 {name=l192 lab=VSS}
@@ -435,7 +435,7 @@ C {sky130_fd_pr/nfet_01v8.sym} 520 240 0 0 {name=MNGA L=1 W=1 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 540 210 0 1 {name=l201 lab=NTURN_GATE}
+C {lab_pin.sym} 540 210 0 1 {name=l201 lab=NTURN_DIN}
 C {lab_pin.sym} 540 270 0 1 {name=l202 lab=NTURN_A}
 C {lab_pin.sym} 500 240 0 0 {name=l203 lab=CHOP_B}
 C {lab_pin.sym} 540 240 0 1 {name=l204 lab=VSS}
@@ -443,7 +443,7 @@ C {sky130_fd_pr/nfet_01v8.sym} 780 240 0 0 {name=MNGB L=1 W=1 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 800 210 0 1 {name=l205 lab=NTURN_GATE}
+C {lab_pin.sym} 800 210 0 1 {name=l205 lab=NTURN_DIN}
 C {lab_pin.sym} 800 270 0 1 {name=l206 lab=NTURN_B}
 C {lab_pin.sym} 760 240 0 0 {name=l207 lab=CHOP}
 C {lab_pin.sym} 800 240 0 1 {name=l208 lab=VSS}
@@ -468,7 +468,7 @@ ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1060 210 0 1 {name=l217 lab=FINAL_P}
-C {lab_pin.sym} 1060 270 0 1 {name=l218 lab=NTURN_OUT}
+C {lab_pin.sym} 1060 270 0 1 {name=l218 lab=NTURN_CO}
 C {lab_pin.sym} 1020 240 0 0 {name=l219 lab=SWAP}
 C {lab_pin.sym} 1060 240 0 1 {name=l220 lab=VSS}
 T {clamps 0.5/4 park the idle} 1100 340 0 0 0.25 0.25 {}
@@ -485,7 +485,7 @@ C {sky130_fd_pr/nfet_01v8.sym} 1560 400 0 0 {name=MNCO L=4 W=0.5 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1580 370 0 1 {name=l225 lab=NTURN_OUT}
+C {lab_pin.sym} 1580 370 0 1 {name=l225 lab=NTURN_CO}
 C {lab_pin.sym} 1580 430 0 1 {name=l226 lab=VSS}
 C {lab_pin.sym} 1540 400 0 0 {name=l227 lab=SWAP_B}
 C {lab_pin.sym} 1580 400 0 1 {name=l228 lab=VSS}
@@ -511,14 +511,14 @@ ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 540 610 0 1 {name=l237 lab=PTURN_A}
-C {lab_pin.sym} 540 670 0 1 {name=l238 lab=PTURN_GATE}
+C {lab_pin.sym} 540 670 0 1 {name=l238 lab=PTURN_DIN}
 C {lab_pin.sym} 500 640 0 0 {name=l239 lab=CHOP_B}
 C {lab_pin.sym} 540 640 0 1 {name=l240 lab=VSS}
 C {sky130_fd_pr/pfet_01v8.sym} 520 800 0 0 {name=MPGAP L=1 W=1 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 540 770 0 1 {name=l241 lab=PTURN_GATE}
+C {lab_pin.sym} 540 770 0 1 {name=l241 lab=PTURN_DIN}
 C {lab_pin.sym} 540 830 0 1 {name=l242 lab=PTURN_A}
 C {lab_pin.sym} 500 800 0 0 {name=l243 lab=CHOP}
 C {lab_pin.sym} 540 800 0 1 {name=l244 lab=VDD}
@@ -527,14 +527,14 @@ ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 800 610 0 1 {name=l245 lab=PTURN_B}
-C {lab_pin.sym} 800 670 0 1 {name=l246 lab=PTURN_GATE}
+C {lab_pin.sym} 800 670 0 1 {name=l246 lab=PTURN_DIN}
 C {lab_pin.sym} 760 640 0 0 {name=l247 lab=CHOP}
 C {lab_pin.sym} 800 640 0 1 {name=l248 lab=VSS}
 C {sky130_fd_pr/pfet_01v8.sym} 780 800 0 0 {name=MPGBP L=1 W=1 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 800 770 0 1 {name=l249 lab=PTURN_GATE}
+C {lab_pin.sym} 800 770 0 1 {name=l249 lab=PTURN_DIN}
 C {lab_pin.sym} 800 830 0 1 {name=l250 lab=PTURN_B}
 C {lab_pin.sym} 760 800 0 0 {name=l251 lab=CHOP_B}
 C {lab_pin.sym} 800 800 0 1 {name=l252 lab=VDD}
@@ -574,7 +574,7 @@ C {sky130_fd_pr/nfet_01v8.sym} 1560 640 0 0 {name=MPTON L=1 W=1 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1580 610 0 1 {name=l269 lab=PTURN_OUT}
+C {lab_pin.sym} 1580 610 0 1 {name=l269 lab=PTURN_CO}
 C {lab_pin.sym} 1580 670 0 1 {name=l270 lab=FINAL_N}
 C {lab_pin.sym} 1540 640 0 0 {name=l271 lab=SWAP}
 C {lab_pin.sym} 1580 640 0 1 {name=l272 lab=VSS}
@@ -583,7 +583,7 @@ ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1580 770 0 1 {name=l273 lab=FINAL_N}
-C {lab_pin.sym} 1580 830 0 1 {name=l274 lab=PTURN_OUT}
+C {lab_pin.sym} 1580 830 0 1 {name=l274 lab=PTURN_CO}
 C {lab_pin.sym} 1540 800 0 0 {name=l275 lab=SWAP_B}
 C {lab_pin.sym} 1580 800 0 1 {name=l276 lab=VDD}
 C {sky130_fd_pr/pfet_01v8.sym} 1820 640 0 0 {name=MPCG L=4 W=0.5 nf=1 mult=1
@@ -599,7 +599,7 @@ ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2100 610 0 1 {name=l281 lab=VDD}
-C {lab_pin.sym} 2100 670 0 1 {name=l282 lab=PTURN_OUT}
+C {lab_pin.sym} 2100 670 0 1 {name=l282 lab=PTURN_CO}
 C {lab_pin.sym} 2060 640 0 0 {name=l283 lab=SWAP}
 C {lab_pin.sym} 2100 640 0 1 {name=l284 lab=VDD}
 T {final cascodes: small drains on the timing nodes, MFN body at FINAL_N} 2020 -100 0 0 0.3 0.3 {}
@@ -619,8 +619,8 @@ C {lab_pin.sym} 2360 -30 0 1 {name=l289 lab=FINAL_N}
 C {lab_pin.sym} 2360 30 0 1 {name=l290 lab=ISRC_N}
 C {lab_pin.sym} 2320 0 0 0 {name=l291 lab=PCAS_FINAL}
 C {lab_pin.sym} 2360 0 0 1 {name=l292 lab=FINAL_N}
-T {gate replicas at Iref/9 put FINAL_P and FINAL_N} 2020 120 0 0 0.25 0.25 {}
-T {at the turnaround diode voltages} 2020 140 0 0 0.25 0.25 {}
+T {gate replicas at Iref/9 put FINAL_P at the NMOS diode voltage;} 2020 120 0 0 0.25 0.25 {}
+T {FINAL_N follows the ring_n port, so only headroom matters} 2020 140 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2600 -40 0 0 {name=MFPS L=20 W=14.4 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -669,3 +669,87 @@ C {lab_pin.sym} 2880 170 0 1 {name=l313 lab=PCAS_FINAL}
 C {lab_pin.sym} 2880 230 0 1 {name=l314 lab=VSS}
 C {lab_pin.sym} 2840 200 0 0 {name=l315 lab=NBIAS}
 C {lab_pin.sym} 2880 200 0 1 {name=l316 lab=VSS}
+T {turnaround cascodes: each turnaround sees the same drain voltage on its} 3200 -180 0 0 0.3 0.3 {}
+T {diode side and its output side, whatever the ring port voltage} 3200 -150 0 0 0.3 0.3 {}
+T {9 x 2.2/2 as MFN; hold PTURN_DIN and PTURN_OUT} 3200 -110 0 0 0.25 0.25 {}
+T {0.15 V below VDD on both sides} 3200 -90 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_01v8.sym} 3240 -20 0 0 {name=MPCI[1:9] L=2 W=2.2 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 3260 -50 0 1 {name=l500 lab=PTURN_DIN}
+C {lab_pin.sym} 3260 10 0 1 {name=l501 lab=PTURN_GATE}
+C {lab_pin.sym} 3220 -20 0 0 {name=l502 lab=PCT}
+C {lab_pin.sym} 3260 -20 0 1 {name=l503 lab=VDD}
+C {sky130_fd_pr/pfet_01v8.sym} 3500 -20 0 0 {name=MPCC[1:9] L=2 W=2.2 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 3520 -50 0 1 {name=l504 lab=PTURN_OUT}
+C {lab_pin.sym} 3520 10 0 1 {name=l505 lab=PTURN_CO}
+C {lab_pin.sym} 3480 -20 0 0 {name=l506 lab=PCT}
+C {lab_pin.sym} 3520 -20 0 1 {name=l507 lab=VDD}
+T {PCT: 1/20 diode in moderate inversion at 3 x Iref/9} 3760 -110 0 0 0.25 0.25 {}
+T {puts PTURN_DIN 0.15 to 0.17 V below VDD (tt, ss, ff)} 3760 -90 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_01v8.sym} 3800 -20 0 0 {name=MCTR L=20 W=1 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 3820 -50 0 1 {name=l508 lab=VDD}
+C {lab_pin.sym} 3820 10 0 1 {name=l509 lab=PCT}
+C {lab_pin.sym} 3780 -20 0 0 {name=l510 lab=PCT}
+C {lab_pin.sym} 3820 -20 0 1 {name=l511 lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 3800 100 0 0 {name=MCTS[1:3] L=11 W=12 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 3820 70 0 1 {name=l512 lab=PCT}
+C {lab_pin.sym} 3820 130 0 1 {name=l513 lab=VSS}
+C {lab_pin.sym} 3780 100 0 0 {name=l514 lab=NBIAS}
+C {lab_pin.sym} 3820 100 0 1 {name=l515 lab=VSS}
+T {9/2 as MFP; hold NTURN_DIN and NTURN_OUT} 3200 230 0 0 0.25 0.25 {}
+T {0.15 V above VSS on both sides} 3200 250 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8.sym} 3240 320 0 0 {name=MNCI L=2 W=9 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 3260 290 0 1 {name=l516 lab=NTURN_GATE}
+C {lab_pin.sym} 3260 350 0 1 {name=l517 lab=NTURN_DIN}
+C {lab_pin.sym} 3220 320 0 0 {name=l518 lab=NCT}
+C {lab_pin.sym} 3260 320 0 1 {name=l519 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 3500 320 0 0 {name=MNCC L=2 W=9 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 3520 290 0 1 {name=l520 lab=NTURN_CO}
+C {lab_pin.sym} 3520 350 0 1 {name=l521 lab=NTURN_OUT}
+C {lab_pin.sym} 3480 320 0 0 {name=l522 lab=NCT}
+C {lab_pin.sym} 3520 320 0 1 {name=l523 lab=VSS}
+T {NCT: 0.5/20 diode at 18 LP units (0.5/20 is the narrowest} 3760 230 0 0 0.25 0.25 {}
+T {bin whose model loads at ss), 0.15 V above a 9/2 unit} 3760 250 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8.sym} 3800 440 0 0 {name=MNCTR L=20 W=0.5 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 3820 410 0 1 {name=l524 lab=NCT}
+C {lab_pin.sym} 3820 470 0 1 {name=l525 lab=VSS}
+C {lab_pin.sym} 3780 440 0 0 {name=l526 lab=NCT}
+C {lab_pin.sym} 3820 440 0 1 {name=l527 lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 3800 320 0 0 {name=MNCTS[1:18] L=20 W=4.8 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 3820 290 0 1 {name=l528 lab=VDD}
+C {lab_pin.sym} 3820 350 0 1 {name=l529 lab=NCT}
+C {lab_pin.sym} 3780 320 0 0 {name=l530 lab=PBIAS}
+C {lab_pin.sym} 3820 320 0 1 {name=l531 lab=VDD}
+T {LN cascode in the swapped path: 9/2 at NCAS_FINAL, as MFP, so LN_CAS} 3200 580 0 0 0.25 0.25 {}
+T {sits at FINAL_P in both states (the LN units move 12%/V with drain)} 3200 600 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8.sym} 3240 680 0 0 {name=MCN L=2 W=9 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 3260 650 0 1 {name=l532 lab=PTURN_GATE}
+C {lab_pin.sym} 3260 710 0 1 {name=l533 lab=LN_S}
+C {lab_pin.sym} 3220 680 0 0 {name=l534 lab=NCAS_FINAL}
+C {lab_pin.sym} 3260 680 0 1 {name=l535 lab=VSS}
