@@ -24,29 +24,23 @@ cload_p clk_p 0  2f
 cload_n clk_n 0  2f
 
 * Mirror currents
-* Copies of the bias and mirror, one in the normal state and one swapped,
-* each output fed through a copy of its ring's current switches from a
-* timing node held at mid-swing, so the outputs sit where the rings put
-* them (ring_ports.spice). Their currents are read at the end of the first
-* run, once the start-up has settled, because an operating point can
-* settle on the generator's zero state. The copies equal the core only
-* without mismatch, so this bench runs at the nominal corners and never
-* with samples.
+* A copy of the bias and mirror in the normal state, each output fed
+* through a copy of its ring's current switches from a timing node held at
+* mid-swing, so the outputs sit where the rings put them (ring_ports.spice).
+* Its currents are read at the end of the first run, once the start-up has
+* settled, because an operating point can settle on the generator's zero
+* state. The copy equals the core only without mismatch, so this bench runs
+* at the nominal corners and never with samples.
 .include $ROOT/benches/ring_ports.spice
-xbias_dc    nbias_dc pbias_dc vdd 0 bias
-xnormal_dc  nbias_dc pbias_dc trim4 trim3 trim2 trim1 trim0 0   0 sink_dc source_dc vdd 0 mirror
-xswapped_dc nbias_dc pbias_dc trim4 trim3 trim2 trim1 trim0 vdd 0 sink_sw source_sw vdd 0 mirror
+xbias_dc   nbias_dc pbias_dc vdd 0 bias
+xmirror_dc nbias_dc pbias_dc trim4 trim3 trim2 trim1 trim0 0   0 sink_dc source_dc vdd 0 mirror
 
 xport_p_dc sink_dc   t_sink   vdd 0 ring_p_port
 xport_n_dc source_dc t_source vdd 0 ring_n_port
-xport_p_sw sink_sw   t_sink_sw   vdd 0 ring_p_port
-xport_n_sw source_sw t_source_sw vdd 0 ring_n_port
 vsink      t_sink      0  {vdd - 0.35}
 vsource    t_source    0  0.25
-vsink_sw   t_sink_sw   0  {vdd - 0.35}
-vsource_sw t_source_sw 0  0.25
 
-.save v(clk_p) v(clk_n) i(vsink) i(vsource) i(vsink_sw) i(vsource_sw)
+.save v(clk_p) v(clk_n) i(vsink) i(vsource)
 .csparam supply_level = {vdd}
 
 .control
@@ -74,14 +68,8 @@ foreach state 0 1 2
   if $state = 0
     meas tran irefp find i(vsource) at=1.25m
     meas tran irefn find i(vsink) at=1.25m
-    meas tran irefp_sw find i(vsink_sw) at=1.25m
-    meas tran irefn_sw find i(vsource_sw) at=1.25m
     let x_dc = irefp / (-irefn)
-    let nturn = 100 * (-irefp_sw / irefp - 1)
-    let pturn = 100 * (irefn_sw / (-irefn) - 1)
     echo "x_dc = $&x_dc"
-    echo "nturn_gain_pct = $&nturn"
-    echo "pturn_gain_pct = $&pturn"
   end
   wrdata swap_{$state}.txt clk_p clk_n
   destroy all

@@ -83,10 +83,10 @@ The IP contains the cells listed below. Leaf cells are xschem schematics and the
      - Contents
    * - bias
      - ``xschem/bias.sch``
-     - Self-biased subthreshold generator with its start-up branch. NBIAS and PBIAS come from an NMOS and a PMOS diode in one branch.
+     - Self-biased subthreshold generator with its start-up branch. NBIAS and PBIAS come from an NMOS and a PMOS diode in one branch. The devices whose drains would follow VDD carry cascodes, so the current hardly moves with the supply (livetherm design notes, section 3.1).
    * - mirror
      - ``xschem/mirror.sch``
-     - LN and LP legs with their own cascodes, the five-bit trim, the chopped turnarounds, the steering switches and one final cascode for each ring.
+     - LN and LP legs with their own cascodes, the five-bit trim, the chopped turnarounds, the steering switches and one final cascode for each ring. Each turnaround holds its diode drain and its output drain at the same voltage near its rail, through a cascode pair of its own, so its gain does not depend on where the ring port sits.
    * - ring_p, ring_n
      - ``xschem/ring_p.sch``, ``xschem/ring_n.sch``
      - Two-stage thyristor rings with 22 µm × 22 µm MIM timing capacitors, joined through a set-reset latch.

@@ -64,8 +64,18 @@ Each failure met while the first circuit was built is listed below with its caus
    * - DC sweeps stalled or gave wrong points at slow and fast.
      - Idle turnaround nodes floated, and dumped weights carried only picoamperes.
      - Rail clamps, a driven DUMP node, itl1 and itl2 of 5000 and a 100 TΩ shunt.
-
-Still open in the mirror: leg_shift_pct is 0.139% at slow against the 0.05% target, because the final PMOS cascode's gate bias pins at 0 V at 1.62 V and 0 C. The mirror bench needs about 2 minutes a sample at slow and fast.
+   * - The swap row missed at slow. A/B was 0.236% off x² in the CI run of the first circuit, against ±0.1%.
+     - A ring's current switches run as a follower, so ISRC_N sits near 1.05 V and ISINK_P near 1.07 V, not where the DC benches held them (0.25 V and VDD − 0.5 V). The final PMOS cascode then runs in triode, and in the swapped state the PMOS turnaround's output saw 0.56 V of drain voltage against 0.95 V on its diode at slow, which cost about 0.3% of IREFN. The NMOS units move by about 12%/V with drain voltage in weak inversion, so the 3 mV between FINAL_P and the NMOS diode cost a further 0.03%, and LN's output moved 0.4 V between states behind a cascode of gain 175.
+     - Each turnaround has a cascode pair of its own (MPCI and MPCC on PCT, MNCI and MNCC on NCT) that holds its diode drain and its output drain at one voltage near the rail. MCN holds LN's output at FINAL_P in both states. The DC benches feed the outputs through copies of the rings' switches (``benches/ring_ports.spice``). The swap bench then read −0.023% at slow (``signoff sim signoff/livetherm.toml swap --corner slow``, schematic, before the bias cascodes below).
+   * - The generator's current rose by 27 to 34%/V of supply at every corner.
+     - MCOPY's drain sits one PMOS Vsg below VDD and follows it (26.5%/V at tt), MREF's source-drain voltage follows VDD (2.9%/V), and so does the top of the MREG stack (1.5%/V). Found by holding each drain with an ideal source in a separate deck.
+     - Cascodes MCOPYC (0.5/20 on REG), MREFC (10/1 on COPY) and MREGC (5/4 on REG), and MRD from 1.25/20 to 1.13/20 to bring Iref back to 20 nA. The generator alone then moved by 0.26 to 0.36%/V at tt, ss and ff, at 35 C and at the corner temperature, and the tightest cascode keeps about 0.13 V at ss, 0 C and 1.62 V. Start-up takes 40 to 80 µs longer, from more gate capacitance on COPY and REG.
+   * - A cascode on MCOPY alone still left 4.4 to 5.5%/V.
+     - MREF and the MREG stack still followed VDD.
+     - MREFC and MREGC as above.
+   * - A wider MCOPY cascode (2/20 to 8/20) had not settled after 1.5 ms at ss and 0 C.
+     - Its lower Vgs raised its source and took COPY's headroom.
+     - MCOPYC stays at 0.5/20.
 
 1.2 Controller
 --------------
@@ -115,6 +125,9 @@ Still open in the mirror: leg_shift_pct is 0.139% at slow against the 0.05% targ
    * - The swap bench read x = 36.7 from its DC copy of the bias and mirror at tt.
      - The operating point settled on the generator's zero-current state, which a DC solution allows.
      - The copy's currents are read at the end of the first transient, after its start-up has run.
+   * - The mirror bench's DC sweeps of the swapped state needed gmin stepping at every trim code once the turnarounds had cascodes, and one sample at tt had not finished after 15 minutes.
+     - Each turnaround's diode node now lies between two cascodes, and the sweep restarts Newton at every code.
+     - The mirror bench sweeps the normal state only, which every mirror row reads. The swapped state is judged by the swap row, in the rings. The outputs under test are held at the port voltages of a copy that feeds the rings' switch copies, because switch copies on the outputs under test stall the DC solution.
    * - The first transistor-level sensor run (trapezoidal, chgtol 1e-16) gave CODE = 2 after 24 minutes.
      - The controller netlist missed flip-flop captures on the buffered ring clocks.
      - The sensor bench takes the controller through d_cosim. The power bench keeps the netlist with gear integration, and times out (section 3).

@@ -105,7 +105,7 @@ A second reading of the plan found the cases below. Each was checked with the sh
      - Without cascodes of their own, LP and LN see Vsd near 0.2 V in the normal state and up to 1.35 V when they drive a turnaround. With a 200 V Early voltage IREFP moves 0.58% and IREFN 0.35%, and the search settles 0.11% off.
      - serious
      - A fixed cascode on LN and on LP ahead of the steering switches.
-     - Mirror bench figure leg_shift_pct. Project row swap.
+     - Project row swap.
    * - S4
      - SWAP and CHOP crossed in the livetherm netlist leave three quarters of each conversion in the normal state, and the calibration settles at x = sqrt(t). Every row still passes.
      - serious
