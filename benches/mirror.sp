@@ -9,23 +9,21 @@ xbias    NBIAS PBIAS VDD 0 bias
 xmir     NBIAS PBIAS TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 SWAP CHOP ISINK_P ISRC_N VDD 0 mirror
 
 * Ring inputs
-* Each output is held where its ring puts it. A copy of the mirror at the
-* untrimmed code, normal state, feeds copies of the rings' current switches
-* from timing nodes at mid-swing (ring_ports.spice), and the outputs under
-* test are held at the copy's port voltages, set after the first operating
-* point. Switch copies on the outputs under test would stall the DC
-* solution of the swapped state.
+* Each output is fed through a copy of its ring's current switches from a
+* timing node held at mid-swing, so it sits where the ring puts it
+* (ring_ports.spice).
 .include $ROOT/benches/ring_ports.spice
-xcopy    NBIAS PBIAS VDD 0 0 0 0 0 0 COPY_P COPY_N VDD 0 mirror
-xport_p  COPY_P   T_P  VDD 0 ring_p_port
-xport_n  COPY_N   T_N  VDD 0 ring_n_port
-vtp      T_P      0  {vdd-0.35}
-vtn      T_N      0  0.25
-vsink    ISINK_P  0  {vdd-0.7}
-vsrc     ISRC_N   0  1.0
+xport_p  ISINK_P  T_P  VDD 0 ring_p_port
+xport_n  ISRC_N   T_N  VDD 0 ring_n_port
+vsink    T_P      0  {vdd-0.35}
+vsrc     T_N      0  0.25
 
-* Trim code from one swept source
-vcode    CODE     0  16
+* Trim code staircase
+* A DC sweep over the codes needs gmin stepping at every code once the
+* idle turnarounds run, so the codes are stepped in one transient instead,
+* each held for 50 us after a 1500 us start-up, and read at the end of its
+* step.
+bcode    CODE     0  V = min(31, max(0, floor((time - 1500u)/50u)))
 b4       DRV4     0  V = {vdd}*floor((V(CODE)+0.5)/16)
 b3       DRV3     0  V = {vdd}*(floor((V(CODE)+0.5)/8) - 2*floor((V(CODE)+0.5)/16))
 b2       DRV2     0  V = {vdd}*(floor((V(CODE)+0.5)/4) - 2*floor((V(CODE)+0.5)/8))
@@ -41,11 +39,6 @@ r0       DRV0     TRIM0  1k
 rswap    DRVS     SWAP   1k
 rchop    DRVC     CHOP   1k
 
-* Raise the iteration limits so that every point converges by Newton, because
-* points that fell back to gmin stepping landed on wrong operating points. The
-* 100 Tohm shunt (10 fA/V) settles nodes that carry only picoamperes.
-.option klu itl1=5000 itl2=5000 rshunt=1e14
-
 .control
 set num_threads=1
 
@@ -54,20 +47,15 @@ let ipn    = vector(32)
 let inn    = vector(32)
 let mono   = 1
 
-op
-let vport = v(COPY_P)
-alter vsink dc = vport
-let vport = v(COPY_N)
-alter vsrc dc = vport
-echo "port_p_v = $&v(COPY_P)"
-echo "port_n_v = $&v(COPY_N)"
-
-* Normal state
-dc vcode 0 31 1
+option method=gear reltol=1e-5 abstol=1e-15 gmin=1e-15
+tran 0.5u 3.1m 0 2u uic
 let k = 0
 while k < 32
-  let ipn[k] = i(vsrc)[k]
-  let inn[k] = -i(vsink)[k]
+  let sample = 1500e-6 + (k + 1)*50e-6 - 1e-6
+  meas tran isource find i(vsrc) at=$&sample
+  meas tran isink find i(vsink) at=$&sample
+  let ipn[k] = isource
+  let inn[k] = -isink
   let k = k + 1
 end
 

@@ -67,6 +67,12 @@ Each failure met while the first circuit was built is listed below with its caus
    * - The swap row missed at slow. A/B was 0.236% off x² in the CI run of the first circuit, against ±0.1%.
      - A ring's current switches run as a follower, so ISRC_N sits near 1.05 V and ISINK_P near 1.07 V, not where the DC benches held them (0.25 V and VDD − 0.5 V). The final PMOS cascode then runs in triode, and in the swapped state the PMOS turnaround's output saw 0.56 V of drain voltage against 0.95 V on its diode at slow, which cost about 0.3% of IREFN. The NMOS units move by about 12%/V with drain voltage in weak inversion, so the 3 mV between FINAL_P and the NMOS diode cost a further 0.03%, and LN's output moved 0.4 V between states behind a cascode of gain 175.
      - Each turnaround has a cascode pair of its own (MPCI and MPCC on PCT, MNCI and MNCC on NCT) that holds its diode drain and its output drain at one voltage near the rail. MCN holds LN's output at FINAL_P in both states. The DC benches feed the outputs through copies of the rings' switches (``benches/ring_ports.spice``). The swap bench then read −0.023% at slow (``signoff sim signoff/livetherm.toml swap --corner slow``, schematic, before the bias cascodes below).
+   * - The sensor bench's window ratio read about 9.5% under R at tt (1.550 at 35 C, against 1.712 from the linearity bench), although CODE matched the edge times.
+     - The idle turnarounds were parked at the rails. When SWAP rose, the PMOS turnaround's gate, with about 4 pF of gate capacitance, slewed from VDD to 0.91 V on IREFN alone, so ring N had no current for about 190 µs and lost about 2.7 periods in every conversion. Ring P lost about 12 µs to the NMOS gate in the same way.
+     - Keep-alive copies of the leg currents (MKN, 9 LN units, and MKP, 9 LP units, each cascoded and steered to a rail while swapped) hold the idle turnarounds' gates at their operating point. The idle outputs run into copies of the final paths (MFND with a copy of the ring_n switches, MFPD), so no node slews when SWAP rises. The parking clamps MNCO and MPCO are gone.
+   * - With plain keep-alive switches, both rings ran up to 4% slow for about 300 µs after SWAP rose.
+     - Opening a keep-alive switch let its units' drains fall to the rail, and their gate-drain capacitance kicked NBIAS and PBIAS, which carry about 60 pF each and recover with a time constant near 100 µs.
+     - The keep-alive units carry cascodes (MKNC, MKPC) and their current is steered to a rail (MKND, MKPD) rather than switched off.
    * - The generator's current rose by 27 to 34%/V of supply at every corner.
      - MCOPY's drain sits one PMOS Vsg below VDD and follows it (26.5%/V at tt), MREF's source-drain voltage follows VDD (2.9%/V), and so does the top of the MREG stack (1.5%/V). Found by holding each drain with an ideal source in a separate deck.
      - Cascodes MCOPYC (0.5/20 on REG), MREFC (10/1 on COPY) and MREGC (5/4 on REG), and MRD from 1.25/20 to 1.13/20 to bring Iref back to 20 nA. The generator alone then moved by 0.26 to 0.36%/V at tt, ss and ff, at 35 C and at the corner temperature, and the tightest cascode keeps about 0.13 V at ss, 0 C and 1.62 V. Start-up takes 40 to 80 µs longer, from more gate capacitance on COPY and REG.
@@ -125,9 +131,9 @@ Each failure met while the first circuit was built is listed below with its caus
    * - The swap bench read x = 36.7 from its DC copy of the bias and mirror at tt.
      - The operating point settled on the generator's zero-current state, which a DC solution allows.
      - The copy's currents are read at the end of the first transient, after its start-up has run.
-   * - The mirror bench's DC sweeps of the swapped state needed gmin stepping at every trim code once the turnarounds had cascodes, and one sample at tt had not finished after 15 minutes.
-     - Each turnaround's diode node now lies between two cascodes, and the sweep restarts Newton at every code.
-     - The mirror bench sweeps the normal state only, which every mirror row reads. The swapped state is judged by the swap row, in the rings. The outputs under test are held at the port voltages of a copy that feeds the rings' switch copies, because switch copies on the outputs under test stall the DC solution.
+   * - The mirror bench's DC sweeps needed gmin stepping at every trim code once the turnarounds had cascodes (swapped state) and again once the idle turnarounds were kept biased (normal state). One sample at tt had not finished after 11 minutes.
+     - Each turnaround's diode node lies between two cascodes, and the trim decoder's steps restart Newton at every code.
+     - The bench steps the codes in one transient, each held for 50 µs after a 1500 µs start-up and read at the end of its step, with the outputs fed through copies of the rings' switches. Holding each step for 100 µs instead moved the figures by at most 0.006% at tt. The bench covers the normal state, which every mirror row reads, and the swapped state is judged by the swap row in the rings.
    * - The first transistor-level sensor run (trapezoidal, chgtol 1e-16) gave CODE = 2 after 24 minutes.
      - The controller netlist missed flip-flop captures on the buffered ring clocks.
      - The sensor bench takes the controller through d_cosim. The power bench keeps the netlist with gear integration, and times out (section 3).
@@ -152,10 +158,14 @@ The settings that the benches share are given in the following table, with the r
      - gear
      - reltol 3e-5, step cap 0.2 µs, gmin 1e-15
      - Eight temperatures in one run must fit the CI time. Single periods scatter by about 0.1%, so the bow it prints is less exact than the 0.45 C of a reltol 1e-5 run.
-   * - sensor
+   * - sensor, steering
      - gear
      - reltol 1e-4, step cap 1 µs
      - The count is judged to one LSB, and d_cosim needs few rejected steps.
+   * - mirror
+     - gear
+     - reltol 1e-5, abstol 1e-15 A, step cap 2 µs, gmin 1e-15
+     - Currents of 20 nA to about 1e-5, so that a trim step of 0.23% is resolved to a few percent.
    * - power
      - trapezoidal
      - reltol 1e-4, chgtol 1e-16, step cap 5 µs

@@ -109,8 +109,8 @@ A second reading of the plan found the cases below. Each was checked with the sh
    * - S4
      - SWAP and CHOP crossed in the livetherm netlist leave three quarters of each conversion in the normal state, and the calibration settles at x = sqrt(t). Every row still passes.
      - serious
-     - A sensor-bench check, with a fixed mismatch seed, that the edge-time period ratio in each part of the window matches the mirror's currents in that state.
-     - Still open and listed in ``signoff/pending``.
+     - The steering bench runs the livetherm netlist as built, with the controller's RTL in d_cosim and TRIM held at code 0 in place of a mismatch seed, so IREFP sits 3.7% below IREFN and the swapped half reads a period ratio about 7.8% higher. The ratio in each quarter of the window, from edge times, shows the state it ran in.
+     - Project rows steering_step and steering_spread, and the planted fault that crosses SWAP and CHOP at the core (``tests/faults/livetherm_swap_chop_crossed.patch``).
    * - S5
      - LENGTH 10 shortens each calibration count to 128 periods, so a trim step is 1.2 counts and the search residual reaches 0.3%.
      - serious

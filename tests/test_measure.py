@@ -234,3 +234,52 @@ def test_nominal_line_reads_35_c_at_its_own_ratio():
     assert line.temperature(line.RATIO_AT_35C) == pytest.approx(35.0)
     # The ratio falls with temperature, so a higher ratio reads colder.
     assert line.temperature(line.RATIO_AT_35C + 10 * abs(line.SLOPE_PER_K)) == pytest.approx(25.0)
+
+
+def quarter_edges(slow_periods, fast_periods, per_part=4):
+    """Slow and fast edges with a given period in each quarter."""
+    slow = [0.0]
+    fast = [0.0]
+    for slow_period, fast_period in zip(slow_periods, fast_periods):
+        part_end = slow[-1] + per_part * slow_period
+        slow += [slow[-1] + slow_period * (k + 1) for k in range(per_part)]
+        while fast[-1] + fast_period <= part_end + 1e-12:
+            fast.append(fast[-1] + fast_period)
+        fast[-1] = part_end
+    return np.array(slow), np.array(fast)
+
+
+def test_part_ratios_read_each_quarter():
+    slow, fast = quarter_edges([100, 100, 100, 100], [50, 50, 25, 20])
+    ratios = measure.part_ratios(slow, fast, slow[0], slow[-1], 4)
+    assert ratios == pytest.approx([2.0, 2.0, 4.0, 5.0])
+
+
+def test_part_ratios_fail_on_an_uneven_split_or_a_window_off_the_edges():
+    slow, fast = quarter_edges([100, 100, 100, 100], [50, 50, 50, 50])
+    with pytest.raises(measure.MeasureError):
+        measure.part_ratios(slow, fast, slow[0], slow[-1], 3)
+    with pytest.raises(measure.MeasureError):
+        measure.part_ratios(slow, fast, slow[0] + 1, slow[-1], 4)
+
+
+def test_steering_step_and_spread():
+    step, spread = measure.steering_figures([1.0, 1.0, 1.08, 1.08])
+    assert step == pytest.approx(8.0)
+    assert spread == pytest.approx(0.0)
+
+
+def test_steering_spread_takes_the_larger_change_in_either_half():
+    _, spread = measure.steering_figures([1.0, 1.02, 1.08, 1.08])
+    assert spread == pytest.approx(2.0)
+    _, spread = measure.steering_figures([1.0, 1.0, 1.0, 1.08])
+    assert spread == pytest.approx(8.0)
+    step, _ = measure.steering_figures([1.08, 1.08, 1.0, 1.0])
+    assert step < 0
+
+
+def test_steering_fails_without_four_quarters():
+    with pytest.raises(measure.MeasureError):
+        measure.steering_figures([1.0, 1.0, 1.08])
+    with pytest.raises(measure.MeasureError):
+        measure.steering_figures([1.0, 0.0, 1.08, 1.08])

@@ -72,6 +72,44 @@ def count_reference(fast_edges, start, end):
     return (end - start) / mean_period(inside)
 
 
+def part_ratios(slow_edges, fast_edges, start, end, parts):
+    """Period ratio T_slow/T_fast in each of equal parts of a count window.
+
+    The window runs from slow edge start to slow edge end, and each part
+    spans the same number of slow periods.
+    """
+    slow_edges = np.asarray(slow_edges, dtype=float)
+    fast_edges = np.asarray(fast_edges, dtype=float)
+    first = np.nonzero(slow_edges == start)[0]
+    last = np.nonzero(slow_edges == end)[0]
+    if first.size != 1 or last.size != 1:
+        raise MeasureError("the window must start and end on slow edges")
+    periods = last[0] - first[0]
+    if parts < 1 or periods < parts or periods % parts:
+        raise MeasureError(f"{periods} slow periods do not split into {parts} parts")
+
+    ratios = []
+    step = periods // parts
+    for part in range(parts):
+        edges = slow_edges[first[0] + part * step:first[0] + (part + 1) * step + 1]
+        inside = fast_edges[(fast_edges >= edges[0]) & (fast_edges <= edges[-1])]
+        ratios.append(mean_period(edges) / mean_period(inside))
+    return ratios
+
+
+def steering_figures(ratios):
+    """Swapped-half step and the larger quarter-to-quarter change, in %.
+
+    ratios holds the four quarter ratios of one window, normal state first.
+    """
+    if len(ratios) != 4 or min(ratios) <= 0:
+        raise MeasureError("steering needs four positive quarter ratios")
+    q1, q2, q3, q4 = ratios
+    step = 100 * ((q3 + q4) / (q1 + q2) - 1)
+    spread = 100 * max(abs(q2 / q1 - 1), abs(q4 / q3 - 1))
+    return step, spread
+
+
 def read_code(time, bits, at, level):
     """Word on the bit waveforms, most significant first, at one time."""
     if not bits:
