@@ -86,7 +86,7 @@ The IP contains the cells listed below. Leaf cells are xschem schematics and the
      - Self-biased subthreshold generator with its start-up branch. NBIAS and PBIAS come from an NMOS and a PMOS diode in one branch. The devices whose drains would follow VDD carry cascodes, so the current hardly moves with the supply (livetherm design notes, section 3.1).
    * - mirror
      - ``xschem/mirror.sch``
-     - LN and LP legs with their own cascodes, the five-bit trim, the chopped turnarounds, the steering switches and one final cascode for each ring. Each turnaround holds its diode drain and its output drain at the same voltage near its rail, through a cascode pair of its own, so its gain does not depend on where the ring port sits.
+     - LN and LP legs with their own cascodes, the five-bit trim, the chopped turnarounds, the steering switches and one final cascode for each ring. Each turnaround holds its diode drain and its output drain at the same voltage near its rail, through a cascode pair of its own, so its gain does not depend on where the ring port sits. The idle turnarounds run on copies of the leg currents, so the rings see no gap in their currents when SWAP rises.
    * - ring_p, ring_n
      - ``xschem/ring_p.sch``, ``xschem/ring_n.sch``
      - Two-stage thyristor rings with 22 µm × 22 µm MIM timing capacitors, joined through a set-reset latch.
@@ -106,7 +106,7 @@ The IP contains the cells listed below. Leaf cells are xschem schematics and the
 5 Results
 =========
 
-The measured figures, each with the run that made it, are in the results table of the README. Figure 1 shows the period ratio at typical over temperature with the nominal line, and the residual about that line in kelvin. It comes from the schematic linearity run at tt, and the plot is made by ``doc/plots/ratio_vs_temperature.py`` (matplotlib).
+The measured figures, each with the run that made it, are in the results table of the README. Figure 1 shows the period ratio at typical over temperature with the nominal line, and the residual about that line in kelvin. It comes from the schematic linearity run at tt of the first circuit, before the bias and mirror changes of this release, and the plot is made by ``doc/plots/ratio_vs_temperature.py`` (matplotlib).
 
 .. figure:: plots/ratio_vs_temperature.png
 

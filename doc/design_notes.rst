@@ -183,12 +183,19 @@ The row allows ±2 C/V at 35 C over 1.62 to 1.98 V. Attempt 1 (this first circui
 
 The CI run of this circuit gave 9.9, 7.3 and 13.0 C/V at tt, slow and fast (schematic, `signoff run signoff/livetherm.toml`).
 
-3.2 Nonlinearity at the slow corner
+Attempt 2 cascoded the generator's three drains that followed VDD (section 1.4), which brought its current from 27 to 34%/V down to 0.26 to 0.36%/V. With the mirror of this release, `signoff sim signoff/livetherm.toml supply --corner tt`, `--corner slow` and `--corner fast` (schematic) gave +0.64, +0.06 and +3.53 C/V. The row is met at tt and slow and still missed at fast, where R falls from 1.7502 to 1.7489 between 1.8 and 1.98 V while it moves by only 0.03% between 1.62 and 1.8 V. The cause at fast is not found yet. The next attempt must split that step between ring P, ring N and the mirror legs at ff, 70 C and 1.98 V.
+
+3.2 Swap row at the slow corner
+-------------------------------
+
+Attempt 1 (turnaround cascodes, section 1.4) brought the row from 0.236% to −0.023% at slow (`signoff sim signoff/livetherm.toml swap --corner slow`, schematic). Attempt 2 added the keep-alive paths and the generator's cascodes, and the same command then read +0.243%. The steady ring periods at the end of the two runs agree to about 0.02% in both states (T_N 76.16 µs normal and 75.97 µs swapped), but the start-up now settles more slowly, and T_N still drifts by up to 0.7% after 0.6 ms, where the bench starts to read. The next attempt must read the periods later (for example after 0.9 ms of a 1.6 ms run), at the cost of about a quarter more run time in the supply, swap and linearity benches.
+
+3.3 Nonlinearity at the slow corner
 -----------------------------------
 
 The linearity bench in sign-off runs at reltol 3e-5 with a 0.2 µs step cap so that eight temperatures fit the CI time. At tt the CI run printed 0.85 C against 0.45 C from the reltol 1e-5 run, and at slow it printed 145 C with a positive slope, which is the signature of glitching ring periods and not of the rings. The row stays pending for the extracted rings in any case. The next attempt must bring the settled start of the bench earlier, so that reltol 1e-5 fits the time.
 
-3.3 Power
+3.4 Power
 ---------
 
 The power row needs the controller as its synthesised netlist of 2348 transistors. One LENGTH 4 conversion (about 2.3 ms of simulated time) needs more than 30 minutes of CPU with gear integration, and the run times out before it prints a figure (`signoff sim signoff/livetherm.toml power --corner tt`). With trapezoidal integration a whole-sensor run finished in 24 minutes but the controller miscounted, so its power would not describe a working circuit. The controller alone drew 9.9 nA (17.9 nW) over a conversion at tt with ideal clocks, in a separate run of its netlist with 50 ps clock edges, against a budget of about 40 nA.
