@@ -188,12 +188,12 @@ Attempt 2 cascoded the generator's three drains that followed VDD (section 1.4),
 3.2 Swap row at the slow corner
 -------------------------------
 
-Attempt 1 (turnaround cascodes, section 1.4) brought the row from 0.236% to −0.023% at slow (`signoff sim signoff/livetherm.toml swap --corner slow`, schematic). Attempt 2 added the keep-alive paths and the generator's cascodes, and the same command then read +0.243%. The steady ring periods at the end of the two runs agree to about 0.02% in both states (T_N 76.16 µs normal and 75.97 µs swapped), but the start-up now settles more slowly, and T_N still drifts by up to 0.7% after 0.6 ms, where the bench starts to read. The next attempt must read the periods later (for example after 0.9 ms of a 1.6 ms run), at the cost of about a quarter more run time in the supply, swap and linearity benches.
+Attempt 1 (turnaround cascodes, section 1.4) brought the row from 0.236% to −0.023% at slow (`signoff sim signoff/livetherm.toml swap --corner slow`, schematic). Attempt 2 added the keep-alive paths and the generator's cascodes, and the same command then read +0.243%. The steady ring periods at the end of the two runs agree to about 0.02% in both states (T_N 76.16 µs normal and 75.97 µs swapped), but the start-up now settles more slowly, and T_N still drifts by up to 0.7% after 0.6 ms, where the bench starts to read. In the clean-clone CI run of this release (`signoff run signoff/livetherm.toml`) the swap runs at tt and fast did not finish within the 30-minute bench limit, because three start-ups of 1.3 ms each with a DC copy of the bias and mirror now take 36 to 45 minutes. The next attempt must read the periods later and fit the time, for example with one run that settles once and steps SWAP and CHOP through the three states.
 
 3.3 Nonlinearity at the slow corner
 -----------------------------------
 
-The linearity bench in sign-off runs at reltol 3e-5 with a 0.2 µs step cap so that eight temperatures fit the CI time. At tt the CI run printed 0.85 C against 0.45 C from the reltol 1e-5 run, and at slow it printed 145 C with a positive slope, which is the signature of glitching ring periods and not of the rings. The row stays pending for the extracted rings in any case. The next attempt must bring the settled start of the bench earlier, so that reltol 1e-5 fits the time.
+The linearity bench in sign-off runs at reltol 3e-5 with a 0.2 µs step cap so that eight temperatures fit the CI time. At tt the CI run printed 0.85 C against 0.45 C from the reltol 1e-5 run, and at slow it printed 145 C with a positive slope, which is the signature of glitching ring periods and not of the rings. The row stays pending for the extracted rings in any case. The next attempt must bring the settled start of the bench earlier, so that reltol 1e-5 fits the time. In the clean-clone CI run of this release the schematic item read 4.4 C at tt (one early ring N edge at 60 C) and 38.7 C at slow, and the run at fast did not finish within the 30-minute bench limit.
 
 3.4 Power
 ---------

@@ -33,7 +33,7 @@ The figures below come from schematic simulations at the typical corner (tt, 1.8
 | startup_rings | at most 1000 µs | 103 µs | schematic | same run |
 | power | at most 1.5 µW | no figure: the run with the controller netlist needs over 30 min of CPU and timed out | schematic | `make power` (`signoff sim benches/power.toml power --corner tt`) |
 | leakage (project row, fast) | ±0.02% | +0.0041% | schematic | `signoff sim signoff/livetherm.toml leakage --corner fast` |
-| swap (project row) | ±0.1% | +0.243% at slow (not met, periods read before the rings have settled), −0.023% at slow in the settled run before the turnarounds were kept biased | schematic | `signoff sim signoff/livetherm.toml swap --corner slow` |
+| swap (project row) | ±0.1% | +0.243% at slow (not met, periods read before the rings have settled; tt and fast did not finish within the 30-minute bench limit), −0.023% at slow in the settled run before the turnarounds were kept biased | schematic | `signoff sim signoff/livetherm.toml swap --corner slow` |
 | steering_step (project row) | at least +4% | +7.74% | schematic | `signoff sim signoff/livetherm.toml steering --corner tt` |
 | steering_spread (project row) | at most 1% | 0.27% | schematic | same run |
 
