@@ -17,6 +17,7 @@ all: netlist ctrl cosim
 
 include mk/ctrl.mk
 include mk/cosim.mk
+include mk/layout.mk
 
 # ----------------------------------------------------------------------------
 # Leaf cells

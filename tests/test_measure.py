@@ -283,3 +283,47 @@ def test_steering_fails_without_four_quarters():
         measure.steering_figures([1.0, 1.0, 1.08])
     with pytest.raises(measure.MeasureError):
         measure.steering_figures([1.0, 0.0, 1.08, 1.08])
+
+
+# Edge faults and drift
+
+def test_clean_square_wave_has_no_edge_faults():
+    time, value = square(10e-6, 100e-6, phase=2e-6)
+    rise = measure.crossings(time, value, 0.9, "rise")
+    fall = measure.crossings(time, value, 0.9, "fall")
+    assert measure.edge_faults(rise, fall) == 0
+
+
+def test_split_period_counts_as_an_edge_fault():
+    rise = np.array([10, 20, 23, 30, 40, 50]) * 1e-6
+    fall = rise + 2e-6
+    assert measure.edge_faults(rise, fall) == 1
+
+
+def test_runt_pulse_counts_as_an_edge_fault():
+    rise = np.array([10, 20, 30, 40]) * 1e-6
+    fall = np.array([15, 25, 35, 45]) * 1e-6
+    assert measure.edge_faults(rise, fall) == 0
+    runt_rise = np.append(rise, 32e-6)
+    runt_fall = np.append(fall, 32.05e-6)
+    assert measure.edge_faults(runt_rise, runt_fall) >= 1
+    assert measure.edge_faults(runt_rise, runt_fall, shortest_pulse=10e-9) == 1
+
+
+def test_edge_faults_need_edges():
+    with pytest.raises(MeasureError):
+        measure.edge_faults([1e-6, 2e-6], [1.5e-6])
+
+
+def test_drift_has_the_sign_of_the_period_change():
+    slowing = np.cumsum(np.concatenate(([0.0], np.linspace(10e-6, 10.2e-6, 11))))
+    speeding = np.cumsum(np.concatenate(([0.0], np.linspace(10.2e-6, 10e-6, 11))))
+    assert measure.drift_pct(slowing, 0, 1) == pytest.approx(2.0, rel=1e-3)
+    assert measure.drift_pct(speeding, 0, 1) == pytest.approx(-1.961, rel=1e-3)
+
+
+def test_drift_reads_only_inside_the_window():
+    edges = np.array([0, 5, 15, 25, 35, 45]) * 1e-6
+    assert measure.drift_pct(edges, 4e-6, 50e-6) == pytest.approx(0.0, abs=1e-9)
+    with pytest.raises(MeasureError):
+        measure.drift_pct(edges, 40e-6, 50e-6)

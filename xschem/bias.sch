@@ -10,7 +10,7 @@ C {opin.sym} -300 -360 0 0 {name=p2 lab=PBIAS}
 C {iopin.sym} -300 -320 0 0 {name=p3 lab=VDD}
 C {iopin.sym} -300 -280 0 0 {name=p4 lab=VSS}
 T {PMOS diode: 27 LP units, 2590 um2 for matching} -60 -470 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 -400 0 0 {name=MPD[1:27] L=20 W=4.8 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8.sym} 0 -400 0 0 {name=MPD L=20 W=4.8 nf=1 mult=27
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
@@ -28,7 +28,7 @@ C {lab_pin.sym} 20 -30 0 1 {name=l6 lab=reg[1:3],NBIAS}
 C {lab_pin.sym} -20 -60 0 0 {name=l7 lab=REG}
 C {lab_pin.sym} 20 -60 0 1 {name=l8 lab=VSS}
 T {NMOS diode: 9 LN units, 1190 um2 for matching} -60 40 0 0 0.3 0.3 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 110 0 0 {name=MND[1:9] L=11 W=12 nf=1 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 0 110 0 0 {name=MND L=11 W=12 nf=1 mult=9
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}

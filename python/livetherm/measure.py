@@ -215,6 +215,38 @@ def steady_period(edges, after, least=3):
     return mean_period(kept)
 
 
+def edge_faults(rises, falls, shortest_pulse=100e-9):
+    """Count of false edges on one clock: close pairs and runt pulses.
+
+    A rising edge that follows the previous one by less than half the median
+    period counts once, and so does a high or low pulse shorter than
+    shortest_pulse. A count over such an edge is wrong by one.
+    """
+    rises = np.sort(np.asarray(rises, dtype=float))
+    falls = np.sort(np.asarray(falls, dtype=float))
+    if rises.size < 3:
+        raise MeasureError("edge faults need three rising edges")
+    gaps = np.diff(rises)
+    close = int(np.count_nonzero(gaps < 0.5 * np.median(gaps)))
+
+    edges = np.concatenate((rises, falls))
+    kinds = np.concatenate((np.ones(rises.size), -np.ones(falls.size)))
+    order = np.argsort(edges, kind="stable")
+    edges, kinds = edges[order], kinds[order]
+    runts = int(np.count_nonzero((np.diff(edges) < shortest_pulse) & (kinds[1:] != kinds[:-1])))
+    return close + runts
+
+
+def drift_pct(edges, start, end):
+    """Change of the period across a window, last period over first, in percent."""
+    edges = np.asarray(edges, dtype=float)
+    inside = edges[(edges >= start) & (edges <= end)]
+    if inside.size < 3:
+        raise MeasureError("drift needs two periods inside the window")
+    periods = np.diff(inside)
+    return float(100 * (periods[-1] / periods[0] - 1))
+
+
 # ----------------------------------------------------------------------------
 # Start-up
 # ----------------------------------------------------------------------------
