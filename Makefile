@@ -3,6 +3,7 @@
 # ============================================================================
 
 PDK_ROOT ?= /opt/pdk
+SHELL    := /bin/bash
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 CELLS    := bias mirror ring_p ring_n buffer
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
@@ -41,8 +42,16 @@ check: all test check-rtl signoff
 test:
 	python3 -m pytest -q tests
 
+# Every configuration in signoff/, each timed. A verdict of FAIL or ERROR
+# stops the loop with signoff's exit code.
+SIGNOFF_CONFIGS := signoff/livetherm.toml $(filter-out signoff/livetherm.toml %.limits.toml,$(wildcard signoff/*.toml))
+
 signoff:
-	signoff run signoff/livetherm.toml
+	@for config in $(SIGNOFF_CONFIGS); do \
+	  echo "== signoff run $$config =="; \
+	  TIMEFORMAT="signoff run $$config: %0R s wall, %0U s user, %0S s system"; \
+	  time signoff run $$config || exit $$?; \
+	done
 
 # Power with the controller netlist as transistors
 # Over 30 minutes of CPU for one conversion, so it stays out of sign-off.

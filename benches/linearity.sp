@@ -23,16 +23,20 @@ cload_n clk_n 0  2f
 
 .save v(clk_p) v(clk_n)
 
+* A temperature cannot change inside a transient, so each one starts from
+* 0 V. abstol sits under the currents that charge the raw nodes, or single
+* periods come out up to 1% short without a step cap.
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-option method=gear reltol=3e-5 gmin=1e-15
+option method=gear reltol=1e-5 abstol=1e-15 gmin=1e-15
 foreach t 0 10 20 30 40 50 60 70
   option temp=$t
-  tran 0.2u 1.3m 0 0.2u uic
+  tran 1u 1300u 0 uic
   wrdata linearity_{$t}.txt clk_p clk_n
   destroy all
 end
+rusage totaltime
 .endc
 .end

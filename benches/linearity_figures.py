@@ -10,7 +10,10 @@ import sys
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent / "python"))
 
 from livetherm import measure, waves  # noqa: E402
-from livetherm.bench import SETTLED, emit, fail, ring_ratio  # noqa: E402
+from livetherm.bench import Rings, emit, fail, run_folder  # noqa: E402
+
+# Every temperature starts from 0 V, and its periods are read from here on.
+FIRST_READ = 900e-6
 
 
 def main():
@@ -20,7 +23,12 @@ def main():
     level = float(os.environ["SIGNOFF_VDD"]) / 2
 
     try:
-        ratios = [ring_ratio(f"linearity_{temp:g}.txt", level, SETTLED)[2] for temp in temps]
+        ratios, drifts, faults = [], [], 0
+        for temp in temps:
+            rings = Rings(run_folder() / f"linearity_{temp:g}.txt", level)
+            ratios.append(rings.ratio(FIRST_READ, rings.end))
+            drifts.append(max(abs(value) for value in rings.drift(FIRST_READ, rings.end)))
+            faults += rings.edge_faults(FIRST_READ)
         slope, intercept = measure.line_fit(temps, ratios)
         bow = measure.nonlinearity_c(temps, ratios)
     except (measure.MeasureError, waves.WaveError) as error:
@@ -31,6 +39,8 @@ def main():
     emit("nonlinearity_c", bow)
     emit("slope_per_k", slope)
     emit("sensitivity_pct_per_k", 100 * slope / (slope * 35 + intercept))
+    emit("drift_pct", max(drifts))
+    emit("edge_faults", faults)
 
 
 if __name__ == "__main__":

@@ -67,10 +67,19 @@ let step       = 100*(x[31] - x[0])/31
 let low        = 100*(x[0]/x[16] - 1)
 let high       = 100*(x[31]/x[16] - 1)
 let iref       = 1e9*inn[16]
+let largest  = step
+let smallest = step
 let k = 1
 while k < 32
   if x[k] <= x[k-1]
     let mono = 0
+  end
+  let single = 100*(x[k] - x[k-1])
+  if single > largest
+    let largest = single
+  end
+  if single < smallest
+    let smallest = single
   end
   let k = k + 1
 end
@@ -81,5 +90,7 @@ echo "trim_low_pct = $&low"
 echo "trim_high_pct = $&high"
 echo "iref_na = $&iref"
 echo "monotonic = $&mono"
+echo "largest_step_pct = $&largest"
+echo "smallest_step_pct = $&smallest"
 .endc
 .end

@@ -12,8 +12,10 @@
 .model livetherm_ctrl_rtl d_cosim simulation="ivlng" delay=100p sim_args=["$ROOT/build/ctrl/livetherm_ctrl_cosim.vvp"]
 
 * Supply and reset
+* Reset is held until the generator has settled to about 0.03% (1 ms at
+* tt, 1.2 ms at slow), so the conversion window reads settled periods.
 vdd     vdd       0  pwl(0 0 10u {vdd})
-vrst    rst_drive 0  pwl(0 0 300u 0 301u {vdd})
+vrst    rst_drive 0  pwl(0 0 1200u 0 1201u {vdd})
 rrst    rst_drive rst_n  1k
 
 * LENGTH = 4
@@ -64,9 +66,9 @@ cmark   done_late 0  0.1p
 
 .control
 set num_threads=1
-option reltol=1e-4 method=gear
+option reltol=1e-4 abstol=1e-15 method=gear
 stop when v(done_late) > 0.8
-tran 1u 30m 0 1u uic
+tran 1u 30m 0 uic
 set wr_singlescale
 set wr_vecnames
 wrdata sensor.txt clk_p clk_n swap done code15 code14 code13 code12 code11 code10 code9 code8 code7 code6 code5 code4 code3 code2 code1 code0

@@ -7,10 +7,15 @@ import os
 import pathlib
 import sys
 
+import numpy as np
+
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent / "python"))
 
 from livetherm import measure, waves  # noqa: E402
-from livetherm.bench import emit, fail, run_folder  # noqa: E402
+from livetherm.bench import Rings, emit, fail, run_folder  # noqa: E402
+
+# Reset rises here in the deck, and edges are checked from then on.
+RESET_RELEASE = 1200e-6
 
 BITS = [f"code{bit}" for bit in range(15, -1, -1)]
 
@@ -37,6 +42,15 @@ def main():
         reference = measure.count_reference(fast, start, end)
         code = measure.read_code(time, [wave[bit] for bit in BITS], time[-1], level)
         inside = fast[(fast >= start) & (fast <= end)]
+
+        # Drift over the normal half of the window, its first quarter against its second
+        quarter = slow[np.searchsorted(slow, start) + periods // 4]
+        half = slow[np.searchsorted(slow, start) + periods // 2]
+        drift = max(abs(100 * (measure.span_period(edges, quarter, half)
+                               / measure.span_period(edges, start, quarter) - 1))
+                    for edges in (slow, fast))
+
+        faults = Rings(run_folder() / "sensor.txt", level).edge_faults(RESET_RELEASE)
     except (measure.MeasureError, waves.WaveError) as error:
         fail(str(error))
 
@@ -46,6 +60,8 @@ def main():
     emit("ratio", reference / periods)
     emit("t_p_us", (end - start) / periods * 1e6)
     emit("t_n_us", measure.mean_period(inside) * 1e6)
+    emit("drift_pct", drift)
+    emit("edge_faults", faults)
 
 
 if __name__ == "__main__":

@@ -24,7 +24,8 @@ cload_n clk_n 0  2f
 
 .control
 set num_threads=1
-tran 0.1u 1.5m uic
+option method=gear reltol=1e-5 abstol=1e-15 gmin=1e-15
+tran 1u 1500u 0 uic
 let ibias = @m.xcore.xbias.xmcopy.msky130_fd_pr__nfet_01v8[id]
 set wr_singlescale
 set wr_vecnames

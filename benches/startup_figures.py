@@ -10,7 +10,7 @@ import sys
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent / "python"))
 
 from livetherm import measure, waves  # noqa: E402
-from livetherm.bench import emit, fail, run_folder  # noqa: E402
+from livetherm.bench import Rings, emit, fail, run_folder  # noqa: E402
 
 # A generator below this at the end of the run has not started.
 LEAST_CURRENT = 1e-9
@@ -30,12 +30,23 @@ def main():
     except (measure.MeasureError, waves.WaveError) as error:
         fail(str(error))
 
+    # Start-up periods shrink as the bias comes up, so only runts and split
+    # periods after both second edges count. A ring that never started
+    # leaves too few edges, and the run fails after its figures.
+    try:
+        faults = Rings(run_folder() / "startup.txt", level).edge_faults(max(second))
+    except measure.MeasureError as error:
+        faults, reason = None, str(error)
+
     # A figure at the run's end means the event never came.
     emit("bias_us", bias * 1e6)
     emit("rings_us", max(second) * 1e6)
     emit("ring_p_us", second[0] * 1e6)
     emit("ring_n_us", second[1] * 1e6)
     emit("copy_branch_na", wave["ibias"][-1] * 1e9)
+    if faults is None:
+        fail(f"no edge faults: {reason}")
+    emit("edge_faults", faults)
 
 
 if __name__ == "__main__":

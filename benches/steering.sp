@@ -32,8 +32,9 @@ rtrim0  TRIM0 VSS  1k
 .ends livetherm_ctrl
 
 * Supply and reset
+* Reset is held until the generator has settled, as in the sensor bench.
 vdd     vdd       0  pwl(0 0 10u {vdd})
-vrst    rst_drive 0  pwl(0 0 300u 0 301u {vdd})
+vrst    rst_drive 0  pwl(0 0 1200u 0 1201u {vdd})
 rrst    rst_drive rst_n  1k
 
 * LENGTH = 5, quarters of eight ring P periods
@@ -57,9 +58,9 @@ cmark   done_late 0  0.1p
 
 .control
 set num_threads=1
-option reltol=1e-4 method=gear
+option reltol=1e-4 abstol=1e-15 method=gear
 stop when v(done_late) > 0.8
-tran 1u 30m 0 1u uic
+tran 1u 30m 0 uic
 set wr_singlescale
 set wr_vecnames
 wrdata steering.txt v(xdut.clk_p) v(xdut.clk_n) v(xdut.swap) v(xdut.chop) v(done)

@@ -10,7 +10,10 @@ import sys
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent / "python"))
 
 from livetherm import measure, waves  # noqa: E402
-from livetherm.bench import emit, fail, run_folder  # noqa: E402
+from livetherm.bench import Rings, emit, fail, run_folder  # noqa: E402
+
+# Reset rises here in the deck, and edges are checked from then on.
+RESET_RELEASE = 1200e-6
 
 COLUMNS = ["time", "v(xdut.clk_p)", "v(xdut.clk_n)", "v(xdut.swap)", "v(xdut.chop)", "v(done)"]
 
@@ -32,6 +35,7 @@ def main():
         start, end = measure.count_window(slow, swap_fall[0], periods)
         ratios = measure.part_ratios(slow, fast, start, end, 4)
         step, spread = measure.steering_figures(ratios)
+        faults = Rings(run_folder() / "steering.txt", level, COLUMNS[1:3]).edge_faults(RESET_RELEASE)
     except (measure.MeasureError, waves.WaveError) as error:
         fail(str(error))
 
@@ -39,6 +43,7 @@ def main():
         emit(f"ratio_q{quarter}", ratio)
     emit("swap_step_pct", step)
     emit("quarter_spread_pct", spread)
+    emit("edge_faults", faults)
 
 
 if __name__ == "__main__":

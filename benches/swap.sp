@@ -1,5 +1,5 @@
 * ============================================================================
-* swap.sp  ring counts in both steering states against the mirror
+* swap.sp  ring period ratio in the three steering states
 * ============================================================================
 
 .include $ROOT/spice/livetherm_core.spice
@@ -13,9 +13,12 @@ rtrim2  trim2 0    1k
 rtrim1  trim1 0    1k
 rtrim0  trim0 0    1k
 
-vswap   swap_drive 0  0
+* Steering states
+* One start-up, then normal, swapped with CHOP low, swapped with CHOP high,
+* so the bias settles once for all three.
+vswap   swap_drive 0  pwl(0 0 1300u 0 1301u {vdd})
 rswap   swap_drive swap  1k
-vchop   chop_drive 0  0
+vchop   chop_drive 0  pwl(0 0 1900u 0 1901u {vdd})
 rchop   chop_drive chop  1k
 
 xcore trim4 trim3 trim2 trim1 trim0 swap chop clk_p clk_n vdd 0 livetherm_core
@@ -27,10 +30,9 @@ cload_n clk_n 0  2f
 * A copy of the bias and mirror in the normal state, each output fed
 * through a copy of its ring's current switches from a timing node held at
 * mid-swing, so the outputs sit where the rings put them (ring_ports.spice).
-* Its currents are read at the end of the first run, once the start-up has
-* settled, because an operating point can settle on the generator's zero
-* state. The copy equals the core only without mismatch, so this bench runs
-* at the nominal corners and never with samples.
+* An operating point can settle on the generator's zero state, so the copy
+* starts up with the core and is read at the end. It equals the core only
+* without mismatch, so this bench runs at the nominal corners alone.
 .include $ROOT/benches/ring_ports.spice
 xbias_dc   nbias_dc pbias_dc vdd 0 bias
 xmirror_dc nbias_dc pbias_dc trim4 trim3 trim2 trim1 trim0 0   0 sink_dc source_dc vdd 0 mirror
@@ -40,39 +42,23 @@ xport_n_dc source_dc t_source vdd 0 ring_n_port
 vsink      t_sink      0  {vdd - 0.35}
 vsource    t_source    0  0.25
 
-.save v(clk_p) v(clk_n) i(vsink) i(vsource)
-.csparam supply_level = {vdd}
+.save v(clk_p) v(clk_n) v(swap) v(chop) i(vsink) i(vsource)
 
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-option method=gear reltol=1e-5 gmin=1e-15
-
-set high = $&supply_level
-
-foreach state 0 1 2
-  if $state = 0
-    alter vswap dc=0
-    alter vchop dc=0
-  end
-  if $state = 1
-    alter vswap dc=$high
-    alter vchop dc=0
-  end
-  if $state = 2
-    alter vswap dc=$high
-    alter vchop dc=$high
-  end
-  tran 0.1u 1.3m 0 0.1u uic
-  if $state = 0
-    meas tran irefp find i(vsource) at=1.25m
-    meas tran irefn find i(vsink) at=1.25m
-    let x_dc = irefp / (-irefn)
-    echo "x_dc = $&x_dc"
-  end
-  wrdata swap_{$state}.txt clk_p clk_n
-  destroy all
-end
+option method=gear reltol=1e-5 abstol=1e-15 gmin=1e-15
+tran 1u 2500u 0 uic
+meas tran irefp find i(vsource) at=2499u
+meas tran irefn find i(vsink) at=2499u
+meas tran irefp_early find i(vsource) at=1300u
+meas tran irefn_early find i(vsink) at=1300u
+let x_dc = irefp / (-irefn)
+let x_dc_early = irefp_early / (-irefn_early)
+echo "x_dc = $&x_dc"
+echo "x_dc_early = $&x_dc_early"
+wrdata swap.txt clk_p clk_n swap chop
+rusage totaltime
 .endc
 .end

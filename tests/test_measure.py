@@ -327,3 +327,40 @@ def test_drift_reads_only_inside_the_window():
     assert measure.drift_pct(edges, 4e-6, 50e-6) == pytest.approx(0.0, abs=1e-9)
     with pytest.raises(MeasureError):
         measure.drift_pct(edges, 40e-6, 50e-6)
+
+
+# Window ratio
+
+def test_window_ratio_of_two_square_waves():
+    time, slow = square(10e-6, 200e-6, phase=1e-6)
+    _, fast = square(4e-6, 200e-6, phase=0.3e-6, step=10e-6 / 200)
+    slow_edges = measure.crossings(time, slow, 0.9)
+    fast_edges = measure.crossings(time, fast, 0.9)
+    assert measure.window_ratio(slow_edges, fast_edges, 50e-6, 150e-6) == pytest.approx(2.5, rel=2e-3)
+    assert measure.window_ratio(fast_edges, slow_edges, 50e-6, 150e-6) == pytest.approx(0.4, rel=2e-3)
+
+
+def test_window_ratio_keeps_to_the_window():
+    slow_edges = np.array([0, 10, 20, 30, 50, 70, 90]) * 1e-6
+    fast_edges = np.arange(0, 100e-6, 5e-6)
+    assert measure.window_ratio(slow_edges, fast_edges, 25e-6, 95e-6) == pytest.approx(4.0)
+    assert measure.window_ratio(slow_edges, fast_edges[5:], 0, 95e-6) == pytest.approx(4.0)
+    with pytest.raises(MeasureError):
+        measure.window_ratio(slow_edges, fast_edges[11:], 0, 95e-6)
+
+
+def test_window_ratio_counts_fractions_of_fast_periods():
+    slow_edges = np.array([0, 10, 20]) * 1e-6
+    fast_edges = np.array([-1, 3, 7, 11, 15, 19, 23]) * 1e-6
+    assert measure.window_ratio(slow_edges, fast_edges, 0, 20e-6) == pytest.approx(2.5)
+    with pytest.raises(MeasureError):
+        measure.window_ratio(slow_edges, fast_edges, 60e-6, 95e-6)
+
+
+def test_span_period_interpolates_both_ends():
+    edges = np.array([0, 4, 8, 12, 16]) * 1e-6
+    assert measure.span_period(edges, 1e-6, 11e-6) == pytest.approx(4e-6)
+    with pytest.raises(MeasureError):
+        measure.span_period(edges, 1e-6, 20e-6)
+    with pytest.raises(MeasureError):
+        measure.span_period(edges, 5e-6, 3e-6)

@@ -6,9 +6,6 @@ import os
 import pathlib
 import sys
 
-# Ring periods are taken after the bias and both rings have settled.
-SETTLED = 0.6e-3
-
 
 def run_folder():
     """The folder of the current bench run."""
@@ -28,13 +25,33 @@ def fail(message):
     sys.exit(1)
 
 
-def ring_ratio(name, level, after):
-    """Steady periods of both rings and their ratio T_P/T_N from one wrdata table."""
-    from livetherm import measure, waves
+class Rings:
+    """Edges of both ring clocks in one wrdata table, P ring first."""
 
-    wave = waves.read_wrdata(run_folder() / name, ["time", "clk_p", "clk_n"])
-    slow = measure.crossings(wave["time"], wave["clk_p"], level, "rise")
-    fast = measure.crossings(wave["time"], wave["clk_n"], level, "rise")
-    period_p = measure.steady_period(slow, after)
-    period_n = measure.steady_period(fast, after)
-    return period_p, period_n, period_p / period_n
+    def __init__(self, path, level, columns=("clk_p", "clk_n")):
+        from livetherm import measure, waves
+
+        wave = waves.read_wrdata(path, ["time", *columns])
+        time = wave["time"]
+        self.end = float(time[-1])
+        self.rise = [measure.crossings(time, wave[name], level, "rise") for name in columns]
+        self.fall = [measure.crossings(time, wave[name], level, "fall") for name in columns]
+
+    def ratio(self, start, end):
+        """T_P/T_N over the ring P periods inside the window."""
+        from livetherm import measure
+
+        return measure.window_ratio(self.rise[0], self.rise[1], start, end)
+
+    def drift(self, start, end):
+        """Each ring's last period over its first inside the window, in %."""
+        from livetherm import measure
+
+        return [measure.drift_pct(edges, start, end) for edges in self.rise]
+
+    def edge_faults(self, start):
+        """False edges of both rings from start to the end of the run."""
+        from livetherm import measure
+
+        return sum(measure.edge_faults(rise[rise >= start], fall[fall >= start])
+                   for rise, fall in zip(self.rise, self.fall))

@@ -97,6 +97,36 @@ def part_ratios(slow_edges, fast_edges, start, end, parts):
     return ratios
 
 
+def span_period(edges, start, end):
+    """Mean period over a span, with the fractions at both ends interpolated."""
+    edges = np.asarray(edges, dtype=float)
+    if end <= start:
+        raise MeasureError("span ends before it starts")
+    if edges.size < 2 or edges[0] > start or edges[-1] < end:
+        raise MeasureError("the edges do not cover the span")
+    if np.any(np.diff(edges) <= 0):
+        raise MeasureError("edges are not in order")
+    phase = np.interp([start, end], edges, np.arange(edges.size))
+    return float((end - start) / (phase[1] - phase[0]))
+
+
+def window_ratio(slow_edges, fast_edges, start, end):
+    """Period ratio T_slow/T_fast over the whole slow periods inside a window.
+
+    Only slow edges that fast edges surround are used. The fast ring is
+    timed over exactly the span of those slow periods, so a drift common to
+    both rings cancels.
+    """
+    slow_edges = np.asarray(slow_edges, dtype=float)
+    fast_edges = np.asarray(fast_edges, dtype=float)
+    if fast_edges.size < 2:
+        raise MeasureError("a window ratio needs two fast edges")
+    slow = slow_edges[(slow_edges >= max(start, fast_edges[0])) & (slow_edges <= min(end, fast_edges[-1]))]
+    if slow.size < 3:
+        raise MeasureError(f"fewer than two slow periods between {start:g} and {end:g} s")
+    return mean_period(slow) / span_period(fast_edges, slow[0], slow[-1])
+
+
 def steering_figures(ratios):
     """Swapped-half step and the larger quarter-to-quarter change, in %.
 
