@@ -14,7 +14,7 @@ NETLISTS := $(CELLS:%=build/xschem/%.spice)
 sensor: all
 	signoff sim signoff/livetherm.toml sensor --corner tt
 
-all: netlist ctrl cosim
+all: netlist ctrl cosim layout
 
 include mk/ctrl.mk
 include mk/cosim.mk
