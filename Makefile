@@ -19,6 +19,7 @@ all: netlist ctrl cosim layout
 include mk/ctrl.mk
 include mk/cosim.mk
 include mk/layout.mk
+include mk/crossings.mk
 
 # ----------------------------------------------------------------------------
 # Leaf cells
