@@ -14,7 +14,7 @@ NETLISTS := $(CELLS:%=build/xschem/%.spice)
 sensor: all
 	signoff sim signoff/livetherm.toml sensor --corner tt
 
-all: netlist ctrl cosim layout
+all: netlist ctrl cosim layout mirror-merged
 
 include mk/ctrl.mk
 include mk/cosim.mk

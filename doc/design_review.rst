@@ -116,3 +116,63 @@ A second reading of the plan found the cases below. Each was checked with the sh
      - serious
      - Calibration counts of 2048 periods for every LENGTH from 8 to 14. Shortened searches only at LENGTH 4 to 7, which are test lengths.
      - The search is not built yet (pending). The rule is part of its description in the datasheet.
+
+4 Review of the first circuit
+=============================
+
+The first whole circuit was reviewed from its schematics, netlists, benches and waveforms, by arithmetic from the kit's model cards, and by short runs of the two rings alone on equal bench currents. The findings are listed in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 27 25
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - C1
+     - The ratio's slope dR/dT differs by about 9% at sf and 7% at fs from tt. A 35 C offset trim on the typical line then leaves about ±3 C at 0 and 70 C there, and a gain trim leaves 5 to 7 C.
+     - serious
+     - The single 35 C trim is an offset on the nominal line fixed at typical. The linearity bench runs at sf, fs, ss and ff over 0 to 70 C outside CI.
+     - ``make crossings`` (results in the design notes, section 5). Model inaccuracy rows at sf and fs: pending.
+   * - C2
+     - START and KICK keep their charge after a supply dip that stops the generator, so MKP and MKG stay off and the generator can stay in its zero-current state for seconds.
+     - serious
+     - A re-arm path that discharges both nodes and leaves the running generator unloaded.
+     - Brown-out bench and project row brownout_rings at every corner.
+   * - C3
+     - The controller netlist had never counted right at transistor level, and the power row had no figure.
+     - serious
+     - A power bench that runs the synthesised netlist as transistors over one LENGTH 4 conversion within the bench time, and prints its CODE error against the edge-time ratio.
+     - Locked row power and project row power_count_error.
+   * - C4
+     - The clean-clone CI took 83 minutes, and three bench runs stopped at their 30-minute limit, so their rows were never judged.
+     - serious
+     - One settling start per deck with the states stepped inside the run, abstol 1e-15, and parallel units merged into single kit instances with mult = m = N.
+     - CI wall time and the table of the ten slowest runs that ``.ci/run`` prints.
+   * - C5
+     - R moves by about −1.5% for each doubling of the ring current, so the generator's own temperature law enters the slope.
+     - major
+     - The model takes each ring's period at two currents.
+     - Model agreement row: pending. The figure is recorded in the design notes, section 4.
+   * - C6
+     - The first sensor window opened 300 µs after reset, while ring N's period was still 7% short.
+     - major
+     - The sensor bench holds reset until the generator has settled. The controller's own wait after reset comes with the search logic.
+     - Project row sensor_drift at every corner. The controller's wait: pending with the search logic.
+   * - C7
+     - A 5 ns runt on CLK_P in the start-up bench at slow, and a split period at ss, 0 C and 1.62 V with default tolerances, would each miscount, and nothing reported them.
+     - major
+     - Every bench that reads ring edges prints edge_faults: rising edges closer than half the median period, and pulses under 100 ns.
+     - Project rows sensor_edges, linearity_edges, supply_edges, swap_edges, startup_edges, steering_edges and brownout_edges, each held at zero.
+   * - C8
+     - The trim_step figure averages 31 steps, but the 15-to-16 step compares one unit with 15/16 of another and can reach about 0.42% at 3σ.
+     - major
+     - The mirror bench prints its largest and smallest single step beside the average.
+     - Figures largest_step_pct and smallest_step_pct of the mirror bench at every corner and sample. Model cal_error: pending.
+   * - C9
+     - The budget assumed a sensitivity of 0.1%/K, and the circuit has about 0.08%/K, so every line of the budget grows by 25%.
+     - major
+     - The model recomputes the budget at the simulated sensitivity of each corner.
+     - Model inaccuracy rows: pending.

@@ -20,3 +20,19 @@ $(LAYOUT_BUILD)/%.gds: layout/%.tcl
 	cd $(LAYOUT_BUILD) && PDK_ROOT=$(PDK_ROOT) magic -dnull -noconsole \
 	  -rcfile $(LAYOUT_MAGICRC) ../../layout/$*.tcl </dev/null > $*.log 2>&1
 	@test -s $@ || { echo "no $@, see $(LAYOUT_BUILD)/$*.log"; exit 1; }
+
+# ----------------------------------------------------------------------------
+# Merged extraction of the mirror
+# ----------------------------------------------------------------------------
+
+EXTRACTED := build/extracted
+
+.PHONY: mirror-merged
+
+mirror-merged: $(EXTRACTED)/mirror_merged.spice
+
+# Flat extraction, then one multiplied instance a leg
+$(EXTRACTED)/mirror_merged.spice: $(LAYOUT_BUILD)/mirror.gds build/xschem/mirror.spice \
+                                  signoff/mirror.toml scripts/merge_units.py
+	signoff extract signoff/mirror.toml mirror
+	python3 scripts/merge_units.py $(EXTRACTED)/mirror.spice $@

@@ -17,13 +17,11 @@ xbuf_p   RING_P CLK_P VDD VSS buffer
 xbuf_n   RING_N CLK_N VDD VSS buffer
 
 * Estimated wire loads
-* These stand for routing until the blocks are drawn, and go when extracted
-* netlists replace the schematics. ISINK_P and ISRC_N are kept short because
-* they join the timing node of whichever stage is running.
+* These stand for routing on the nets that touch an undrawn block (bias,
+* buffers, controller). The mirror and the rings are simulated from their
+* extracted netlists, so ISINK_P and ISRC_N carry no estimate.
 cw_nbias    NBIAS    VSS  20f
 cw_pbias    PBIAS    VSS  20f
-cw_isink_p  ISINK_P  VSS  5f
-cw_isrc_n   ISRC_N   VSS  5f
 cw_ring_p   RING_P   VSS  3f
 cw_ring_n   RING_N   VSS  3f
 cw_clk_p    CLK_P    VSS  15f
