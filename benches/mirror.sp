@@ -1,6 +1,6 @@
 * livetherm mirror bench
 * ============================================================================
-* mirror.sp  IREFP/IREFN over the trim codes
+* mirror.sp  IREFP/IREFN at the trim codes that set its figures
 * ============================================================================
 
 * Device under test
@@ -18,12 +18,14 @@ xport_n  ISRC_N   T_N  VDD 0 ring_n_port
 vsink    T_P      0  {vdd-0.35}
 vsrc     T_N      0  0.25
 
-* Trim code staircase
-* A DC sweep over the codes needs gmin stepping at every code once the
-* idle turnarounds run, so the codes are stepped in one transient instead,
-* each held for 50 us after a 1500 us start-up, and read at the end of its
-* step.
-bcode    CODE     0  V = min(31, max(0, floor((time - 1500u)/50u)))
+* Trim code sequence
+* Code 16 through the 1500 us start-up, then 15, 0, the four lower bits
+* alone and 31, each held for 150 us and read 1 us before its end. A DC
+* sweep needs gmin stepping at every code, and the drawn weight nodes take
+* up to 75 us to settle to 0.1 LSB.
+vcode    CODE     0  pwl(0 16 1500u 16 1500.01u 15 1650u 15 1650.01u 0 1800u 0 1800.01u 1
++                       1950u 1 1950.01u 2 2100u 2 2100.01u 4 2250u 4 2250.01u 8
++                       2400u 8 2400.01u 31)
 b4       DRV4     0  V = {vdd}*floor((V(CODE)+0.5)/16)
 b3       DRV3     0  V = {vdd}*(floor((V(CODE)+0.5)/8) - 2*floor((V(CODE)+0.5)/16))
 b2       DRV2     0  V = {vdd}*(floor((V(CODE)+0.5)/4) - 2*floor((V(CODE)+0.5)/8))
@@ -39,58 +41,29 @@ r0       DRV0     TRIM0  1k
 rswap    DRVS     SWAP   1k
 rchop    DRVC     CHOP   1k
 
+.save i(vsrc) i(vsink)
+
 .control
 set num_threads=1
-
-let k      = 0
-let ipn    = vector(32)
-let inn    = vector(32)
-let mono   = 1
-
 option method=gear reltol=1e-5 abstol=1e-15 gmin=1e-15
-tran 0.5u 3.1m 0 2u uic
+tran 1u 2550u 0 uic
+
+* Ratio at the end of each hold
+compose codes values 16 15 0 1 2 4 8 31
+compose ends values 1500u 1650u 1800u 1950u 2100u 2250u 2400u 2550u
 let k = 0
-while k < 32
-  let sample = 1500e-6 + (k + 1)*50e-6 - 1e-6
-  meas tran isource find i(vsrc) at=$&sample
-  meas tran isink find i(vsink) at=$&sample
-  let ipn[k] = isource
-  let inn[k] = -isink
-  let k = k + 1
-end
-
-* Figures
-setplot const
-let x          = ipn/inn
-let untrimmed  = 100*(x[16] - 1)
-let step       = 100*(x[31] - x[0])/31
-let low        = 100*(x[0]/x[16] - 1)
-let high       = 100*(x[31]/x[16] - 1)
-let iref       = 1e9*inn[16]
-let largest  = step
-let smallest = step
-let k = 1
-while k < 32
-  if x[k] <= x[k-1]
-    let mono = 0
-  end
-  let single = 100*(x[k] - x[k-1])
-  if single > largest
-    let largest = single
-  end
-  if single < smallest
-    let smallest = single
+while k < 8
+  let at = ends[k] - 1u
+  meas tran isource find i(vsrc) at=$&at
+  meas tran isink find i(vsink) at=$&at
+  let x = isource/(-isink)
+  let code = codes[k]
+  echo "x_code$&code = $&x"
+  if k = 0
+    let iref = -1e9*isink
+    echo "iref_na = $&iref"
   end
   let k = k + 1
 end
-
-echo "untrimmed_pct = $&untrimmed"
-echo "trim_step_pct = $&step"
-echo "trim_low_pct = $&low"
-echo "trim_high_pct = $&high"
-echo "iref_na = $&iref"
-echo "monotonic = $&mono"
-echo "largest_step_pct = $&largest"
-echo "smallest_step_pct = $&smallest"
 .endc
 .end

@@ -364,3 +364,50 @@ def test_span_period_interpolates_both_ends():
         measure.span_period(edges, 1e-6, 20e-6)
     with pytest.raises(MeasureError):
         measure.span_period(edges, 5e-6, 3e-6)
+
+
+# Trim figures
+
+def binary_ratios(base, lsb, msb_extra=0.0):
+    """Ratios of an ideal binary trim, with bit 4 optionally off its weight."""
+    def ratio(code):
+        return base + lsb * (code & 15) + (16 * lsb + msb_extra) * (code >> 4)
+    return {code: ratio(code) for code in measure.TRIM_CODES}
+
+
+def test_ideal_binary_trim():
+    figures = measure.trim_figures(binary_ratios(0.964, 0.0023))
+    assert figures["trim_step_pct"] == pytest.approx(0.23 * 1.0, rel=1e-9)
+    assert figures["untrimmed_pct"] == pytest.approx(100 * (0.964 + 16 * 0.0023 - 1))
+    assert figures["trim_high_pct"] == pytest.approx(100 * 15 * 0.0023 / (0.964 + 16 * 0.0023))
+    assert figures["trim_low_pct"] == pytest.approx(-100 * 16 * 0.0023 / (0.964 + 16 * 0.0023))
+    assert figures["largest_step_pct"] == pytest.approx(figures["smallest_step_pct"])
+    assert figures["superposition_pct"] == pytest.approx(0, abs=1e-12)
+    assert figures["monotonic"] == 1
+
+
+def test_heavy_msb_makes_the_largest_step():
+    figures = measure.trim_figures(binary_ratios(0.964, 0.0023, msb_extra=0.0023))
+    ratio16 = 0.964 + 17 * 0.0023
+    assert figures["largest_step_pct"] == pytest.approx(100 * 2 * 0.0023 / ratio16)
+    assert figures["step_15_16_pct"] == pytest.approx(100 * 2 * 0.0023 / ratio16)
+    assert figures["smallest_step_pct"] == pytest.approx(100 * 0.0023 / ratio16)
+
+
+def test_light_msb_makes_the_smallest_step_and_can_break_monotony():
+    figures = measure.trim_figures(binary_ratios(0.964, 0.0023, msb_extra=-0.003))
+    assert figures["smallest_step_pct"] < 0
+    assert figures["monotonic"] == 0
+
+
+def test_superposition_error_is_reported():
+    ratios = binary_ratios(0.964, 0.0023)
+    ratios[31] *= 1.001
+    assert measure.trim_figures(ratios)["superposition_pct"] == pytest.approx(0.1, rel=1e-3)
+
+
+def test_trim_figures_need_every_code():
+    ratios = binary_ratios(0.964, 0.0023)
+    del ratios[8]
+    with pytest.raises(MeasureError):
+        measure.trim_figures(ratios)

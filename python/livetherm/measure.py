@@ -153,6 +153,45 @@ def read_code(time, bits, at, level):
 
 
 # ----------------------------------------------------------------------------
+# Trim
+# ----------------------------------------------------------------------------
+
+TRIM_CODES = (16, 15, 0, 1, 2, 4, 8, 31)
+
+
+def trim_figures(ratios):
+    """Trim figures in % from IREFP/IREFN at the codes of TRIM_CODES.
+
+    Every code's ratio is built from code 0 and the five bit weights, each
+    weight being its own code's rise over code 0 (bit 4 from code 16).
+    The single steps come from that build, and the build is checked
+    against the measured codes 15 and 31.
+    """
+    missing = [code for code in TRIM_CODES if code not in ratios]
+    if missing:
+        raise MeasureError(f"no ratio at codes {missing}")
+    if min(ratios[code] for code in TRIM_CODES) <= 0:
+        raise MeasureError("ratios must be positive")
+
+    base = ratios[0]
+    weights = [ratios[1 << bit] - base for bit in range(5)]
+    built = np.array([base + sum(weights[bit] for bit in range(5) if code >> bit & 1)
+                      for code in range(32)])
+    steps = 100 * np.diff(built) / ratios[16]
+    return {
+        "untrimmed_pct": 100 * (ratios[16] - 1),
+        "trim_step_pct": 100 * (ratios[31] - ratios[0]) / 31,
+        "trim_low_pct": 100 * (ratios[0] / ratios[16] - 1),
+        "trim_high_pct": 100 * (ratios[31] / ratios[16] - 1),
+        "step_15_16_pct": 100 * (ratios[16] - ratios[15]) / ratios[16],
+        "largest_step_pct": float(steps.max()),
+        "smallest_step_pct": float(steps.min()),
+        "monotonic": int(np.all(steps > 0)),
+        "superposition_pct": 100 * max(abs(built[15] / ratios[15] - 1), abs(built[31] / ratios[31] - 1)),
+    }
+
+
+# ----------------------------------------------------------------------------
 # Ratio against temperature and supply
 # ----------------------------------------------------------------------------
 
