@@ -10,7 +10,7 @@ import sys
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent / "python"))
 
 from livetherm import measure, waves  # noqa: E402
-from livetherm.bench import Rings, emit, fail, run_folder  # noqa: E402
+from livetherm.bench import Rings, emit, fail, ring_start, run_folder  # noqa: E402
 
 # A generator below this at the end of the run has not started.
 LEAST_CURRENT = 1e-9
@@ -22,21 +22,11 @@ def main():
     try:
         wave = waves.read_wrdata(run_folder() / "startup.txt", ["time", "clk_p", "clk_n", "ibias"])
         time = wave["time"]
-        end = time[-1]
 
         bias = measure.start_time(time, wave["ibias"], 0.05, LEAST_CURRENT)
-        second = [measure.nth_edge(measure.crossings(time, wave[clock], level, "rise"), 2, end)
-                  for clock in ("clk_p", "clk_n")]
+        second, faults, reason = ring_start(Rings(run_folder() / "startup.txt", level))
     except (measure.MeasureError, waves.WaveError) as error:
         fail(str(error))
-
-    # Start-up periods shrink as the bias comes up, so only runts and split
-    # periods after both second edges count. A ring that never started
-    # leaves too few edges, and the run fails after its figures.
-    try:
-        faults = Rings(run_folder() / "startup.txt", level).edge_faults(max(second))
-    except measure.MeasureError as error:
-        faults, reason = None, str(error)
 
     # A figure at the run's end means the event never came.
     emit("bias_us", bias * 1e6)

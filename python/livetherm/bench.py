@@ -55,3 +55,20 @@ class Rings:
 
         return sum(measure.edge_faults(rise[rise >= start], fall[fall >= start])
                    for rise, fall in zip(self.rise, self.fall))
+
+
+def ring_start(rings):
+    """Second rising edge of each ring, and the false edges after both.
+
+    Start-up periods shrink as the bias comes up, so only runts and split
+    periods after both second edges count. A ring that never started gives
+    the run's end as its edge, and its edge faults come back as None with
+    the reason, so a bench can print its times before it fails.
+    """
+    from livetherm import measure
+
+    second = [measure.nth_edge(edges, 2, rings.end) for edges in rings.rise]
+    try:
+        return second, rings.edge_faults(max(second)), ""
+    except measure.MeasureError as error:
+        return second, None, str(error)
