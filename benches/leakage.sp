@@ -20,7 +20,7 @@ vraw_n   xring_n.n1   0  {vdd}
 vlatch_n xring_n.x1   0  0
 
 * Ring currents from a bias and mirror, outputs at mid-swing
-xbias   nbias pbias vdd 0 bias
+xbias   nbias pbias vdd vdd 0 bias
 xmirror nbias pbias vdd 0 0 0 0 0 0 isink source vdd 0 mirror
 vsink   isink   0  {vdd - 0.47}
 vsource source  0  0.275

@@ -5,7 +5,7 @@
 
 * Device under test
 vdd      VDD      0  {vdd}
-xbias    NBIAS PBIAS VDD 0 bias
+xbias    NBIAS PBIAS VDD VDD 0 bias
 xmir     NBIAS PBIAS TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 SWAP CHOP ISINK_P ISRC_N VDD 0 mirror
 
 * Ring inputs

@@ -24,7 +24,7 @@ rlen2   length2 vdd  1k
 rlen1   length1 0    1k
 rlen0   length0 0    1k
 
-xcore trim4 trim3 trim2 trim1 trim0 swap chop clk_p clk_n vdd 0 livetherm_core
+xcore rst_n trim4 trim3 trim2 trim1 trim0 swap chop clk_p clk_n vdd 0 livetherm_core
 
 xctrl clk_p clk_n rst_n length3 length2 length1 length0
 + code15 code14 code13 code12 code11 code10 code9 code8

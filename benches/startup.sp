@@ -15,7 +15,7 @@ rtrim0  trim0 0    1k
 rswap   swap  0    1k
 rchop   chop  0    1k
 
-xcore trim4 trim3 trim2 trim1 trim0 swap chop clk_p clk_n vdd 0 livetherm_core
+xcore vdd trim4 trim3 trim2 trim1 trim0 swap chop clk_p clk_n vdd 0 livetherm_core
 
 cload_p clk_p 0  2f
 cload_n clk_n 0  2f

@@ -21,7 +21,7 @@ rswap   swap_drive swap  1k
 vchop   chop_drive 0  pwl(0 0 1900u 0 1901u {vdd})
 rchop   chop_drive chop  1k
 
-xcore trim4 trim3 trim2 trim1 trim0 swap chop clk_p clk_n vdd 0 livetherm_core
+xcore vdd trim4 trim3 trim2 trim1 trim0 swap chop clk_p clk_n vdd 0 livetherm_core
 
 cload_p clk_p 0  2f
 cload_n clk_n 0  2f
@@ -34,7 +34,7 @@ cload_n clk_n 0  2f
 * starts up with the core and is read at the end. It equals the core only
 * without mismatch, so this bench runs at the nominal corners alone.
 .include $ROOT/benches/ring_ports.spice
-xbias_dc   nbias_dc pbias_dc vdd 0 bias
+xbias_dc   nbias_dc pbias_dc vdd vdd 0 bias
 xmirror_dc nbias_dc pbias_dc trim4 trim3 trim2 trim1 trim0 0   0 sink_dc source_dc vdd 0 mirror
 
 xport_p_dc sink_dc   t_sink   vdd 0 ring_p_port

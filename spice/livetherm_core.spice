@@ -2,10 +2,10 @@
 * livetherm_core.spice  bias, mirror, rings and clock buffers
 * ============================================================================
 
-.subckt livetherm_core TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 SWAP CHOP CLK_P CLK_N VDD VSS
+.subckt livetherm_core RST_N TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 SWAP CHOP CLK_P CLK_N VDD VSS
 
 * Reference and mirror bank
-xbias    NBIAS PBIAS VDD VSS bias
+xbias    NBIAS PBIAS RST_N VDD VSS bias
 xmirror  NBIAS PBIAS TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 SWAP CHOP ISINK_P ISRC_N VDD VSS mirror
 
 * Rings

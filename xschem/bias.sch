@@ -165,3 +165,51 @@ T {START and KICK sit at 0 V after the supply ramp.} 1240 -120 0 0 0.25 0.25 {}
 T {MKP pulls PBIAS down until MSP (2/27 of the PMOS diode)} 1240 -95 0 0 0.25 0.25 {}
 T {outweighs MSN (1/27 of the NMOS diode), then START rises.} 1240 -70 0 0 0.25 0.25 {}
 T {MKG lifts REG until the reference branch charges KICK.} 1240 -45 0 0 0.25 0.25 {}
+C {ipin.sym} -300 -240 0 0 {name=p5 lab=RST_N}
+T {re-arm on reset} 1240 40 0 0 0.3 0.3 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1300 120 0 0 {name=MARP L=1 W=1 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1320 90 0 1 {name=l_MARP_s lab=VDD}
+C {lab_pin.sym} 1320 150 0 1 {name=l_MARP_d lab=ARM_DRIVE}
+C {lab_pin.sym} 1280 120 0 0 {name=l_MARP_g lab=RST_N}
+C {lab_pin.sym} 1320 120 0 1 {name=l_MARP_b lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 1300 260 0 0 {name=MARN L=1 W=1 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1320 230 0 1 {name=l_MARN_d lab=ARM_DRIVE}
+C {lab_pin.sym} 1320 290 0 1 {name=l_MARN_s lab=VSS}
+C {lab_pin.sym} 1280 260 0 0 {name=l_MARN_g lab=RST_N}
+C {lab_pin.sym} 1320 260 0 1 {name=l_MARN_b lab=VSS}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1560 190 0 0 {name=CARM model=cap_mim_m3_1 W=7 L=7 MF=1 spiceprefix=X}
+C {lab_pin.sym} 1560 160 0 0 {name=l_carm_t lab=ARM}
+C {lab_pin.sym} 1560 220 0 0 {name=l_carm_b lab=ARM_DRIVE}
+C {sky130_fd_pr/nfet_01v8.sym} 1820 190 0 0 {name=MARD L=20 W=0.42 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1840 160 0 1 {name=l_MARD_d lab=ARM}
+C {lab_pin.sym} 1840 220 0 1 {name=l_MARD_s lab=VSS}
+C {lab_pin.sym} 1800 190 0 0 {name=l_MARD_g lab=VDD}
+C {lab_pin.sym} 1840 190 0 1 {name=l_MARD_b lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 2080 190 0 0 {name=MAS L=2 W=1 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2100 160 0 1 {name=l_MAS_d lab=START}
+C {lab_pin.sym} 2100 220 0 1 {name=l_MAS_s lab=VSS}
+C {lab_pin.sym} 2060 190 0 0 {name=l_MAS_g lab=ARM}
+C {lab_pin.sym} 2100 190 0 1 {name=l_MAS_b lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 2340 190 0 0 {name=MAK L=2 W=1 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2360 160 0 1 {name=l_MAK_d lab=KICK}
+C {lab_pin.sym} 2360 220 0 1 {name=l_MAK_s lab=VSS}
+C {lab_pin.sym} 2320 190 0 0 {name=l_MAK_g lab=ARM}
+C {lab_pin.sym} 2360 190 0 1 {name=l_MAK_b lab=VSS}
+T {A falling RST_N couples a pulse of about 0.2 us onto ARM through CARM} 1240 320 0 0 0.25 0.25 {}
+T {(0.1 pF, discharged by MARD), which empties START and KICK, so a} 1240 345 0 0 0.25 0.25 {}
+T {generator left at zero current by a supply dip starts again.} 1240 370 0 0 0.25 0.25 {}
