@@ -82,6 +82,9 @@ Each failure met while the first circuit was built is listed below with its caus
    * - A wider MCOPY cascode (2/20 to 8/20) had not settled after 1.5 ms at ss and 0 C.
      - Its lower Vgs raised its source and took COPY's headroom.
      - MCOPYC stays at 0.5/20.
+   * - After the re-arm path was added, the start-up and brown-out runs at slow stopped with "timestep too small" at their first point.
+     - MARD was drawn 0.42/20, and the kit's ss model bin at that size has a negative Pclm, which ngspice rejects.
+     - MARD is 0.5/20, the unit of the MREG stack. Start-up at slow then read 465 µs for the bias and 309 µs for the rings, and the brown-out 674 µs (`signoff sim signoff/livetherm.toml startup --corner slow`, `brownout --corner slow`, extracted rings and mirror).
 
 1.2 Controller
 --------------
@@ -137,6 +140,9 @@ Each failure met while the first circuit was built is listed below with its caus
    * - The first transistor-level sensor run (trapezoidal, chgtol 1e-16) gave CODE = 2 after 24 minutes.
      - The controller netlist missed flip-flop captures on the buffered ring clocks.
      - The sensor bench takes the controller through d_cosim. The power bench keeps the netlist with gear integration, and times out (section 3).
+   * - The start-up bench printed 1 to 6 false edges at tt and fast, and the brown-out bench 3 at fast, on clocks without a runt or a split period.
+     - The edge count held each period against half the median period of the whole run. At fast the kick drives the bias about fifteen times above its final current, so the first periods after start-up are a tenth of the settled one.
+     - A period counts as split only where it is under half the median of the five periods around it and, joined to a neighbour, makes that local period again. Start-up then reads 0 at tt, slow and fast, and the brown-out 0 at every corner.
 
 2 Simulation settings
 =====================

@@ -300,6 +300,21 @@ def test_split_period_counts_as_an_edge_fault():
     assert measure.edge_faults(rise, fall) == 1
 
 
+def test_a_settling_period_is_not_an_edge_fault():
+    # Periods grow by 1.4 times an edge from 3 us to 48 us, as when the bias
+    # current overshoots at start-up, then hold at 48 us.
+    periods = np.concatenate((3e-6 * 1.4 ** np.arange(9), np.full(20, 48e-6)))
+    rise = np.cumsum(np.concatenate(([10e-6], periods)))
+    fall = rise + 1e-6
+    assert measure.edge_faults(rise, fall) == 0
+    # A ring that starts slowly doubles its period an edge.
+    doubling = np.cumsum(np.concatenate(([10e-6], 8e-6 * 2.1 ** np.arange(4), np.full(20, 80e-6))))
+    assert measure.edge_faults(doubling, doubling + 1e-6) == 0
+    # The same ramp with one of its periods split in two still counts once.
+    split = np.sort(np.append(rise, rise[6] + 2e-6))
+    assert measure.edge_faults(split, split + 1e-6) == 1
+
+
 def test_runt_pulse_counts_as_an_edge_fault():
     rise = np.array([10, 20, 30, 40]) * 1e-6
     fall = np.array([15, 25, 35, 45]) * 1e-6

@@ -186,7 +186,7 @@ C {lab_pin.sym} 1320 260 0 1 {name=l_MARN_b lab=VSS}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1560 190 0 0 {name=CARM model=cap_mim_m3_1 W=7 L=7 MF=1 spiceprefix=X}
 C {lab_pin.sym} 1560 160 0 0 {name=l_carm_t lab=ARM}
 C {lab_pin.sym} 1560 220 0 0 {name=l_carm_b lab=ARM_DRIVE}
-C {sky130_fd_pr/nfet_01v8.sym} 1820 190 0 0 {name=MARD L=20 W=0.42 nf=1 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 1820 190 0 0 {name=MARD L=20 W=0.5 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -194,6 +194,8 @@ C {lab_pin.sym} 1840 160 0 1 {name=l_MARD_d lab=ARM}
 C {lab_pin.sym} 1840 220 0 1 {name=l_MARD_s lab=VSS}
 C {lab_pin.sym} 1800 190 0 0 {name=l_MARD_g lab=VDD}
 C {lab_pin.sym} 1840 190 0 1 {name=l_MARD_b lab=VSS}
+T {weak ARM discharge; W = 0.5, as the
+W = 0.42, L = 20 bin fails at ss} 1760 240 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2080 190 0 0 {name=MAS L=2 W=1 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"

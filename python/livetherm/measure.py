@@ -287,16 +287,25 @@ def steady_period(edges, after, least=3):
 def edge_faults(rises, falls, shortest_pulse=100e-9):
     """Count of false edges on one clock: close pairs and runt pulses.
 
-    A rising edge that follows the previous one by less than half the median
-    period counts once, and so does a high or low pulse shorter than
-    shortest_pulse. A count over such an edge is wrong by one.
+    A false rising edge splits one period in two. Such a split counts once
+    where a period is under half the local period and, joined to the period
+    before or after it, gives the local period back within a quarter. A
+    high or low pulse shorter than shortest_pulse counts once as well. A
+    count over such an edge is wrong by one. The local period is the median
+    of the five periods centred on the one judged, so a period that shrinks
+    or grows while the bias settles, even twofold an edge, is not a fault.
     """
     rises = np.sort(np.asarray(rises, dtype=float))
     falls = np.sort(np.asarray(falls, dtype=float))
     if rises.size < 3:
         raise MeasureError("edge faults need three rising edges")
     gaps = np.diff(rises)
-    close = int(np.count_nonzero(gaps < 0.5 * np.median(gaps)))
+    close = 0
+    for k, gap in enumerate(gaps):
+        local = np.median(gaps[max(0, k - 2):k + 3])
+        joined = [gaps[j] + gap for j in (k - 1, k + 1) if 0 <= j < gaps.size]
+        if gap < 0.5 * local and any(abs(total - local) < 0.25 * local for total in joined):
+            close += 1
 
     edges = np.concatenate((rises, falls))
     kinds = np.concatenate((np.ones(rises.size), -np.ones(falls.size)))
