@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
 # ============================================================================
-# ring_block_figures.py  settled period and stage skew of one ring
+# ring_block_figures.py  period, stage skew and current law of one ring
 # ============================================================================
 
 import os
@@ -17,6 +17,9 @@ from livetherm.bench import emit, fail, run_folder  # noqa: E402
 # Edges before this one belong to the start-up from 0 V.
 FIRST_SETTLED_RISE = 2
 LEAST_PERIODS = 3
+
+# Periods after a current step are read from this rise on.
+FIRST_STEPPED_RISE = 1
 
 
 def stage_times(rises, falls):
@@ -59,14 +62,43 @@ def ring_figures(time, out, clock, level):
     }
 
 
+def current_law(time, out, level, step, currents):
+    """Period at a second current, and T = Q/I + t0 fitted through both.
+
+    The first period comes from the settled rises before the step. The
+    exponent d(ln T)/d(ln I) is -1 for a ring whose period is a charge over
+    its current, and t0 is the delay that does not scale with the current.
+    """
+    rises = measure.crossings(time, out, level, "rise")
+    before = rises[rises < step][FIRST_SETTLED_RISE:]
+    after = rises[rises > step][FIRST_STEPPED_RISE:]
+    if before.size < 2 or after.size < 3:
+        raise measure.MeasureError(f"{before.size} rises before and {after.size} after the current step")
+    first, second = measure.mean_period(before), measure.mean_period(after)
+    current_first, current_second = currents
+    charge = (first - second) / (1 / current_first - 1 / current_second)
+    return {
+        "period_step_us": second * 1e6,
+        "current_exponent": float(np.log(second / first) / np.log(current_second / current_first)),
+        "charge_fc": charge * 1e15,
+        "fixed_delay_us": (first - charge / current_first) * 1e6,
+    }
+
+
 def main():
-    if len(sys.argv) != 2:
-        fail("usage: ring_block_figures.py WAVEFILE")
+    if len(sys.argv) != 5:
+        fail("usage: ring_block_figures.py WAVEFILE STEP_TIME CURRENT CURRENT_AFTER_STEP")
     level = float(os.environ["SIGNOFF_VDD"]) / 2
 
     try:
+        step = float(sys.argv[2])
+        currents = (float(sys.argv[3]), float(sys.argv[4]))
         wave = waves.read_wrdata(run_folder() / sys.argv[1], ["time", "out", "clk"])
-        figures = ring_figures(wave["time"], wave["out"], wave["clk"], level)
+        before = wave["time"] < step
+        figures = ring_figures(wave["time"][before], wave["out"][before], wave["clk"][before], level)
+        figures.update(current_law(wave["time"], wave["out"], level, step, currents))
+    except ValueError as error:
+        fail(f"bad argument: {error}")
     except (measure.MeasureError, waves.WaveError) as error:
         fail(str(error))
 

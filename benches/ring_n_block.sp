@@ -8,7 +8,9 @@ vdd     vdd     0       pwl(0 0 10u {vdd})
 * ----------------------------------------------------------------------------
 * Bench source, a copy of the mirror's final cascode MFN
 * ----------------------------------------------------------------------------
-iref    pb      0       20n
+* The reference steps from 20 to 25 nA at 1.2 ms, so that the figures give
+* the period's law in the current as well as the settled period.
+iref    pb      0       pwl(0 20n 1200u 20n 1210u 25n)
 icas    pcas    0       20n
 xmpd    pb      pb      vdd     vdd     sky130_fd_pr__pfet_01v8 L=10 W=4    nf=1 ad=1.16   as=1.16   pd=8.58 ps=8.58
 xmps    ps      pb      vdd     vdd     sky130_fd_pr__pfet_01v8 L=10 W=4    nf=1 ad=1.16   as=1.16   pd=8.58 ps=8.58
@@ -33,7 +35,7 @@ set wr_vecnames
 * currents are resolved without one.
 option method=gear reltol=1e-5 abstol=1e-15 gmin=1e-15
 save out clk
-tran 0.1u 1.2m 0 uic
+tran 0.1u 1.8m 0 uic
 wrdata ring_n_block.txt out clk
 .endc
 .end

@@ -8,7 +8,9 @@ vdd     vdd     0       pwl(0 0 10u {vdd})
 * ----------------------------------------------------------------------------
 * Bench sink, a copy of the mirror's final cascode MFP
 * ----------------------------------------------------------------------------
-iref    vdd     nb      20n
+* The reference steps from 20 to 25 nA at 1.6 ms, so that the figures give
+* the period's law in the current as well as the settled period.
+iref    vdd     nb      pwl(0 20n 1600u 20n 1610u 25n)
 icas    vdd     ncas    20n
 xmnd    nb      nb      0       0       sky130_fd_pr__nfet_01v8 L=10 W=4    nf=1 ad=1.16   as=1.16   pd=8.58  ps=8.58
 xmns    ns      nb      0       0       sky130_fd_pr__nfet_01v8 L=10 W=4    nf=1 ad=1.16   as=1.16   pd=8.58  ps=8.58
@@ -33,7 +35,7 @@ set wr_vecnames
 * currents are resolved without one.
 option method=gear reltol=1e-5 abstol=1e-15 gmin=1e-15
 save out clk
-tran 0.1u 1.6m 0 uic
+tran 0.1u 2.6m 0 uic
 wrdata ring_p_block.txt out clk
 .endc
 .end

@@ -92,23 +92,78 @@ def test_too_few_cycles_fail():
 
 
 # ----------------------------------------------------------------------------
+# Current law
+# ----------------------------------------------------------------------------
+
+def stepped_ring(first, second, step, duration, high=0.5, sample=20e-9):
+    """Square wave of one period up to the step and another after it."""
+    time = np.arange(0.0, duration, sample)
+    phase = np.where(time < step, (time % first) / first, ((time - step) % second) / second)
+    return time, np.where(phase < high, 1.8, 0.0)
+
+
+def test_a_charge_over_current_ring_has_exponent_minus_one():
+    time, value = stepped_ring(100e-6, 80e-6, 1.6e-3, 2.6e-3)
+    law = figures.current_law(time, value, 0.9, 1.6e-3, (20e-9, 25e-9))
+    assert law["period_step_us"] == pytest.approx(80, abs=0.01)
+    assert law["current_exponent"] == pytest.approx(-1, abs=0.002)
+    assert law["charge_fc"] == pytest.approx(2000, rel=1e-3)
+    assert law["fixed_delay_us"] == pytest.approx(0, abs=0.05)
+
+
+def test_a_fixed_delay_is_split_off():
+    # T = 1.9 pC / I + 5 us gives 100 us at 20 nA and 81 us at 25 nA.
+    time, value = stepped_ring(100e-6, 81e-6, 1.6e-3, 2.6e-3)
+    law = figures.current_law(time, value, 0.9, 1.6e-3, (20e-9, 25e-9))
+    assert law["charge_fc"] == pytest.approx(1900, rel=1e-3)
+    assert law["fixed_delay_us"] == pytest.approx(5, abs=0.05)
+
+
+def test_a_falling_current_keeps_the_sign_of_the_exponent():
+    time, value = stepped_ring(80e-6, 100e-6, 1.6e-3, 2.8e-3)
+    law = figures.current_law(time, value, 0.9, 1.6e-3, (25e-9, 20e-9))
+    assert law["current_exponent"] == pytest.approx(-1, abs=0.002)
+    # A period that halves for a 25% step is far from a charge-over-current ring.
+    time, value = stepped_ring(100e-6, 50e-6, 1.6e-3, 2.6e-3)
+    law = figures.current_law(time, value, 0.9, 1.6e-3, (20e-9, 25e-9))
+    assert law["current_exponent"] < -3
+
+
+def test_too_few_periods_after_the_step_fail():
+    time, value = stepped_ring(100e-6, 80e-6, 1.6e-3, 1.75e-3)
+    with pytest.raises(MeasureError):
+        figures.current_law(time, value, 0.9, 1.6e-3, (20e-9, 25e-9))
+
+
+# ----------------------------------------------------------------------------
 # The script on files
 # ----------------------------------------------------------------------------
 
-def run_script(folder, name):
+def run_script(folder, name, *step):
     env = {"SIGNOFF_DIR": str(folder), "SIGNOFF_VDD": "1.8", "PATH": "/usr/bin:/bin"}
-    return subprocess.run([sys.executable, str(SCRIPT), name], env=env,
+    step = step or ("1.6e-3", "20e-9", "25e-9")
+    return subprocess.run([sys.executable, str(SCRIPT), name, *step], env=env,
                           capture_output=True, text=True)
 
 
 def test_script_prints_the_figures(tmp_path):
-    time, value = ring(100e-6, 51e-6, 1e-3)
+    time, value = stepped_ring(100e-6, 80e-6, 1.6e-3, 2.6e-3, high=0.51)
     write_table(tmp_path / "ring.txt", time, value, value)
     result = run_script(tmp_path, "ring.txt")
     assert result.returncode == 0, result.stderr
     assert "period_us = 100" in result.stdout
     assert "stage_skew_pct = 2" in result.stdout
     assert "edge_faults = 0" in result.stdout
+    assert "period_step_us = 79.99" in result.stdout
+    assert "current_exponent = -1.000" in result.stdout
+
+
+def test_script_fails_on_a_bad_step_argument(tmp_path):
+    time, value = stepped_ring(100e-6, 80e-6, 1.6e-3, 2.6e-3)
+    write_table(tmp_path / "ring.txt", time, value, value)
+    result = run_script(tmp_path, "ring.txt", "1.6e-3", "twenty", "25e-9")
+    assert result.returncode != 0
+    assert "period_us" not in result.stdout
 
 
 def test_script_fails_on_a_missing_file(tmp_path):
