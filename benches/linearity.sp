@@ -25,7 +25,8 @@ cload_n clk_n 0  2f
 
 * A temperature cannot change inside a transient, so each one starts from
 * 0 V. abstol sits under the currents that charge the raw nodes, or single
-* periods come out up to 1% short without a step cap.
+* periods come out up to 1% short without a step cap. Periods are read from
+* 0.9 ms, and the 0.55 ms after it hold four ring P periods at 0 C.
 .control
 set num_threads=1
 set wr_singlescale
@@ -33,7 +34,7 @@ set wr_vecnames
 option method=gear reltol=1e-5 abstol=1e-15 gmin=1e-15
 foreach t 0 10 20 30 40 50 60 70
   option temp=$t
-  tran 1u 1300u 0 uic
+  tran 1u 1450u 0 uic
   wrdata linearity_{$t}.txt clk_p clk_n
   destroy all
 end

@@ -39,7 +39,7 @@ Each failure met while the first circuit was built is listed below with its caus
      - Trapezoidal integration at reltol 1e-3 or 1e-4 rings on the fast regeneration edges that end each slow ramp.
      - Gear integration. The ring benches use a tighter tolerance and a step cap, see section 2.
 
-1.4 Bias and mirror
+1.2 Bias and mirror
 -------------------
 
 .. list-table::
@@ -86,7 +86,7 @@ Each failure met while the first circuit was built is listed below with its caus
      - MARD was drawn 0.42/20, and the kit's ss model bin at that size has a negative Pclm, which ngspice rejects.
      - MARD is 0.5/20, the unit of the MREG stack. Start-up at slow then read 465 µs for the bias and 309 µs for the rings, and the brown-out 674 µs (`signoff sim signoff/livetherm.toml startup --corner slow`, `brownout --corner slow`, extracted rings and mirror).
 
-1.2 Controller
+1.3 Controller
 --------------
 
 .. list-table::
@@ -115,7 +115,7 @@ Each failure met while the first circuit was built is listed below with its caus
      - ngspice rejects and shortens a step after the digital side has moved on. It happened with trapezoidal integration at 0 and 35 C.
      - Gear integration in the sensor bench.
 
-1.3 Benches
+1.4 Benches
 -----------
 
 .. list-table::
@@ -143,6 +143,29 @@ Each failure met while the first circuit was built is listed below with its caus
    * - The start-up bench printed 1 to 6 false edges at tt and fast, and the brown-out bench 3 at fast, on clocks without a runt or a split period.
      - The edge count held each period against half the median period of the whole run. At fast the kick drives the bias about fifteen times above its final current, so the first periods after start-up are a tenth of the settled one.
      - A period counts as split only where it is under half the median of the five periods around it and, joined to a neighbour, makes that local period again. Start-up then reads 0 at tt, slow and fast, and the brown-out 0 at every corner.
+
+1.5 Layout
+----------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Failure
+     - Cause
+     - Fix
+   * - In the first mirror placement the WEIGHT nets ran across the array to the trim switches.
+     - The LSB weight carries about 46 pA, so a long net charges slowly after a trim bit changes and the mirror bench reads a step before it has settled.
+     - The trim switches sit right under the splitter rows, and each WEIGHT net is a short stub.
+   * - The mirror's own bench read a leg change of 0.037% between the steering states on the extracted netlist, against ±0.05%.
+     - ngspice's default gmin (1e-12 S) across every junction, which the extracted netlist's many small nodes multiply, and not the layout.
+     - gmin = 1e-15 in the mirror block bench, as in the ring benches.
+   * - The extracted rings run slower than their schematics: T_P by 8.6% and T_N by 9.8% at tt, so R falls by about 1.1%.
+     - Drawn capacitance on the timing nodes and the latch, which the schematic does not carry.
+     - None needed for the rows, because the nominal line is taken from the extracted linearity run. The 330 µs period row of ring P holds at every corner.
+   * - With the extracted rings the supply row reads +10 C/V at tt, against +1.5 C/V with the schematic rings.
+     - Ring N's period rises by about 1%/V of supply while ring P's stays flat. The drawn timing nodes couple to nets that swing from rail to rail, and that charge grows with VDD.
+     - Not fixed in this release (section 3.1).
 
 2 Simulation settings
 =====================
@@ -189,12 +212,12 @@ The row allows ±2 C/V at 35 C over 1.62 to 1.98 V. Attempt 1 (this first circui
 
 The CI run of this circuit gave 9.9, 7.3 and 13.0 C/V at tt, slow and fast (schematic, `signoff run signoff/livetherm.toml`).
 
-Attempt 2 cascoded the generator's three drains that followed VDD (section 1.4), which brought its current from 27 to 34%/V down to 0.26 to 0.36%/V. With the mirror of this release, `signoff sim signoff/livetherm.toml supply --corner tt`, `--corner slow` and `--corner fast` (schematic) gave +0.64, +0.06 and +3.53 C/V. The row is met at tt and slow and still missed at fast, where R falls from 1.7502 to 1.7489 between 1.8 and 1.98 V while it moves by only 0.03% between 1.62 and 1.8 V. The cause at fast is not found yet. The next attempt must split that step between ring P, ring N and the mirror legs at ff, 70 C and 1.98 V.
+Attempt 2 cascoded the generator's three drains that followed VDD (section 1.2), which brought its current from 27 to 34%/V down to 0.26 to 0.36%/V. With the mirror of this release, `signoff sim signoff/livetherm.toml supply --corner tt`, `--corner slow` and `--corner fast` (schematic) gave +0.64, +0.06 and +3.53 C/V. The row is met at tt and slow and still missed at fast, where R falls from 1.7502 to 1.7489 between 1.8 and 1.98 V while it moves by only 0.03% between 1.62 and 1.8 V. The cause at fast is not found yet. The next attempt must split that step between ring P, ring N and the mirror legs at ff, 70 C and 1.98 V.
 
 3.2 Swap row at the slow corner
 -------------------------------
 
-Attempt 1 (turnaround cascodes, section 1.4) brought the row from 0.236% to −0.023% at slow (`signoff sim signoff/livetherm.toml swap --corner slow`, schematic). Attempt 2 added the keep-alive paths and the generator's cascodes, and the same command then read +0.243%. The steady ring periods at the end of the two runs agree to about 0.02% in both states (T_N 76.16 µs normal and 75.97 µs swapped), but the start-up now settles more slowly, and T_N still drifts by up to 0.7% after 0.6 ms, where the bench starts to read. In the clean-clone CI run of this release (`signoff run signoff/livetherm.toml`) the swap runs at tt and fast did not finish within the 30-minute bench limit, because three start-ups of 1.3 ms each with a DC copy of the bias and mirror now take 36 to 45 minutes. The next attempt must read the periods later and fit the time, for example with one run that settles once and steps SWAP and CHOP through the three states.
+Attempt 1 (turnaround cascodes, section 1.2) brought the row from 0.236% to −0.023% at slow (`signoff sim signoff/livetherm.toml swap --corner slow`, schematic). Attempt 2 added the keep-alive paths and the generator's cascodes, and the same command then read +0.243%. The steady ring periods at the end of the two runs agree to about 0.02% in both states (T_N 76.16 µs normal and 75.97 µs swapped), but the start-up now settles more slowly, and T_N still drifts by up to 0.7% after 0.6 ms, where the bench starts to read. In the clean-clone CI run of this release (`signoff run signoff/livetherm.toml`) the swap runs at tt and fast did not finish within the 30-minute bench limit, because three start-ups of 1.3 ms each with a DC copy of the bias and mirror now take 36 to 45 minutes. The next attempt must read the periods later and fit the time, for example with one run that settles once and steps SWAP and CHOP through the three states.
 
 3.3 Nonlinearity at the slow corner
 -----------------------------------

@@ -4,7 +4,8 @@
 # ============================================================================
 
 # Writes doc/plots/ratio_vs_temperature.png (committed) from the figures of
-# `signoff sim signoff/livetherm.toml linearity --corner tt`, schematic.
+# `signoff sim signoff/livetherm.toml linearity --corner tt`, with the
+# extracted rings and mirror.
 
 import pathlib
 import sys
@@ -20,7 +21,7 @@ sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[2] / "python"))
 from livetherm import line  # noqa: E402
 
 TEMPS = np.array([0, 10, 20, 30, 40, 50, 60, 70], dtype=float)
-RATIOS = np.array([1.7600, 1.7465, 1.7327, 1.7188, 1.7047, 1.6904, 1.6760, 1.6615])
+RATIOS = np.array([1.7386, 1.7249, 1.7109, 1.6971, 1.6825, 1.6686, 1.6540, 1.6392])
 
 
 def main():
@@ -28,7 +29,7 @@ def main():
     figure, (upper, lower) = plt.subplots(2, 1, figsize=(5, 4.5), sharex=True,
                                           gridspec_kw={"height_ratios": [2, 1]})
 
-    upper.plot(TEMPS, RATIOS, "o", label="schematic, tt")
+    upper.plot(TEMPS, RATIOS, "o", label="extracted rings and mirror, tt")
     upper.plot(TEMPS, nominal, "-", label="nominal line")
     upper.set_ylabel("T_P / T_N")
     upper.legend()

@@ -2,10 +2,11 @@
 # line.py  nominal ratio-to-temperature line fixed at typical
 # ============================================================================
 
-# Least-squares line of T_P/T_N over 0 to 70 C, schematic, tt, TRIM = 16,
-# from `signoff sim signoff/livetherm.toml linearity --corner tt`.
-SLOPE_PER_K = -0.0014087
-RATIO_AT_35C = 1.71132
+# Least-squares line of T_P/T_N over 0 to 70 C at tt, TRIM = 16, from
+# `signoff sim signoff/livetherm.toml linearity --corner tt` with the
+# extracted rings and mirror and the bias schematic.
+SLOPE_PER_K = -0.0014188
+RATIO_AT_35C = 1.68947
 
 
 def temperature(ratio):
