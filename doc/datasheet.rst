@@ -28,7 +28,7 @@ The ports of the top cell ``livetherm`` are listed in the following table. Digit
      - 1.62 to 1.98 V
    * - RST_N
      - input
-     - Asynchronous reset of the controller. The analog blocks run whenever VDD is present.
+     - Asynchronous reset of the controller. The analog blocks run whenever VDD is present. A falling RST_N also empties the generator's start-up capacitors, so the generator starts again, and the host must assert RST_N after every supply dip.
    * - LENGTH[3:0]
      - input
      - Count length, M = 2^LENGTH ring P periods. Values below 4 are taken as 4 and values above 14 as 14.
@@ -85,10 +85,10 @@ The IP contains the cells listed below. Leaf cells are xschem schematics and the
      - ``xschem/bias.sch``
      - Self-biased subthreshold generator with its start-up branch. NBIAS and PBIAS come from an NMOS and a PMOS diode in one branch. The devices whose drains would follow VDD carry cascodes, so the current hardly moves with the supply (livetherm design notes, section 3.1).
    * - mirror
-     - ``xschem/mirror.sch``
+     - ``xschem/mirror.sch``, ``layout/mirror.tcl``
      - LN and LP legs with their own cascodes, the five-bit trim, the chopped turnarounds, the steering switches and one final cascode for each ring. Each turnaround holds its diode drain and its output drain at the same voltage near its rail, through a cascode pair of its own, so its gain does not depend on where the ring port sits. The idle turnarounds run on copies of the leg currents, so the rings see no gap in their currents when SWAP rises.
    * - ring_p, ring_n
-     - ``xschem/ring_p.sch``, ``xschem/ring_n.sch``
+     - ``xschem/ring_p.sch``, ``xschem/ring_n.sch``, ``layout/ring_p.tcl``, ``layout/ring_n.tcl``
      - Two-stage thyristor rings with 22 µm × 22 µm MIM timing capacitors, joined through a set-reset latch.
    * - buffer
      - ``xschem/buffer.sch``
@@ -103,11 +103,69 @@ The IP contains the cells listed below. Leaf cells are xschem schematics and the
      - ``spice/livetherm.spice``
      - livetherm_core with the synthesised controller.
 
+The ring P, ring N and mirror cells are drawn in Magic by the Tcl scripts named above, and the sensor benches simulate their extracted netlists. Their outlines are listed in the following table. Each is clean in DRC and in LVS against its schematic in its own sign-off (``signoff run signoff/ring_p.toml``, ``ring_n.toml`` and ``mirror.toml``). The mirror's leg units are drawn as common-centroid arrays, and the two stages of each ring are drawn alike and mirrored, so that their high and low times match.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Width (µm)
+     - Height (µm)
+     - Area (µm²)
+   * - ring_p
+     - 259.98
+     - 23.86
+     - 6203
+   * - ring_n
+     - 260.98
+     - 23.86
+     - 6227
+   * - mirror
+     - 329.59
+     - 258.90
+     - 85331
+
 5 Results
 =========
 
-The measured figures, each with the run that made it, are in the results table of the README. Figure 1 shows the period ratio at typical over temperature with the nominal line, and the residual about that line in kelvin. It comes from the schematic linearity run at tt of the first circuit, before the bias and mirror changes of this release, and the plot is made by ``doc/plots/ratio_vs_temperature.py`` (matplotlib).
+The measured figures, each with the run that made it, are in the results table of the README. Figure 1 shows the period ratio at typical over temperature with the nominal line, and the residual about that line in kelvin. It comes from ``signoff sim signoff/livetherm.toml linearity --corner tt`` with the extracted rings and mirror, and the plot is made by ``doc/plots/ratio_vs_temperature.py`` (matplotlib). The nominal line is
+
+  R = 1.68947 − 0.0014188·(T − 35 C),
+
+and the 35 C trim is an offset on it. Each ring's period follows T = Q/I + t0 over its current, with the figures in the following table from the ring block benches at tt (``signoff sim signoff/ring_p.toml ring_p_block --corner tt`` and the same for ring_n, extracted), which step the current from 20 to 25 nA.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Ring
+     - T at 20 nA (µs)
+     - T at 25 nA (µs)
+     - Q (fC)
+     - t0 (µs)
+     - d(ln T)/d(ln I)
+   * - ring_p
+     - 115.36
+     - 93.87
+     - 2149
+     - 7.93
+     - −0.924
+   * - ring_n
+     - 65.81
+     - 53.74
+     - 1207
+     - 5.47
+     - −0.908
+
+Because t0 differs between the rings, R falls by about 0.35% when both currents rise by 25%.
 
 .. figure:: plots/ratio_vs_temperature.png
 
-   Figure 1. T_P/T_N at tt, TRIM = 16, normal steering state (schematic).
+   Figure 1. T_P/T_N at tt, TRIM = 16, normal steering state (extracted rings and mirror).
+
+.. figure:: plots/ring_p_layout.png
+
+   Figure 2. Layout of ring_p.
+
+.. figure:: plots/mirror_layout.png
+
+   Figure 3. Layout of the mirror bank, with the leg arrays at the left and the metal3 net tracks to the right of them.
