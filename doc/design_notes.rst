@@ -228,3 +228,134 @@ The linearity bench in sign-off runs at reltol 3e-5 with a 0.2 µs step cap so t
 ---------
 
 The power row needs the controller as its synthesised netlist of 2348 transistors. One LENGTH 4 conversion (about 2.3 ms of simulated time) needs more than 30 minutes of CPU with gear integration, and the run times out before it prints a figure (`signoff sim signoff/livetherm.toml power --corner tt`). With trapezoidal integration a whole-sensor run finished in 24 minutes but the controller miscounted, so its power would not describe a working circuit. The controller alone drew 9.9 nA (17.9 nW) over a conversion at tt with ideal clocks, in a separate run of its netlist with 50 ps clock edges, against a budget of about 40 nA.
+
+4 Corner crossings
+==================
+
+`make crossings` ran each block's shortest bench once, outside CI, at the crossings of the specification's ranges that sign-off does not run (``benches/crossings.toml``, nominal sample, extracted rings and mirror, bias schematic). Every row held at every crossing, and no block stopped working.
+
+The start-up and mirror benches gave the figures in the following table (``signoff sim benches/crossings.toml startup --corner CORNER`` and the same for ``mirror``, as `make crossings` runs them).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - Bias start (µs)
+     - Rings start (µs)
+     - Trim step (%)
+     - Trim range low (%)
+     - Trim range high (%)
+     - Untrimmed (%)
+   * - ss, 0 C, 1.62 V
+     - 465
+     - 309
+     - 0.2288
+     - −3.690
+     - +3.422
+     - −0.277
+   * - ff, 70 C, 1.62 V
+     - 363
+     - 80
+     - 0.2303
+     - −3.696
+     - +3.459
+     - −0.197
+   * - tt, MIM high
+     - 370
+     - 94
+     - 0.2292
+     - −3.692
+     - +3.426
+     - −0.172
+   * - tt, MIM low
+     - 372
+     - 90
+     - 0.2292
+     - −3.692
+     - +3.426
+     - −0.172
+
+The linearity bench ran at sf, fs, ss and ff, each at 1.8 V over 0 to 70 C (``signoff sim benches/crossings.toml linearity --corner sf``, and ``fs``, ``ss_nominal``, ``ff_nominal``), against tt from ``signoff sim signoff/livetherm.toml linearity --corner tt``. Its slope and bow are given in the following table, with the error that a 35 C trim leaves at 0 and 70 C when the host keeps the nominal line (R = 1.68947 − 0.0014188·(T − 35 C)). The offset trim moves the line and keeps its slope. A gain trim scales R to the nominal line at 35 C and keeps the relative slope.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Process
+     - Slope (1/K)
+     - S (%/K)
+     - Bow (C)
+     - End error, offset trim (C)
+     - End error, gain trim (C)
+   * - tt
+     - −0.0014186
+     - −0.0840
+     - 0.44
+     - 0.00
+     - 0.00
+   * - ss
+     - −0.0014366
+     - −0.0870
+     - 0.52
+     - ±0.44
+     - ±1.28
+   * - ff
+     - −0.0014174
+     - −0.0819
+     - 0.20
+     - ±0.03
+     - ±0.87
+   * - sf
+     - −0.0014673
+     - −0.0791
+     - 0.39
+     - ±1.20
+     - ±2.01
+   * - fs
+     - −0.0013790
+     - −0.0893
+     - 0.48
+     - ±0.98
+     - ±2.21
+
+The absolute slope moves by at most 3.4% across the process corners and the relative slope by up to 6.3%, so the 35 C trim is taken as an offset on the nominal line. The offset trim still leaves up to 1.2 C at the range ends at sf, which the error model must carry in its budget beside mismatch, supply and noise.
+
+5 Ring current law
+==================
+
+The ring block benches step their reference from 20 to 25 nA and fit T = Q/I + t0 through the two settled periods (``signoff sim signoff/ring_p.toml ring_p_block --corner tt`` and the same for ring_n, extracted). These figures are the inputs of the error model.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Ring, corner
+     - T at 20 nA (µs)
+     - T at 25 nA (µs)
+     - Q (fC)
+     - t0 (µs)
+     - d(ln T)/d(ln I)
+   * - ring_p, tt
+     - 115.36
+     - 93.87
+     - 2149
+     - 7.93
+     - −0.924
+   * - ring_n, tt
+     - 65.81
+     - 53.74
+     - 1207
+     - 5.47
+     - −0.908
+   * - ring_p, slow
+     - 136.75
+     - 110.98
+     - 2577
+     - 7.92
+     - −0.936
+   * - ring_n, slow
+     - 77.46
+     - 63.11
+     - 1436
+     - 5.69
+     - −0.919
+
+The fixed delay t0 is 6.9% of T_P and 8.3% of T_N at 20 nA and tt, so R falls by about 0.35% when both currents rise by 25%, or −0.014% for each 1% of current.
