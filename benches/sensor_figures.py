@@ -7,8 +7,6 @@ import os
 import pathlib
 import sys
 
-import numpy as np
-
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent / "python"))
 
 from livetherm import measure, waves  # noqa: E402
@@ -43,12 +41,7 @@ def main():
         code = measure.read_code(time, [wave[bit] for bit in BITS], time[-1], level)
         inside = fast[(fast >= start) & (fast <= end)]
 
-        # Drift over the normal half of the window, its first quarter against its second
-        quarter = slow[np.searchsorted(slow, start) + periods // 4]
-        half = slow[np.searchsorted(slow, start) + periods // 2]
-        drift = max(abs(100 * (measure.span_period(edges, quarter, half)
-                               / measure.span_period(edges, start, quarter) - 1))
-                    for edges in (slow, fast))
+        drift = measure.normal_half_drift_pct(slow, fast, start, periods)
 
         faults = Rings(run_folder() / "sensor.txt", level).edge_faults(RESET_RELEASE)
     except (measure.MeasureError, waves.WaveError) as error:

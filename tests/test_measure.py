@@ -330,6 +330,46 @@ def test_edge_faults_need_edges():
         measure.edge_faults([1e-6, 2e-6], [1.5e-6])
 
 
+def half_edges(slow_period, fast_periods, count=20):
+    slow = 100e-6 + slow_period * np.arange(count)
+    fast = 100e-6 + np.concatenate(([0.0], np.cumsum(fast_periods)))
+    return slow, fast
+
+
+def test_normal_half_drift_reads_a_known_change():
+    # Ring N slows by 1e-4 of its period every period
+    fast = 60e-6 * (1 + 1e-4 * np.arange(60))
+    slow, fast_edges = half_edges(100e-6, fast)
+    drift = measure.normal_half_drift_pct(slow, fast_edges, slow[2], 16)
+    # Mean periods over the spans [4, 8) and [0, 4) slow periods apart by
+    # 1.67 fast periods of 0.01% at ~0.6 slow period each
+    assert 0.045 < drift < 0.075
+    steady = measure.normal_half_drift_pct(*half_edges(100e-6, np.full(60, 60e-6)), 100e-6, 16)
+    assert steady == pytest.approx(0, abs=1e-9)
+
+
+def test_normal_half_drift_leaves_out_the_swap_step():
+    # Ring N's period steps by 3% from the ring P edge where SWAP rises
+    slow = 100e-6 + 100e-6 * np.arange(20)
+    swap = slow[2 + 8]
+    fast = [100e-6]
+    while fast[-1] < slow[-1]:
+        fast.append(fast[-1] + (60e-6 if fast[-1] < swap else 58.2e-6))
+    drift = measure.normal_half_drift_pct(slow, np.array(fast), slow[2], 16)
+    assert drift == pytest.approx(0, abs=1e-9)
+    # The same step one ring P period earlier is drift inside the half
+    early = [100e-6]
+    while early[-1] < slow[-1]:
+        early.append(early[-1] + (60e-6 if early[-1] < slow[2 + 6] else 58.2e-6))
+    assert measure.normal_half_drift_pct(slow, np.array(early), slow[2], 16) > 0.5
+
+
+def test_normal_half_drift_needs_the_half():
+    slow = 100e-6 * np.arange(1, 8)
+    with pytest.raises(MeasureError):
+        measure.normal_half_drift_pct(slow, slow, slow[0], 16)
+
+
 def test_drift_has_the_sign_of_the_period_change():
     slowing = np.cumsum(np.concatenate(([0.0], np.linspace(10e-6, 10.2e-6, 11))))
     speeding = np.cumsum(np.concatenate(([0.0], np.linspace(10.2e-6, 10e-6, 11))))

@@ -315,6 +315,24 @@ def edge_faults(rises, falls, shortest_pulse=100e-9):
     return close + runts
 
 
+def normal_half_drift_pct(slow_edges, fast_edges, start, periods):
+    """Larger period change of the two rings over a window's normal half, in %.
+
+    The mean period over the half's second quarter is held against the
+    first quarter's. The second quarter closes one slow period before the
+    half, where SWAP changes, so that the fast edge interpolated at its end
+    comes before the steering step.
+    """
+    slow_edges = np.asarray(slow_edges, dtype=float)
+    first = int(np.searchsorted(slow_edges, start))
+    if periods < 8 or first + periods // 2 >= slow_edges.size:
+        raise MeasureError("the normal half needs eight slow periods inside the edges")
+    quarter = slow_edges[first + periods // 4]
+    close = slow_edges[first + periods // 2 - 1]
+    return max(abs(100 * (span_period(edges, quarter, close) / span_period(edges, start, quarter) - 1))
+               for edges in (slow_edges, np.asarray(fast_edges, dtype=float)))
+
+
 def drift_pct(edges, start, end):
     """Change of the period across a window, last period over first, in percent."""
     edges = np.asarray(edges, dtype=float)
