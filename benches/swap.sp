@@ -15,10 +15,11 @@ rtrim0  trim0 0    1k
 
 * Steering states
 * One start-up, then normal, swapped with CHOP low, swapped with CHOP high,
-* so the bias settles once for all three.
-vswap   swap_drive 0  pwl(0 0 1300u 0 1301u {vdd})
+* so the bias settles once for all three. Both rings still drift by about
+* 0.2% at 1 ms, so the normal state is read from 1.1 ms.
+vswap   swap_drive 0  pwl(0 0 1600u 0 1601u {vdd})
 rswap   swap_drive swap  1k
-vchop   chop_drive 0  pwl(0 0 1900u 0 1901u {vdd})
+vchop   chop_drive 0  pwl(0 0 2200u 0 2201u {vdd})
 rchop   chop_drive chop  1k
 
 xcore vdd trim4 trim3 trim2 trim1 trim0 swap chop clk_p clk_n vdd 0 livetherm_core
@@ -49,11 +50,11 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 option method=gear reltol=1e-5 abstol=1e-15 gmin=1e-15
-tran 1u 2500u 0 uic
-meas tran irefp find i(vsource) at=2499u
-meas tran irefn find i(vsink) at=2499u
-meas tran irefp_early find i(vsource) at=1300u
-meas tran irefn_early find i(vsink) at=1300u
+tran 1u 2800u 0 uic
+meas tran irefp find i(vsource) at=2799u
+meas tran irefn find i(vsink) at=2799u
+meas tran irefp_early find i(vsource) at=1600u
+meas tran irefn_early find i(vsink) at=1600u
 let x_dc = irefp / (-irefn)
 let x_dc_early = irefp_early / (-irefn_early)
 echo "x_dc = $&x_dc"

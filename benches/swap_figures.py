@@ -15,7 +15,7 @@ from livetherm.bench import Rings, emit, fail, run_folder  # noqa: E402
 
 # Reading starts once the bias has settled, and a state is read only from
 # this long after its change, so the turnaround has taken over.
-FIRST_READ = 800e-6
+FIRST_READ = 1100e-6
 GUARD = 150e-6
 
 

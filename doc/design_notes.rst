@@ -143,6 +143,15 @@ Each failure met while the first circuit was built is listed below with its caus
    * - The start-up bench printed 1 to 6 false edges at tt and fast, and the brown-out bench 3 at fast, on clocks without a runt or a split period.
      - The edge count held each period against half the median period of the whole run. At fast the kick drives the bias about fifteen times above its final current, so the first periods after start-up are a tenth of the settled one.
      - A period counts as split only where it is under half the median of the five periods around it and, joined to a neighbour, makes that local period again. Start-up then reads 0 at tt, slow and fast, and the brown-out 0 at every corner.
+   * - The sensor bench read a drift of 0.075% at slow and 0 C, against 0.05%, although ring P's periods in the window agreed to 0.02%.
+     - The second quarter of the normal half ended on the ring P edge where SWAP rises, and the ring N edge interpolated there already carried the steering step.
+     - The second quarter closes one ring P period earlier (``measure.normal_half_drift_pct``). The same run then reads 0.001%, 0.012% and 0.010% at 0, 35 and 70 C.
+   * - The linearity bench stopped at tt with fewer than two ring P periods between 0.9 and 1.3 ms at 0 C, once the re-arm path had moved the start-up by a few microseconds.
+     - At 0 C a ring P period is about 132 µs, so a 0.4 ms window holds three edges only for some start phases.
+     - Each temperature runs to 1.45 ms, so the window holds four periods. One run at tt takes about 12 minutes of CPU.
+   * - The swap row read 0.146% at tt with the extracted rings and mirror, against ±0.1%.
+     - The normal state was read from 0.8 ms, when both rings still slowed by about 0.2% over the window, and their ratio by about 0.04%.
+     - SWAP rises at 1.6 ms and CHOP at 2.2 ms, and the normal state is read from 1.1 ms. The same command (`signoff sim signoff/livetherm.toml swap --corner tt`) then read 0.068%, with the rings' drift across each window under 0.03%.
 
 1.5 Layout
 ----------
