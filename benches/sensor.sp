@@ -66,7 +66,7 @@ cmark   done_late 0  0.1p
 
 .control
 set num_threads=1
-option reltol=1e-4 abstol=1e-15 method=gear
+option reltol=1e-5 abstol=1e-15 method=gear
 stop when v(done_late) > 0.8
 tran 1u 30m 0 uic
 set wr_singlescale

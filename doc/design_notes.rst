@@ -152,6 +152,9 @@ Each failure met while the first circuit was built is listed below with its caus
    * - The swap row read 0.146% at tt with the extracted rings and mirror, against ±0.1%.
      - The normal state was read from 0.8 ms, when both rings still slowed by about 0.2% over the window, and their ratio by about 0.04%.
      - SWAP rises at 1.6 ms and CHOP at 2.2 ms, and the normal state is read from 1.1 ms. The same command (`signoff sim signoff/livetherm.toml swap --corner tt`) then read 0.068%, with the rings' drift across each window under 0.03%.
+   * - At fast the sensor bench read a ratio of 1.8386 at 0 C against 1.7728 in a later run, a drift of 15.9% at 35 C and two false ring N edges at 0 C.
+     - At reltol 1e-4 a ring that neared its trip while the other ring fired was resolved late or early, so the two rings fired together. Ring P lost up to 30% of a period at such a coincidence.
+     - reltol 1e-5 in the sensor and steering benches, as in the ring benches. The same command (`signoff sim signoff/livetherm.toml sensor --corner fast`) then read drifts under 0.007% and no false edge, and a run takes about 8.5 minutes of CPU instead of 4.5.
 
 1.5 Layout
 ----------
@@ -179,7 +182,7 @@ Each failure met while the first circuit was built is listed below with its caus
 2 Simulation settings
 =====================
 
-The settings that the benches share are given in the following table, with the reason for each.
+The settings that the benches share are given in the following table, with the reason for each. Every bench runs ngspice with one thread.
 
 .. list-table::
    :header-rows: 1
@@ -188,26 +191,18 @@ The settings that the benches share are given in the following table, with the r
      - Integration
      - Tolerances
      - Reason
-   * - supply, swap
+   * - linearity, supply, swap, startup, brownout, ring blocks
      - gear
-     - reltol 1e-5, step cap 0.1 µs, gmin 1e-15
-     - Period ratios to about 1e-5. At reltol 1e-4, or with a 0.5 µs step cap, single periods still came out up to 1% short.
-   * - linearity
+     - reltol 1e-5, abstol 1e-15 A, gmin 1e-15, no step cap
+     - Period ratios to about 1e-5. With abstol under the currents that charge the raw nodes no step cap is needed, and a 0.1 µs cap doubled the CPU time.
+   * - sensor, steering, power
      - gear
-     - reltol 3e-5, step cap 0.2 µs, gmin 1e-15
-     - Eight temperatures in one run must fit the CI time. Single periods scatter by about 0.1%, so the bow it prints is less exact than the 0.45 C of a reltol 1e-5 run.
-   * - sensor, steering
+     - reltol 1e-5, abstol 1e-15 A
+     - At reltol 1e-4 a ring's regeneration is resolved late now and then, and it fires together with the next edge of the other ring (section 1.4).
+   * - mirror, mirror block
      - gear
-     - reltol 1e-4, step cap 1 µs
-     - The count is judged to one LSB, and d_cosim needs few rejected steps.
-   * - mirror
-     - gear
-     - reltol 1e-5, abstol 1e-15 A, step cap 2 µs, gmin 1e-15
+     - reltol 1e-5, abstol 1e-15 A, gmin 1e-15
      - Currents of 20 nA to about 1e-5, so that a trim step of 0.23% is resolved to a few percent.
-   * - power
-     - trapezoidal
-     - reltol 1e-4, chgtol 1e-16, step cap 5 µs
-     - Flip-flop captures of the transistor netlist.
 
 3 Rows still missed
 ===================
