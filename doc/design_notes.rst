@@ -361,5 +361,17 @@ The ring block benches step their reference from 20 to 25 nA and fit T = Q/I + t
      - 1436
      - 5.69
      - −0.919
+   * - ring_p, fast
+     - 92.81
+     - 75.87
+     - 1694
+     - 8.11
+     - −0.903
+   * - ring_n, fast
+     - 54.21
+     - 44.47
+     - 974
+     - 5.52
+     - −0.887
 
 The fixed delay t0 is 6.9% of T_P and 8.3% of T_N at 20 nA and tt, so R falls by about 0.35% when both currents rise by 25%, or −0.014% for each 1% of current.
