@@ -55,6 +55,6 @@ signoff:
 	done
 
 # Power with the controller netlist as transistors
-# Over 30 minutes of CPU for one conversion, so it stays out of sign-off.
+# About 35 minutes of CPU for one conversion, so it stays out of sign-off.
 power: all
 	signoff sim benches/power.toml power --corner tt

@@ -230,6 +230,8 @@ In the first circuit the linearity bench ran at reltol 3e-5 with a 0.2 µs step 
 
 The power row needs the controller as its synthesised netlist of 2348 transistors. In the first circuit one LENGTH 4 conversion needed more than 30 minutes of CPU with gear integration, and with trapezoidal integration the controller miscounted. The controller alone drew 9.9 nA (17.9 nW) over a conversion at tt with ideal clocks, in a separate run of its netlist with 50 ps clock edges, against a budget of about 40 nA.
 
+Attempt 2 (this release) made the bench settle the core before reset rises at 0.7 ms, read power over the count window only, and check CODE against the ring N edge times and the clocks for false edges, with gear at reltol 1e-5, abstol 1e-15, KLU and bypass. `make power` (``signoff sim benches/power.toml power --corner tt``, extracted rings and mirror) then took 35 minutes of CPU and printed CODE = 6 against 27.35 from the edge times, 0.341 µW in all (core 0.328 µW, controller 0.013 µW) and no false edge. The window closes where the controller lowers SWAP, and its wrong count misplaced the window to include 238 µs of reset, so the power figure is not valid. The netlist is not at fault. Run alone with ideal 0.3 ns clocks at 111.8 and 65.7 µs, it gives CODE = 27 against 27.23. Every net has one driver, and the ring clocks switch in under 0.6 ns in the whole run. In the whole run, flip-flops changed state with their clocks at rest wherever a ring event cut the time step from about 1 µs to picoseconds, at reltol 1e-4 and 1e-5, with bypass on or off, and with KLU or Sparse. Each time point of the whole run costs about 15 times the core's, because the controller adds 12,488 equations to the core's 1257. Looser tolerances shift the ring periods (trtol 20 gave ring P periods of 87 to 91 µs against 111.8 µs), and an initial condition on the bias nodes did not shorten the 0.8 ms that the rings take to settle. The bench stays out of sign-off, and the row stays open.
+
 3.4 Rows closed in this release
 -------------------------------
 
