@@ -10,7 +10,7 @@ import sys
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent / "python"))
 
 from livetherm import measure, waves  # noqa: E402
-from livetherm.bench import Rings, emit, fail, ring_start, run_folder  # noqa: E402
+from livetherm.bench import Rings, emit, fail, ring_start, run_folder, withhold  # noqa: E402
 
 # A generator below this at the end of the run has not started.
 LEAST_CURRENT = 1e-9
@@ -34,9 +34,12 @@ def main():
     emit("ring_p_us", second[0] * 1e6)
     emit("ring_n_us", second[1] * 1e6)
     emit("copy_branch_na", wave["ibias"][-1] * 1e9)
+    # Rings that never started leave the edge row unmeasured, while the
+    # times above still fail their own rows.
     if faults is None:
-        fail(f"no edge faults: {reason}")
-    emit("edge_faults", faults)
+        withhold("edge_faults", reason)
+    else:
+        emit("edge_faults", faults)
 
 
 if __name__ == "__main__":

@@ -218,7 +218,7 @@ The CI run of this circuit gave 9.9, 7.3 and 13.0 C/V at tt, slow and fast (sche
 
 Attempt 2 cascoded the generator's three drains that followed VDD (section 1.2), which brought its current from 27 to 34%/V down to 0.26 to 0.36%/V. With the mirror of this release, `signoff sim signoff/livetherm.toml supply --corner tt`, `--corner slow` and `--corner fast` (schematic) gave +0.64, +0.06 and +3.53 C/V. The row is met at tt and slow and still missed at fast, where R falls from 1.7502 to 1.7489 between 1.8 and 1.98 V while it moves by only 0.03% between 1.62 and 1.8 V. The cause at fast is not found yet. The next attempt must split that step between ring P, ring N and the mirror legs at ff, 70 C and 1.98 V.
 
-Attempt 3 drew the rings and the mirror and split the step. With the extracted rings and mirror, `signoff sim signoff/livetherm.toml supply` gave +9.96, +6.24 and +12.78 C/V at tt, slow and fast, against +1.47 and +2.50 C/V at tt and fast with the schematic rings. Ring N's period rises by about 1%/V of supply while ring P's stays flat, so the cause lies in the drawn rings. The ring block benches (section 5) show a delay of 5.5 to 8 µs in each period that does not scale with the current, which points at the fire detector and fire inverter, whose speed depends on VDD. The row stays open with these figures.
+Attempt 3 drew the rings and the mirror and split the step. With the extracted rings and mirror, `signoff sim signoff/livetherm.toml supply` gave +9.96, +6.24 and +12.78 C/V at tt, slow and fast, and the CI run of this release +13.54, +7.58 and +18.21 C/V after the start-up changes, against +1.47 and +2.50 C/V at tt and fast with the schematic rings. Ring N's period rises by about 1%/V of supply while ring P's stays flat, so the cause lies in the drawn rings. The ring block benches (section 5) show a delay of 5.5 to 8 µs in each period that does not scale with the current, which points at the fire detector and fire inverter, whose speed depends on VDD. The row stays open with these figures.
 
 3.2 Nonlinearity at the slow corner
 -----------------------------------
@@ -232,10 +232,10 @@ The power row needs the controller as its synthesised netlist of 2348 transistor
 
 Attempt 2 (this release) made the bench settle the core before reset rises at 0.7 ms, read power over the count window only, and check CODE against the ring N edge times and the clocks for false edges, with gear at reltol 1e-5, abstol 1e-15, KLU and bypass. `make power` (``signoff sim benches/power.toml power --corner tt``, extracted rings and mirror) then took 35 minutes of CPU and printed CODE = 6 against 27.35 from the edge times, 0.341 µW in all (core 0.328 µW, controller 0.013 µW) and no false edge. The window closes where the controller lowers SWAP, and its wrong count misplaced the window to include 238 µs of reset, so the power figure is not valid. The netlist is not at fault. Run alone with ideal 0.3 ns clocks at 111.8 and 65.7 µs, it gives CODE = 27 against 27.23. Every net has one driver, and the ring clocks switch in under 0.6 ns in the whole run. In the whole run, flip-flops changed state with their clocks at rest wherever a ring event cut the time step from about 1 µs to picoseconds, at reltol 1e-4 and 1e-5, with bypass on or off, and with KLU or Sparse. Each time point of the whole run costs about 15 times the core's, because the controller adds 12,488 equations to the core's 1257. Looser tolerances shift the ring periods (trtol 20 gave ring P periods of 87 to 91 µs against 111.8 µs), and an initial condition on the bias nodes did not shorten the 0.8 ms that the rings take to settle. The bench stays out of sign-off, and the row stays open.
 
-3.4 Rows closed in this release
--------------------------------
+3.4 Swap
+--------
 
-The swap row missed at slow in the first circuit (0.236%, then −0.023% after the turnaround cascodes and +0.243% once the keep-alive paths slowed the start-up), and its runs at tt and fast did not finish within the 30-minute bench limit. The bench now settles once and steps SWAP and CHOP inside one run, and reads the normal state from 1.1 ms. With the extracted rings and mirror it read 0.068% at tt and 0.085% at slow (`signoff sim signoff/livetherm.toml swap`, the slow figure from a run that read the normal state from 0.8 ms).
+The row holds A/B, the normal ratio over the swapped one, against x² from the mirror's DC currents within ±0.1%. Attempt 1 (turnaround cascodes) brought it from 0.236% to −0.023% at slow in the first circuit. Attempt 2 added the keep-alive paths, and the bench then read +0.243% at slow because the start-up settled more slowly, while its runs at tt and fast did not finish within the 30-minute bench limit. Attempt 3 (this release) settles once, steps SWAP and CHOP inside one run, and reads the normal state from 1.1 ms, with each window's drift under 0.04%. With the extracted rings and mirror the CI run then gave +0.068% at tt, +0.149% at slow and +0.145% at fast. Part of it is the reference. The rings' periods fall as I^−0.90 to I^−0.94 (section 5), not as 1/I, so A/B follows about x^1.83, which lies 0.03 to 0.04% closer to 1 than x². The rest, about 0.11% at slow and fast, has not been traced. The row stays open at slow and fast.
 
 4 Corner crossings
 ==================

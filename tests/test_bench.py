@@ -2,6 +2,10 @@
 # test_bench.py  known-answer tests of the ring-reading plumbing
 # ============================================================================
 
+import pathlib
+import subprocess
+import sys
+
 import numpy as np
 import pytest
 
@@ -44,3 +48,50 @@ def test_rings_need_their_columns(tmp_path):
     with pytest.raises(MeasureError):
         write_rings(tmp_path / "short.txt", 100e-6, 40e-6, duration=150e-6)
         Rings(tmp_path / "short.txt", 0.9).ratio(0, 150e-6)
+
+
+# ----------------------------------------------------------------------------
+# Start-up script
+# ----------------------------------------------------------------------------
+
+STARTUP = pathlib.Path(__file__).resolve().parent.parent / "benches" / "startup_figures.py"
+
+
+def write_startup(path, start, current):
+    write_rings(path / "rings.txt", 100e-6, 40e-6, start=start, duration=1.5e-3, step=0.5e-6)
+    rows = (path / "rings.txt").read_text().splitlines()
+    lines = ["time clk_p clk_n ibias"]
+    for row in rows[1:]:
+        time = float(row.split()[0])
+        lines.append(f"{row} {current * min(1.0, time / 300e-6):.6e}")
+    (path / "startup.txt").write_text("\n".join(lines) + "\n")
+
+
+def run_startup(folder):
+    env = {"SIGNOFF_DIR": str(folder), "SIGNOFF_VDD": "1.8", "PATH": "/usr/bin:/bin"}
+    return subprocess.run([sys.executable, str(STARTUP)], env=env, capture_output=True, text=True)
+
+
+def test_startup_script_prints_every_figure(tmp_path):
+    write_startup(tmp_path, 105e-6, 2e-9)
+    result = run_startup(tmp_path)
+    assert result.returncode == 0, result.stderr
+    assert "ring_p_us = 205" in result.stdout
+    assert "edge_faults = 0" in result.stdout
+
+
+def test_rings_that_never_start_leave_only_the_edge_row_unmeasured(tmp_path):
+    write_startup(tmp_path, 2e-3, 0.0)
+    result = run_startup(tmp_path)
+    assert result.returncode == 0, result.stderr
+    # The run ends at the last sample, 1499.5 us.
+    assert "rings_us = 1499.5" in result.stdout
+    assert "bias_us = 1499.5" in result.stdout
+    assert "edge_faults" not in result.stdout
+    assert "edge_faults not measured" in result.stderr
+
+
+def test_startup_script_fails_on_a_missing_file(tmp_path):
+    result = run_startup(tmp_path)
+    assert result.returncode != 0
+    assert "bias_us" not in result.stdout

@@ -19,6 +19,11 @@ def emit(name, value):
     print(f"{name} = {value:.6g}")
 
 
+def withhold(name, reason):
+    """Leave a figure out, so that its row reads as not measured, and say why."""
+    print(f"{name} not measured: {reason}", file=sys.stderr)
+
+
 def fail(message):
     """Stop a post script with a message and a non-zero exit."""
     print(f"error: {message}", file=sys.stderr)
