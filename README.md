@@ -16,44 +16,57 @@ livetherm is a clock-free temperature sensor IP for SKY130, made for the laser-d
 
 ## Results
 
-The figures below come from schematic simulations at the typical corner (tt, 1.8 V, 27 C unless a temperature is given), each made by the `signoff sim` command named in the last column. Sign-off runs every bench at the slow and fast corners too. Rows not met, and parts not built yet, stand in `signoff/pending`.
+The figures below come from the clean-clone CI run of this release (`bash .ci/run`, which runs `signoff run signoff/livetherm.toml`). Every bench simulates the extracted netlists of ring_p, ring_n and the mirror (capacitance only) with the bias and buffer schematics, so each figure is marked "extracted". The corners are tt (1.8 V, 27 C), slow (ss, 1.62 V, 0 C, high R and C) and fast (ff, 1.98 V, 70 C, low R and C), and the sensor and supply benches set their own temperatures. Rows not met, and parts not built yet, stand in `signoff/pending` and are marked there.
 
-| Row | Limit | Figure | Source | Run |
+| Row | Limit | tt | slow | fast |
 |---|---|---|---|---|
-| function_tt, 0 C | at most 1 LSB | 0.25 LSB (CODE 28) | schematic | `signoff sim signoff/livetherm.toml sensor --corner tt` |
-| function_tt, 35 C | at most 1 LSB | 0.48 LSB (CODE 27) | schematic | same run |
-| function_tt, 70 C | at most 1 LSB | 0.31 LSB (CODE 27) | schematic | same run |
-| mirror_spread | ±3% (3σ, 30 samples) | −1.50% to +1.01% (σ 0.42%) | schematic | `signoff sim signoff/livetherm.toml mirror --corner tt` |
-| trim_step | 0.2 to 0.25% | 0.226 to 0.235% | schematic | same run |
-| trim_range_low | at most −3.2% | −3.83 to −3.64% | schematic | same run |
-| trim_range_high | at least +3.2% | +3.34 to +3.51% | schematic | same run |
-| nonlinearity | at most 1.2 C (extracted) | 4.4 C, from one early ring N edge at 60 C and start-up drift (not met, see `signoff/pending`) | schematic | `signoff sim signoff/livetherm.toml linearity --corner tt` |
-| supply_sensitivity | ±2 C/V | +0.64 C/V (+0.06 at slow, +3.5 at fast, not met) | schematic | `signoff sim signoff/livetherm.toml supply --corner tt` (and `--corner slow`, `--corner fast`) |
-| startup_bias | at most 1000 µs | 369 µs | schematic | `signoff sim signoff/livetherm.toml startup --corner tt` |
-| startup_rings | at most 1000 µs | 103 µs | schematic | same run |
-| power | at most 1.5 µW | no figure: the run with the controller netlist needs over 30 min of CPU and timed out | schematic | `make power` (`signoff sim benches/power.toml power --corner tt`) |
-| leakage (project row, fast) | ±0.02% | +0.0041% | schematic | `signoff sim signoff/livetherm.toml leakage --corner fast` |
-| swap (project row) | ±0.1% | +0.243% at slow (not met, periods read before the rings have settled; tt and fast did not finish within the 30-minute bench limit), −0.023% at slow in the settled run before the turnarounds were kept biased | schematic | `signoff sim signoff/livetherm.toml swap --corner slow` |
-| steering_step (project row) | at least +4% | +7.74% | schematic | `signoff sim signoff/livetherm.toml steering --corner tt` |
-| steering_spread (project row) | at most 1% | 0.27% | schematic | same run |
+| function_tt, function (0, 35, 70 C) | at most 1 LSB | 0.86 LSB | 0.84 LSB | 0.76 LSB |
+| sensor_drift (project) | at most 0.05% | 0.005% | 0.004% | 0.006% |
+| mirror_spread (3σ of 30 samples) | ±3% | −1.94 to +1.64% | −2.16 to +1.65% | −1.83 to +1.49% |
+| trim_step | 0.2 to 0.25% | 0.224 to 0.233% | 0.224 to 0.232% | 0.226 to 0.234% |
+| trim_range_low | at most −3.2% | −3.80 to −3.56% | −3.80 to −3.56% | −3.80 to −3.57% |
+| trim_range_high | at least +3.2% | +3.37 to +3.52% | +3.36 to +3.52% | +3.40 to +3.55% |
+| nonlinearity | at most 1.2 C | 0.44 C | 1.76 C (missed) | 0.39 C |
+| supply_sensitivity (35 C) | ±2 C/V | +13.5 C/V (missed) | +7.6 C/V (missed) | +18.2 C/V (missed) |
+| startup_bias | at most 1000 µs | 371 µs | 465 µs | 339 µs |
+| startup_rings | at most 1000 µs | 92 µs | 309 µs | 29 µs |
+| brownout_rings (project) | at most 1000 µs | 304 µs | 674 µs | 103 µs |
+| swap (project) | ±0.1% | +0.068% | +0.149% (missed) | +0.145% (missed) |
+| leakage (project) | ±0.02% | | | +0.0041% |
+| steering_step (project) | at least +4% | +7.79% | | |
+| steering_spread (project) | at most 1% | 0.43% | | |
+| edge faults of every ring bench (project) | 0 | 0 | 0 | 0 |
+| power | at most 1.5 µW | no valid figure (see below) | | |
 
-The sensor bench runs the controller's RTL through ngspice's d_cosim behind transistor-level sky130_fd_sc_hd buffers, because one conversion of the synthesised netlist as transistors takes more than ten minutes. The power bench keeps that netlist and runs by `make power` outside sign-off. The sensor bench steps at up to 1 µs, so its printed ratio is coarser than the ring benches' and the ratios below come from the linearity bench.
+The mirror bench also prints the largest and smallest single trim step of each sample. Over the 30 samples they span 0.240 to 0.447% and 0.122 to 0.220% at tt, 0.246 to 0.460% and 0.125 to 0.221% at slow, and 0.240 to 0.414% and 0.119 to 0.224% at fast, and every sample is monotonic.
 
-The ring figures at typical are given in the following table (TRIM = 16). R at 35 C is interpolated between the 30 and 40 C points of the linearity run.
+The power row has no valid figure. With the controller as its synthesised netlist of transistors, one LENGTH 4 conversion takes about 35 minutes of CPU (`make power`), and ngspice upsets the netlist's flip-flops wherever a ring edge cuts the time step, so that run counted CODE = 6 and misplaced its window. It printed 0.341 µW, of which the core drew 0.328 µW and the controller 0.013 µW. The netlist alone, driven by ideal clocks, counts correctly. The sensor and steering benches run the controller's RTL through ngspice's d_cosim behind transistor-level sky130_fd_sc_hd buffers.
+
+The drawn cells have the outlines given below. Each is clean in DRC (KLayout and Magic) and matched in LVS by netgen in its own sign-off (`signoff run signoff/ring_p.toml`, `ring_n.toml` and `mirror.toml`).
+
+| Cell | Width | Height | Area |
+|---|---|---|---|
+| ring_p | 259.98 µm | 23.86 µm | 6203 µm² |
+| ring_n | 260.98 µm | 23.86 µm | 6227 µm² |
+| mirror | 329.59 µm | 258.90 µm | 85331 µm² |
+
+The ring figures at typical are given in the following table (TRIM = 16).
 
 | Quantity | Value |
 |---|---|
-| T_P, T_N at 35 C | 98.6 µs, 57.4 µs (sensor run, both steering states) |
-| R = T_P/T_N at 0, 35 and 70 C | 1.7634, 1.7150, 1.6644 (linearity run) |
-| Sensitivity S = (dR/dT)/R | −0.080%/K (R falls with temperature) |
-| Nominal line | R = 1.71132 − 0.0014087·(T − 35 C), from the linearity run of the first circuit |
-| Reference current | 20.3 nA (9 × the 2.26 nA copy branch of the startup run) |
+| T_P, T_N at 35 C | 107.1 µs, 63.1 µs (sensor bench, both steering states) |
+| R = T_P/T_N at 0, 35 and 70 C | 1.7386, 1.6895 (line), 1.6392 (linearity bench) |
+| Sensitivity S = (dR/dT)/R | −0.084%/K (R falls with temperature) |
+| Nominal line | R = 1.68947 − 0.0014188·(T − 35 C), from the linearity bench at tt |
+| Period law of each ring | T = Q/I + t0, with t0 of 7.9 µs (ring P) and 5.5 µs (ring N) at 20 nA |
 
 ## Tools and set-up
 
-The project needs the `signoff` command, which is its sign-off: `signoff run signoff/livetherm.toml` runs every bench at the typical, slow and fast corners and holds each figure to the specification. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item stands in `signoff/pending`. The other tools are xschem, ngspice, Yosys and Icarus Verilog with the sky130A PDK under `PDK_ROOT`, and Python 3 with numpy and pytest.
+The project needs the `signoff` command, which is its sign-off: `signoff run signoff/livetherm.toml` runs every bench at the typical, slow and fast corners and holds each figure to the specification. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item stands in `signoff/pending`. The other tools are xschem, ngspice, Magic, Netgen, KLayout, Yosys and Icarus Verilog with the sky130A PDK under `PDK_ROOT`, and Python 3 with numpy and pytest (matplotlib for the datasheet plots).
 
 ```
-make          # netlists, controller, and the typical sensor bench at 0, 35 and 70 C
-make check    # unit and logic tests, then the whole sign-off (the test command of CI)
+make            # netlists, controller, and the typical sensor bench at 0, 35 and 70 C
+make check      # unit and logic tests, then the whole sign-off (the test command of CI)
+make crossings  # block benches at the corner crossings, once and outside CI
+make power      # the power run with the controller netlist as transistors
 ```
