@@ -379,3 +379,70 @@ The ring block benches step their reference from 20 to 25 nA and fit T = Q/I + t
      - −0.887
 
 The fixed delay t0 is 6.9% of T_P and 8.3% of T_N at 20 nA and tt, so R falls by about 0.35% when both currents rise by 25%, or −0.014% for each 1% of current.
+
+6 Bench times
+=============
+
+The first circuit's sign-off took about 425 CPU minutes, with three runs cut off at their 30-minute limit: mirror 101, linearity 78, swap 75, sensor 74, supply 59, planted faults 19, steering 10 and start-up 10 minutes, each summed over its corners. The clean-clone CI run of this release took the times given in the following table, read from the run folders as the time from each deck's copy to the last file it wrote. Each ngspice run has one thread and the runs shared 8 cores, so these times are close to CPU times. The whole `signoff run signoff/livetherm.toml` took 9846 s of CPU (164 minutes) and 2286 s of wall time, within the 200 CPU minutes of the target but over its 25 minutes of wall time, because the linearity runs, the steering run and the planted fault that reruns the steering bench form a long chain.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - tt (s)
+     - slow (s)
+     - fast (s)
+     - Runs
+   * - mirror, one sample
+     - 11 to 21
+     - 11 to 21
+     - 13 to 20
+     - 30 a corner
+   * - linearity
+     - 833
+     - 685
+     - 993
+     - 1
+   * - sensor, one temperature
+     - 433 to 497
+     - 398 to 455
+     - 492 to 509
+     - 3 a corner
+   * - steering
+     - 569
+     -
+     -
+     - 1
+   * - swap
+     - 355
+     - 270
+     - 437
+     - 1
+   * - supply
+     - 185
+     - 171
+     - 214
+     - 1
+   * - start-up
+     - 98
+     - 71
+     - 148
+     - 1
+   * - brown-out
+     - 53
+     - 31
+     - 82
+     - 1
+   * - leakage
+     -
+     -
+     - 2
+     - 1
+   * - planted faults
+     - 521 (steering), 9 (start-up)
+     - 7
+     - 10
+     - 4
+
+The linearity run at fast (about 17 minutes) and the sensor, steering and linearity runs at tt (8 to 14 minutes) miss the target of 10 minutes a run. Their time comes from the reltol of 1e-5 that the ring periods need (section 2) and from the 1.45 ms that each of the eight linearity temperatures spends settling from 0 V.
+
