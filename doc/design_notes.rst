@@ -394,7 +394,7 @@ The first circuit's sign-off took about 425 CPU minutes, with three runs cut off
      - fast (s)
      - Runs
    * - mirror, one sample
-     - 11 to 21
+     - 12 to 21
      - 11 to 21
      - 13 to 20
      - 30 a corner
