@@ -135,7 +135,7 @@ The first whole circuit was reviewed from its schematics, netlists, benches and 
      - The ratio's slope dR/dT differs by about 9% at sf and 7% at fs from tt. A 35 C offset trim on the typical line then leaves about ±3 C at 0 and 70 C there, and a gain trim leaves 5 to 7 C.
      - serious
      - The single 35 C trim is an offset on the nominal line fixed at typical. The linearity bench runs at sf, fs, ss and ff over 0 to 70 C outside CI.
-     - ``make crossings`` (results in the design notes, section 5). Model inaccuracy rows at sf and fs: pending.
+     - ``make crossings`` (results in the design notes, section 4: with the extracted rings and mirror the slope moves by at most 3.4%, and the offset trim leaves up to 1.2 C at the range ends at sf). Model inaccuracy rows at sf and fs: pending.
    * - C2
      - START and KICK keep their charge after a supply dip that stops the generator, so MKP and MKG stay off and the generator can stay in its zero-current state for seconds.
      - serious
@@ -145,7 +145,7 @@ The first whole circuit was reviewed from its schematics, netlists, benches and 
      - The controller netlist had never counted right at transistor level, and the power row had no figure.
      - serious
      - A power bench that runs the synthesised netlist as transistors over one LENGTH 4 conversion within the bench time, and prints its CODE error against the edge-time ratio.
-     - Locked row power and project row power_count_error.
+     - Locked row power: pending. The bench (``make power``) takes 35 CPU minutes, and ngspice upsets the netlist's flip-flops where a ring edge cuts the time step, while the netlist alone counts right on ideal clocks (design notes, section 3.3).
    * - C4
      - The clean-clone CI took 83 minutes, and three bench runs stopped at their 30-minute limit, so their rows were never judged.
      - serious
@@ -155,7 +155,7 @@ The first whole circuit was reviewed from its schematics, netlists, benches and 
      - R moves by about −1.5% for each doubling of the ring current, so the generator's own temperature law enters the slope.
      - major
      - The model takes each ring's period at two currents.
-     - Model agreement row: pending. The figure is recorded in the design notes, section 4.
+     - The ring block benches print each ring's period at 20 and 25 nA and the fitted Q and t0 (design notes, section 5). Model agreement row: pending.
    * - C6
      - The first sensor window opened 300 µs after reset, while ring N's period was still 7% short.
      - major
@@ -164,7 +164,7 @@ The first whole circuit was reviewed from its schematics, netlists, benches and 
    * - C7
      - A 5 ns runt on CLK_P in the start-up bench at slow, and a split period at ss, 0 C and 1.62 V with default tolerances, would each miscount, and nothing reported them.
      - major
-     - Every bench that reads ring edges prints edge_faults: rising edges closer than half the median period, and pulses under 100 ns.
+     - Every bench that reads ring edges prints edge_faults: rising edges that split a period against the median of the five around it, and pulses under 100 ns.
      - Project rows sensor_edges, linearity_edges, supply_edges, swap_edges, startup_edges, steering_edges and brownout_edges, each held at zero.
    * - C8
      - The trim_step figure averages 31 steps, but the 15-to-16 step compares one unit with 15/16 of another and can reach about 0.42% at 3σ.
