@@ -38,6 +38,12 @@ Each failure met while the first circuit was built is listed below with its caus
    * - Ring periods were 0.2% off with outliers, and a latch once hung in simulation.
      - Trapezoidal integration at reltol 1e-3 or 1e-4 rings on the fast regeneration edges that end each slow ramp.
      - Gear integration. The ring benches use a tighter tolerance and a step cap, see section 2.
+   * - With the extracted rings, ring P's period moved by +1.1%/V of supply and ring N's by +1.7%/V at ss and 0 C.
+     - Each fire detector's weak load (L = 10) had its gate on the raw node, so its drive and the detector's threshold followed VDD. On P1 the threshold moved from 0.55 V at 1.62 V to 0.61 V at 1.8 V.
+     - The load (L = 4) has its gate on the timing node T and follows the trip device, a preset device MDR holds the detector output while the stage is reset, and the fire inverter is skewed (0.84/0.35 against 0.42/4) so that it switches a fixed step from its rail. The rings then move by −0.05 to +0.27%/V at tt, slow and fast (ring block benches).
+   * - Stronger detector loads (L = 1.5) with 0.42/0.3 restore devices in ring N held each ring within ±0.08%/V at every corner, but the sensor's nonlinearity at slow rose to 3.92 C and its supply figure read −6.6 C/V.
+     - Not traced. At constant current the blocks bowed by only 0.67 C, so the sensor's bow comes from the rings together with the mirror's output.
+     - Not kept.
 
 1.2 Bias and mirror
 -------------------
@@ -220,10 +226,12 @@ Attempt 2 cascoded the generator's three drains that followed VDD (section 1.2),
 
 Attempt 3 drew the rings and the mirror and split the step. With the extracted rings and mirror, `signoff sim signoff/livetherm.toml supply` gave +9.96, +6.24 and +12.78 C/V at tt, slow and fast, and the CI run of this release +13.54, +7.58 and +18.21 C/V after the start-up changes, against +1.47 and +2.50 C/V at tt and fast with the schematic rings. Ring N's period rises by about 1%/V of supply while ring P's stays flat, so the cause lies in the drawn rings. The ring block benches (section 5) show a delay of 5.5 to 8 µs in each period that does not scale with the current, which points at the fire detector and fire inverter, whose speed depends on VDD. The row stays open with these figures.
 
-3.2 Nonlinearity at the slow corner
------------------------------------
+Attempt 4 moved each fire detector's load gate from the raw node to the timing node (section 1.1). `signoff sim signoff/livetherm.toml supply --corner tt` then read −3.45 C/V (R = 1.7284, 1.7290 and 1.7301 at 1.62, 1.8 and 1.98 V). A variant that held each ring within ±0.08%/V on its own block bench still read −6.6 C/V in the sensor, where T_N moved by −0.44%/V against +0.006%/V on the bench's ideal current source, so the rest lies in ring N's current as the mirror delivers it, and the bench's 400 µs windows after each supply step are not fully settled either.
 
-In the first circuit the linearity bench ran at reltol 3e-5 with a 0.2 µs step cap, and single ring periods glitched: the CI run printed 0.85 C at tt and 145 C at slow. Attempt 2 settled each temperature once at reltol 1e-5 with abstol 1e-15 and no step cap, and read the periods from 0.9 ms. With the extracted rings and mirror and each temperature run to 1.45 ms, `signoff sim signoff/livetherm.toml linearity` then gave 0.44 C at tt and 0.39 C at fast, but 1.76 C at slow (ss, 1.62 V). At ss and 1.8 V the same bench gave 0.52 C (section 4). R at 1.62 V sits 0.16% above its 1.8 V value at 0 C and 0.55% above it at 70 C, so the bow at slow is the supply dependence of section 3.1, which grows with temperature. The row stays open at slow.
+3.2 Nonlinearity at the slow corner (met)
+-----------------------------------------
+
+In the first circuit the linearity bench ran at reltol 3e-5 with a 0.2 µs step cap, and single ring periods glitched: the CI run printed 0.85 C at tt and 145 C at slow. Attempt 2 settled each temperature once at reltol 1e-5 with abstol 1e-15 and no step cap, and read the periods from 0.9 ms. With the extracted rings and mirror and each temperature run to 1.45 ms, `signoff sim signoff/livetherm.toml linearity` then gave 0.44 C at tt and 0.39 C at fast, but 1.76 C at slow (ss, 1.62 V). At ss and 1.8 V the same bench gave 0.52 C (section 4). R at 1.62 V sits 0.16% above its 1.8 V value at 0 C and 0.55% above it at 70 C, so the bow at slow is the supply dependence of section 3.1, which grows with temperature. Attempt 3 (the fire detector of section 1.1) brought it to 1.10 C at slow (`signoff sim signoff/livetherm.toml linearity --corner slow`).
 
 3.3 Power
 ---------

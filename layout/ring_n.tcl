@@ -53,10 +53,11 @@ proc stage {k x xd} {
         [list MSA$k p 1    1    T$k     $x     S$k] \
         [list MRA$k n 1    1    VSS     $xd    R$k] \
         [list MSB$k p 1    1    S$k     $xd    ISRC] \
-        [list MDN$k n 0.42 10   VSS     N$k    F$k] \
+        [list MDN$k n 0.42 4    VSS     T$k    F$k] \
+        [list MDR$k n 0.42 1    VSS     $xd    F$k] \
         [list MDP$k p 0.84 1    F$k     N$k    VDD] \
-        [list MFN$k n 0.42 0.35 VSS     F$k    F${k}B] \
-        [list MFP$k p 0.42 0.35 F${k}B  F$k    VDD]]
+        [list MFN$k n 0.84 0.35 VSS     F$k    F${k}B] \
+        [list MFP$k p 0.42 4    F${k}B  F$k    VDD]]
 }
 
 proc mirrored {rows} {

@@ -53,10 +53,11 @@ proc stage {k q qd} {
         [list MSA$k n 0.42 1    T$k     $q     S$k] \
         [list MRA$k p 0.42 1    VDD     $qd    R$k] \
         [list MSB$k n 0.42 1    S$k     $qd    ISINK] \
-        [list MDP$k p 0.42 10   VDD     P$k    F${k}B] \
+        [list MDP$k p 0.42 4    VDD     T$k    F${k}B] \
+        [list MDR$k p 0.42 1    VDD     $qd    F${k}B] \
         [list MDN$k n 0.84 1    F${k}B  P$k    VSS] \
-        [list MFP$k p 0.42 0.35 VDD     F${k}B F$k] \
-        [list MFN$k n 0.42 0.35 F$k     F${k}B VSS]]
+        [list MFP$k p 0.84 0.35 VDD     F${k}B F$k] \
+        [list MFN$k n 0.42 4    F$k     F${k}B VSS]]
 }
 
 proc mirrored {rows} {

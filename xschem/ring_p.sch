@@ -91,16 +91,17 @@ C {lab_pin.sym} 1440 -1000 0 1 {name=l34 lab=VSS}
 T {fire detector, strong
 NMOS for a threshold
 referred to VSS} 1360 -955 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1680 -1000 0 0 {name=MDP1 L=10 W=0.42 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8.sym} 1680 -1000 0 0 {name=MDP1 L=4 W=0.42 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1700 -1030 0 1 {name=l35 lab=VDD}
 C {lab_pin.sym} 1700 -970 0 1 {name=l36 lab=F1B}
-C {lab_pin.sym} 1660 -1000 0 0 {name=l37 lab=P1}
+C {lab_pin.sym} 1660 -1000 0 0 {name=l37 lab=T1}
 C {lab_pin.sym} 1700 -1000 0 1 {name=l38 lab=VDD}
-T {weak load of detector} 1620 -955 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1940 -1000 0 0 {name=MFP1 L=0.35 W=0.42 nf=1 mult=1
+T {detector load on T,
+follows the trip device} 1620 -955 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1940 -1000 0 0 {name=MFP1 L=0.35 W=0.84 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
@@ -108,9 +109,10 @@ C {lab_pin.sym} 1960 -1030 0 1 {name=l39 lab=VDD}
 C {lab_pin.sym} 1960 -970 0 1 {name=l40 lab=F1}
 C {lab_pin.sym} 1920 -1000 0 0 {name=l41 lab=F1B}
 C {lab_pin.sym} 1960 -1000 0 1 {name=l42 lab=VDD}
-T {fire inverter,
-L = 0.35 for leakage} 1880 -955 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2200 -1000 0 0 {name=MFN1 L=0.35 W=0.42 nf=1 mult=1
+T {fire inverter, strong PMOS
+and L = 4 NMOS, so it trips
+a fixed step below VDD} 1880 -955 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2200 -1000 0 0 {name=MFN1 L=4 W=0.42 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -198,16 +200,17 @@ C {lab_pin.sym} 1440 -680 0 1 {name=l76 lab=VSS}
 T {fire detector, strong
 NMOS for a threshold
 referred to VSS} 1360 -635 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1680 -680 0 0 {name=MDP2 L=10 W=0.42 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8.sym} 1680 -680 0 0 {name=MDP2 L=4 W=0.42 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1700 -710 0 1 {name=l77 lab=VDD}
 C {lab_pin.sym} 1700 -650 0 1 {name=l78 lab=F2B}
-C {lab_pin.sym} 1660 -680 0 0 {name=l79 lab=P2}
+C {lab_pin.sym} 1660 -680 0 0 {name=l79 lab=T2}
 C {lab_pin.sym} 1700 -680 0 1 {name=l80 lab=VDD}
-T {weak load of detector} 1620 -635 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1940 -680 0 0 {name=MFP2 L=0.35 W=0.42 nf=1 mult=1
+T {detector load on T,
+follows the trip device} 1620 -635 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1940 -680 0 0 {name=MFP2 L=0.35 W=0.84 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
@@ -215,9 +218,10 @@ C {lab_pin.sym} 1960 -710 0 1 {name=l81 lab=VDD}
 C {lab_pin.sym} 1960 -650 0 1 {name=l82 lab=F2}
 C {lab_pin.sym} 1920 -680 0 0 {name=l83 lab=F2B}
 C {lab_pin.sym} 1960 -680 0 1 {name=l84 lab=VDD}
-T {fire inverter,
-L = 0.35 for leakage} 1880 -635 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2200 -680 0 0 {name=MFN2 L=0.35 W=0.42 nf=1 mult=1
+T {fire inverter, strong PMOS
+and L = 4 NMOS, so it trips
+a fixed step below VDD} 1880 -635 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2200 -680 0 0 {name=MFN2 L=4 W=0.42 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -406,3 +410,23 @@ C {lab_pin.sym} 660 30 0 1 {name=l169 lab=P2}
 C {lab_pin.sym} 660 90 0 1 {name=l170 lab=O2}
 C {lab_pin.sym} 620 60 0 0 {name=l171 lab=QBD}
 C {lab_pin.sym} 660 60 0 1 {name=l172 lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 2460 -1000 0 0 {name=MDR1 L=1 W=0.42 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2480 -1030 0 1 {name=l900 lab=VDD}
+C {lab_pin.sym} 2480 -970 0 1 {name=l901 lab=F1B}
+C {lab_pin.sym} 2440 -1000 0 0 {name=l902 lab=QBD}
+C {lab_pin.sym} 2480 -1000 0 1 {name=l903 lab=VDD}
+T {detector preset while
+the stage is reset} 2400 -955 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2460 -680 0 0 {name=MDR2 L=1 W=0.42 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2480 -710 0 1 {name=l904 lab=VDD}
+C {lab_pin.sym} 2480 -650 0 1 {name=l905 lab=F2B}
+C {lab_pin.sym} 2440 -680 0 0 {name=l906 lab=OUT}
+C {lab_pin.sym} 2480 -680 0 1 {name=l907 lab=VDD}
+T {detector preset while
+the stage is reset} 2400 -635 0 0 0.2 0.2 {}
