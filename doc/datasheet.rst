@@ -144,19 +144,19 @@ and the 35 C trim is an offset on it. Each ring's period follows T = Q/I + t0 ov
      - t0 (µs)
      - d(ln T)/d(ln I)
    * - ring_p
-     - 115.36
-     - 93.87
-     - 2149
-     - 7.93
-     - −0.924
+     - 111.54
+     - 90.79
+     - 2076
+     - 7.76
+     - −0.923
    * - ring_n
-     - 65.81
-     - 53.74
-     - 1207
-     - 5.47
-     - −0.908
+     - 62.28
+     - 50.89
+     - 1139
+     - 5.34
+     - −0.905
 
-Because t0 differs between the rings, R falls by about 0.35% when both currents rise by 25%.
+Because t0 differs between the rings, R falls by about 0.4% when both currents rise by 25%.
 
 .. figure:: plots/ratio_vs_temperature.png
 

@@ -350,43 +350,43 @@ The ring block benches step their reference from 20 to 25 nA and fit T = Q/I + t
      - t0 (µs)
      - d(ln T)/d(ln I)
    * - ring_p, tt
-     - 115.36
-     - 93.87
-     - 2149
-     - 7.93
-     - −0.924
+     - 111.54
+     - 90.79
+     - 2076
+     - 7.76
+     - −0.923
    * - ring_n, tt
-     - 65.81
-     - 53.74
-     - 1207
-     - 5.47
-     - −0.908
+     - 62.28
+     - 50.89
+     - 1139
+     - 5.34
+     - −0.905
    * - ring_p, slow
-     - 136.75
-     - 110.98
-     - 2577
-     - 7.92
-     - −0.936
+     - 133.07
+     - 108.04
+     - 2503
+     - 7.94
+     - −0.934
    * - ring_n, slow
-     - 77.46
-     - 63.11
-     - 1436
-     - 5.69
-     - −0.919
+     - 74.06
+     - 60.36
+     - 1370
+     - 5.56
+     - −0.917
    * - ring_p, fast
-     - 92.81
-     - 75.87
-     - 1694
-     - 8.11
-     - −0.903
+     - 89.22
+     - 72.90
+     - 1631
+     - 7.65
+     - −0.905
    * - ring_n, fast
-     - 54.21
-     - 44.47
-     - 974
-     - 5.52
-     - −0.887
+     - 50.44
+     - 41.42
+     - 902
+     - 5.35
+     - −0.883
 
-The fixed delay t0 is 6.9% of T_P and 8.3% of T_N at 20 nA and tt, so R falls by about 0.35% when both currents rise by 25%, or −0.014% for each 1% of current.
+The fixed delay t0 is 7.0% of T_P and 8.6% of T_N at 20 nA and tt, so R falls by about 0.4% when both currents rise by 25%, or −0.016% for each 1% of current. These figures are from the rings with the fire-detector change of section 1.1, which left t0 as it was.
 
 6 Bench times
 =============
