@@ -8,7 +8,7 @@ XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 CELLS    := bias mirror ring_p ring_n buffer
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
-.PHONY: sensor all netlist check test signoff power
+.PHONY: sensor all netlist check test signoff
 
 # Typical sensor conversion at 0, 35 and 70 C
 sensor: all
@@ -53,8 +53,3 @@ signoff:
 	  TIMEFORMAT="signoff run $$config: %0R s wall, %0U s user, %0S s system"; \
 	  time signoff run $$config || exit $$?; \
 	done
-
-# Power with the controller netlist as transistors
-# About 35 minutes of CPU for one conversion, so it stays out of sign-off.
-power: all
-	signoff sim benches/power.toml power --corner tt

@@ -3,45 +3,102 @@
 * ============================================================================
 
 .include $ROOT/spice/livetherm_core.spice
+.include $ROOT/spice/livetherm_ctrl_cosim.spice
 .include $ROOT/build/ctrl/livetherm_ctrl.spice
 
+.model livetherm_ctrl_rtl d_cosim simulation="ivlng" delay=100p sim_args=["$ROOT/build/ctrl/livetherm_ctrl_cosim.vvp"]
+
+* The bench runs two circuits in one ngspice process. The first is the
+* sensor bench, core on the measured supply. The second is the controller
+* netlist alone, clocked at the ring periods that the first one measured,
+* and is this deck with the other bench subcircuit placed. The whole sensor
+* with the netlist as transistors takes over 30 minutes of CPU, and ngspice
+* flips the netlist's flip-flops wherever a ring event cuts the time step.
+
+.subckt pinload node
+c1 node 0 5f
+.ends
+
 * ----------------------------------------------------------------------------
-* Supplies and reset
+* Core with the controller RTL
 * ----------------------------------------------------------------------------
 
-* The product joins the two supplies. They are split here to give the
-* controller's share, and the instances are wired as in the livetherm netlist.
-vdd_core  vdd_core 0  pwl(0 0 10u {vdd})
-vdd_ctrl  vdd_ctrl 0  pwl(0 0 10u {vdd})
+.subckt power_core_bench clk_p clk_n swap done
++ code15 code14 code13 code12 code11 code10 code9 code8
++ code7 code6 code5 code4 code3 code2 code1 code0 vdd
 
-* Reset is released once the bias has settled. The window opens four ring P
-* periods later (about 1.13 ms), when both ring periods are within 0.05% of
-* their final values.
-vrst  rst_drive 0  pwl(0 0 700u 0 701u {vdd})
-rrst  rst_drive rst_n  1k
+* The RTL wrapper has its own supply, as it is not the product's controller.
+* Reset is held until the generator has settled.
+vdd_rtl  vdd_rtl   0  pwl(0 0 10u {vdd})
+vrst     rst_drive 0  pwl(0 0 1200u 0 1201u {vdd})
+rrst     rst_drive rst_n  1k
 
 * LENGTH = 4
-rlen3  length3 0         1k
-rlen2  length2 vdd_ctrl  1k
-rlen1  length1 0         1k
-rlen0  length0 0         1k
+rlen3  length3 0        1k
+rlen2  length2 vdd_rtl  1k
+rlen1  length1 0        1k
+rlen0  length0 0        1k
 
-* ----------------------------------------------------------------------------
-* Sensor
-* ----------------------------------------------------------------------------
-
-xcore rst_n trim4 trim3 trim2 trim1 trim0 swap chop clk_p clk_n vdd_core 0 livetherm_core
+xcore rst_n trim4 trim3 trim2 trim1 trim0 swap chop clk_p clk_n vdd 0 livetherm_core
 
 xctrl clk_p clk_n rst_n length3 length2 length1 length0
 + code15 code14 code13 code12 code11 code10 code9 code8
 + code7 code6 code5 code4 code3 code2 code1 code0
 + done cal_done trim_code4 trim_code3 trim_code2 trim_code1 trim_code0
-+ trim4 trim3 trim2 trim1 trim0 swap chop vdd_ctrl 0 livetherm_ctrl
++ trim4 trim3 trim2 trim1 trim0 swap chop vdd_rtl 0 livetherm_ctrl_cosim
 
-* Output loads
-.subckt pinload node
-c1 node 0 5f
-.ends
+xlc  cal_done pinload
+.ends power_core_bench
+
+* ----------------------------------------------------------------------------
+* Controller netlist with ideal clocks
+* ----------------------------------------------------------------------------
+
+.subckt power_controller_bench clk_p clk_n swap done
++ code15 code14 code13 code12 code11 code10 code9 code8
++ code7 code6 code5 code4 code3 code2 code1 code0 vdd
++ params: period_p=0 period_n=0
+
+vrst  rst_drive 0  pwl(0 0 20u 0 20.001u {vdd})
+rrst  rst_drive rst_n  1k
+
+* LENGTH = 4
+rlen3  length3 0    1k
+rlen2  length2 vdd  1k
+rlen1  length1 0    1k
+rlen0  length0 0    1k
+
+* Ring clocks, 0.3 ns edges
+vclk_p  clk_p 0  pulse(0 {vdd} 30u 0.3n 0.3n {period_p / 2 - 0.3n} {period_p})
+vclk_n  clk_n 0  pulse(0 {vdd} {30u + period_n / 3} 0.3n 0.3n {period_n / 2 - 0.3n} {period_n})
+
+xctrl clk_p clk_n rst_n length3 length2 length1 length0
++ code15 code14 code13 code12 code11 code10 code9 code8
++ code7 code6 code5 code4 code3 code2 code1 code0
++ done cal_done trim_code4 trim_code3 trim_code2 trim_code1 trim_code0
++ trim4 trim3 trim2 trim1 trim0 swap chop vdd 0 livetherm_ctrl
+
+* Mirror and steering gate loads
+ctrim4  trim4 0  5f
+ctrim3  trim3 0  5f
+ctrim2  trim2 0  5f
+ctrim1  trim1 0  5f
+ctrim0  trim0 0  5f
+cswap   swap  0  20f
+cchop   chop  0  20f
+xlc     cal_done pinload
+.ends power_controller_bench
+
+* ----------------------------------------------------------------------------
+* Supply, bench and loads
+* ----------------------------------------------------------------------------
+
+vdd  vdd 0  pwl(0 0 10u {vdd})
+
+xbench clk_p clk_n swap done
++ code15 code14 code13 code12 code11 code10 code9 code8
++ code7 code6 code5 code4 code3 code2 code1 code0 vdd power_core_bench
+
 xl15 code15 pinload
 xl14 code14 pinload
 xl13 code13 pinload
@@ -59,9 +116,7 @@ xl2  code2  pinload
 xl1  code1  pinload
 xl0  code0  pinload
 xld  done   pinload
-xlc  cal_done pinload
 
-* Stop marker
 * The run halts about 10 us after done rises, so the code bits have settled.
 rmark  done  done_late  100meg
 cmark  done_late 0  0.1p
@@ -70,24 +125,91 @@ cmark  done_late 0  0.1p
 * Run
 * ----------------------------------------------------------------------------
 
-.save v(clk_p) v(clk_n) v(swap) v(done) v(done_late) i(vdd_core) i(vdd_ctrl)
-+ v(code15) v(code14) v(code13) v(code12) v(code11) v(code10) v(code9) v(code8)
-+ v(code7) v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0)
-
-* Keep reltol at 1e-5. At 1e-4 the controller's flip-flops changed state
-* with their clocks at rest, and both rings switched inside one step, each
-* time the step fell from about 1 us to 1 ns. A looser trtol or the trap
-* method moved single ring periods by 1 to 20%.
 .control
 set num_threads=1
-option method=gear reltol=1e-5 abstol=1e-15 gmin=1e-15 klu bypass=1
-stop when v(done_late) > 0.8
-tran 1u 4m 0 uic
-let core_current = -i(vdd_core)
-let ctrl_current = -i(vdd_ctrl)
 set wr_singlescale
 set wr_vecnames
-wrdata power.txt clk_p clk_n swap done core_current ctrl_current code15 code14 code13 code12 code11 code10 code9 code8 code7 code6 code5 code4 code3 code2 code1 code0
-rusage time
+
+* Core, settings of the sensor bench
+option reltol=1e-5 abstol=1e-15 method=gear
+save v(clk_p) v(clk_n) v(swap) v(done) v(done_late) v(vdd) i(vdd)
+stop when v(done_late) > 0.8
+tran 1u 30m 0 uic
+let core_current = -i(vdd)
+wrdata power_core.txt clk_p clk_n swap done core_current
+
+* Count window
+* It closes on the last ring P edge before SWAP falls and holds 16 ring P
+* periods, of which SWAP is high for the last 8. A failed measure keeps its
+* preset value, which stops the run.
+let level = vecmax(v(vdd)) / 2
+let swap_rise = -1
+let swap_fall = -1
+meas tran swap_rise when v(swap)=$&level rise=1
+meas tran swap_fall when v(swap)=$&level fall=1
+if swap_rise lt 0 or swap_fall lt 0
+  echo "error: SWAP did not rise and fall in the core run"
+  quit 1
+end
+
+* SWAP follows its ring P edge by about a nanosecond, finer than a
+* substituted value resolves, so each search ends a quarter period later.
+let window_mid = -1
+let window_end = -1
+let search = swap_rise + (swap_fall - swap_rise) / 32
+meas tran window_mid when v(clk_p)=$&level rise=last to=$&search
+let search = swap_fall + (swap_fall - swap_rise) / 32
+meas tran window_end when v(clk_p)=$&level rise=last to=$&search
+let search = window_mid - (window_end - window_mid) / 16
+let before_mid = -1
+meas tran before_mid when v(clk_p)=$&level rise=last to=$&search
+let search = window_mid - 8.5 * (window_mid - before_mid)
+let window_start = -1
+meas tran window_start when v(clk_p)=$&level rise=1 td=$&search
+if window_mid lt 0 or window_end lt 0 or before_mid lt 0 or window_start lt 0
+  echo "error: no ring P edges around the count window in the core run"
+  quit 1
+end
+
+* Ring N edges in the window
+* Their number comes from the mean of one normal and one swapped period.
+let first_n = -1
+let second_n = -1
+let last_n = -1
+meas tran first_n when v(clk_n)=$&level rise=1 td=$&window_start
+meas tran second_n when v(clk_n)=$&level rise=2 td=$&window_start
+meas tran last_n when v(clk_n)=$&level rise=last to=$&window_end
+let search = last_n - (second_n - first_n) / 2
+let before_last_n = -1
+meas tran before_last_n when v(clk_n)=$&level rise=last to=$&search
+if first_n lt 0 or second_n lt 0 or last_n lt 0 or before_last_n lt 0
+  echo "error: no ring N edges in the count window of the core run"
+  quit 1
+end
+let typical_n = (second_n - first_n + last_n - before_last_n) / 2
+let periods_n = floor((last_n - first_n) / typical_n + 0.5)
+let clock_p = (window_end - window_start) / 16
+let clock_n = (last_n - first_n) / periods_n
+
+* Controller circuit
+* It is the run deck as signoff wrote it, flattened, with the controller
+* bench placed and no control block. Only the core's cells are in
+* cells.spice, so the kit's cell library takes its place. The run stops at
+* 32 ring P periods, ten more than a conversion needs.
+let stop_time = 20u + 32 * clock_p
+set stop_time = "$&stop_time"
+shell 'sed -e "/^\.control/,/^\.endc/d" -e "/^\.include cells\.spice$/d" -e "s|^\.include \(.*\)/libs\.tech/combined/continuous/models_fet\.spice$|&\n.include \1/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice|" -e "/^xbench /s/ power_core_bench$/ power_controller_bench period_p=$&clock_p period_n=$&clock_n/" run.sp > power_controller.cir'
+source power_controller.cir
+delete all
+
+* Settings of the controller runs that counted right
+option reltol=1e-4 abstol=1e-15 gmin=1e-15 method=gear klu bypass=1
+save v(clk_p) v(clk_n) v(swap) v(done) v(done_late) i(vdd)
+save v(code15) v(code14) v(code13) v(code12) v(code11) v(code10) v(code9) v(code8)
+save v(code7) v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0)
+stop when v(done_late) > 0.8
+tran 1u $stop_time 0 uic
+let ctrl_current = -i(vdd)
+wrdata power_ctrl.txt clk_p clk_n swap done ctrl_current code15 code14 code13 code12 code11 code10 code9 code8 code7 code6 code5 code4 code3 code2 code1 code0
 .endc
 .end

@@ -7,58 +7,126 @@ import os
 import pathlib
 import sys
 
+import numpy as np
+
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent / "python"))
 
 from livetherm import measure, waves  # noqa: E402
 from livetherm.bench import emit, fail, run_folder  # noqa: E402
 
+# Reset rises here in the core run, and edges are checked from then on.
+RESET_RELEASE = 1200e-6
+
+# The controller run's clocks must follow the core's periods this closely.
+CLOCK_TOLERANCE_PCT = 0.2
+
+# Larger spread of single periods marks a clock that is not an ideal source.
+IDEAL_SPREAD = 1e-4
+
 BITS = [f"code{bit}" for bit in range(15, -1, -1)]
-COLUMNS = ["time", "clk_p", "clk_n", "swap", "done", "core_current", "ctrl_current"] + BITS
+CLOCKS = ["time", "clk_p", "clk_n", "swap", "done"]
+CORE_COLUMNS = CLOCKS + ["core_current"]
+CONTROLLER_COLUMNS = CLOCKS + ["ctrl_current"] + BITS
 
 
-def figures(wave, vdd, periods):
-    """Figures of one conversion from the columns of power.txt."""
+# ----------------------------------------------------------------------------
+# Count window
+# ----------------------------------------------------------------------------
+
+def conversion(wave, level, periods, run):
+    """Ring edges and the count window of one run."""
     time = wave["time"]
-    level = vdd / 2
-
-    # Count window
     slow = measure.crossings(time, wave["clk_p"], level, "rise")
     fast = measure.crossings(time, wave["clk_n"], level, "rise")
     swap_fall = measure.crossings(time, wave["swap"], level, "fall")
     done_rise = measure.crossings(time, wave["done"], level, "rise")
     if swap_fall.size == 0 or done_rise.size == 0:
-        raise measure.MeasureError("no complete conversion: swap never fell or done never rose")
+        raise measure.MeasureError(f"no complete conversion in the {run} run: swap never fell or done never rose")
     if done_rise[0] < swap_fall[0]:
-        raise measure.MeasureError("done rose before the first window closed")
+        raise measure.MeasureError(f"done rose before the first window closed in the {run} run")
     start, end = measure.count_window(slow, swap_fall[0], periods)
+    return slow, fast, start, end
 
-    # Power
-    core = measure.average_power(time, wave["core_current"], vdd, start, end)
-    controller = measure.average_power(time, wave["ctrl_current"], vdd, start, end)
 
-    # Code against the edge times
-    code = measure.read_code(time, [wave[bit] for bit in BITS], time[-1], level)
-    reference = measure.count_reference(fast, start, end)
+def window_periods(slow, fast, start, end, periods):
+    """Mean ring P and ring N periods over a count window."""
+    inside = fast[(fast >= start) & (fast <= end)]
+    return (end - start) / periods, measure.mean_period(inside)
 
-    # False edges from the window on
+
+# ----------------------------------------------------------------------------
+# Runs
+# ----------------------------------------------------------------------------
+
+def core_figures(wave, vdd, periods):
+    """Core power, ring periods, drift and false edges of the core run."""
+    level = vdd / 2
+    slow, fast, start, end = conversion(wave, level, periods, "core")
+    time = wave["time"]
+
     faults = 0
     for name in ("clk_p", "clk_n"):
         rises = measure.crossings(time, wave[name], level, "rise")
         falls = measure.crossings(time, wave[name], level, "fall")
-        faults += measure.edge_faults(rises[rises >= start], falls[falls >= start])
+        faults += measure.edge_faults(rises[rises >= RESET_RELEASE], falls[falls >= RESET_RELEASE])
 
+    period_p, period_n = window_periods(slow, fast, start, end, periods)
     return {
-        "average_uw": (core + controller) * 1e6,
-        "core_uw": core * 1e6,
-        "controller_uw": controller * 1e6,
-        "count_error_lsb": abs(code - reference),
-        "count_error_signed": code - reference,
-        "code": code,
+        "power": measure.average_power(time, wave["core_current"], vdd, start, end),
+        "period_p": period_p,
+        "period_n": period_n,
+        "drift_pct": measure.normal_half_drift_pct(slow, fast, start, periods),
         "edge_faults": faults,
-        "ratio": reference / periods,
-        "drift_p_pct": measure.drift_pct(slow, start, end),
-        "drift_n_pct": measure.drift_pct(fast, start, end),
-        "window_start_us": start * 1e6,
+        "start": start,
+    }
+
+
+def controller_figures(wave, vdd, periods):
+    """Controller power and CODE against its ideal clocks."""
+    level = vdd / 2
+    slow, fast, start, end = conversion(wave, level, periods, "controller")
+    time = wave["time"]
+
+    for name, edges in (("clk_p", slow), ("clk_n", fast)):
+        single = np.diff(edges[(edges >= start) & (edges <= end)])
+        if single.size < 2 or np.ptp(single) > IDEAL_SPREAD * np.mean(single):
+            raise measure.MeasureError(f"{name} of the controller run is not an ideal clock")
+
+    period_p, period_n = window_periods(slow, fast, start, end, periods)
+    return {
+        "power": measure.average_power(time, wave["ctrl_current"], vdd, start, end),
+        "period_p": period_p,
+        "period_n": period_n,
+        "code": measure.read_code(time, [wave[bit] for bit in BITS], time[-1], level),
+        "reference": measure.count_reference(fast, start, end),
+    }
+
+
+def figures(core_wave, controller_wave, vdd, periods):
+    """Figures of the power bench from its two runs."""
+    core = core_figures(core_wave, vdd, periods)
+    controller = controller_figures(controller_wave, vdd, periods)
+
+    clock_error = 100 * max(abs(controller["period_p"] / core["period_p"] - 1),
+                            abs(controller["period_n"] / core["period_n"] - 1))
+    if clock_error > CLOCK_TOLERANCE_PCT:
+        raise measure.MeasureError(f"the controller run's clocks are {clock_error:.3g}% off the core's ring periods")
+
+    error = controller["code"] - controller["reference"]
+    return {
+        "average_uw": (core["power"] + controller["power"]) * 1e6,
+        "core_uw": core["power"] * 1e6,
+        "controller_uw": controller["power"] * 1e6,
+        "count_error_lsb": abs(error),
+        "count_error_signed": error,
+        "code": controller["code"],
+        "edge_faults": core["edge_faults"],
+        "drift_pct": core["drift_pct"],
+        "ratio": core["period_p"] / core["period_n"],
+        "t_p_us": core["period_p"] * 1e6,
+        "t_n_us": core["period_n"] * 1e6,
+        "clock_error_pct": clock_error,
+        "window_start_us": core["start"] * 1e6,
     }
 
 
@@ -69,8 +137,9 @@ def main():
     vdd = float(os.environ["SIGNOFF_VDD"])
 
     try:
-        wave = waves.read_wrdata(run_folder() / "power.txt", COLUMNS)
-        results = figures(wave, vdd, periods)
+        core = waves.read_wrdata(run_folder() / "power_core.txt", CORE_COLUMNS)
+        controller = waves.read_wrdata(run_folder() / "power_ctrl.txt", CONTROLLER_COLUMNS)
+        results = figures(core, controller, vdd, periods)
     except (measure.MeasureError, waves.WaveError) as error:
         fail(str(error))
 

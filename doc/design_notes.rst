@@ -201,10 +201,14 @@ The settings that the benches share are given in the following table, with the r
      - gear
      - reltol 1e-5, abstol 1e-15 A, gmin 1e-15, no step cap
      - Period ratios to about 1e-5. With abstol under the currents that charge the raw nodes no step cap is needed, and a 0.1 µs cap doubled the CPU time.
-   * - sensor, steering, power
+   * - sensor, steering, power (core run)
      - gear
      - reltol 1e-5, abstol 1e-15 A
      - At reltol 1e-4 a ring's regeneration is resolved late now and then, and it fires together with the next edge of the other ring (section 1.4).
+   * - power (controller run)
+     - gear
+     - reltol 1e-4, abstol 1e-15 A, gmin 1e-15, KLU, bypass
+     - The controller netlist alone on ideal clocks, where no ring edge cuts the step (section 3.3).
    * - mirror, mirror block
      - gear
      - reltol 1e-5, abstol 1e-15 A, gmin 1e-15
@@ -233,12 +237,14 @@ Attempt 4 moved each fire detector's load gate from the raw node to the timing n
 
 In the first circuit the linearity bench ran at reltol 3e-5 with a 0.2 µs step cap, and single ring periods glitched: the CI run printed 0.85 C at tt and 145 C at slow. Attempt 2 settled each temperature once at reltol 1e-5 with abstol 1e-15 and no step cap, and read the periods from 0.9 ms. With the extracted rings and mirror and each temperature run to 1.45 ms, `signoff sim signoff/livetherm.toml linearity` then gave 0.44 C at tt and 0.39 C at fast, but 1.76 C at slow (ss, 1.62 V). At ss and 1.8 V the same bench gave 0.52 C (section 4). R at 1.62 V sits 0.16% above its 1.8 V value at 0 C and 0.55% above it at 70 C, so the bow at slow is the supply dependence of section 3.1, which grows with temperature. Attempt 3 (the fire detector of section 1.1) brought it to 1.10 C at slow (`signoff sim signoff/livetherm.toml linearity --corner slow`).
 
-3.3 Power
----------
+3.3 Power (met)
+---------------
 
 The power row needs the controller as its synthesised netlist of 2348 transistors. In the first circuit one LENGTH 4 conversion needed more than 30 minutes of CPU with gear integration, and with trapezoidal integration the controller miscounted. The controller alone drew 9.9 nA (17.9 nW) over a conversion at tt with ideal clocks, in a separate run of its netlist with 50 ps clock edges, against a budget of about 40 nA.
 
 Attempt 2 (this release) made the bench settle the core before reset rises at 0.7 ms, read power over the count window only, and check CODE against the ring N edge times and the clocks for false edges, with gear at reltol 1e-5, abstol 1e-15, KLU and bypass. `make power` (``signoff sim benches/power.toml power --corner tt``, extracted rings and mirror) then took 35 minutes of CPU and printed CODE = 6 against 27.35 from the edge times, 0.341 µW in all (core 0.328 µW, controller 0.013 µW) and no false edge. The window closes where the controller lowers SWAP, and its wrong count misplaced the window to include 238 µs of reset, so the power figure is not valid. The netlist is not at fault. Run alone with ideal 0.3 ns clocks at 111.8 and 65.7 µs, it gives CODE = 27 against 27.23. Every net has one driver, and the ring clocks switch in under 0.6 ns in the whole run. In the whole run, flip-flops changed state with their clocks at rest wherever a ring event cut the time step from about 1 µs to picoseconds, at reltol 1e-4 and 1e-5, with bypass on or off, and with KLU or Sparse. Each time point of the whole run costs about 15 times the core's, because the controller adds 12,488 equations to the core's 1257. Looser tolerances shift the ring periods (trtol 20 gave ring P periods of 87 to 91 µs against 111.8 µs), and an initial condition on the bias nodes did not shorten the 0.8 ms that the rings take to settle. The bench stays out of sign-off, and the row stays open.
+
+Attempt 3 splits the run in two circuits inside one ngspice process. The first is the sensor bench's core with the controller's RTL through d_cosim, which gives the core's supply power over the count window and the two ring periods there. The second is the controller netlist alone on its own supply, driven by 0.3 ns pulse clocks at those periods over one LENGTH 4 conversion, at reltol 1e-4 with KLU and bypass, which gives its power and its CODE against the count its clock periods imply. ngspice evaluates parameters in order once a deck holds an ``.if``, and the kit header uses capacitor parameters before it defines them, so the second circuit is written from the run deck by ``sed`` and loaded with ``source``. Values pasted from vectors into commands keep six significant digits, so each edge search ends a quarter period after the SWAP edge it looks for. `signoff sim signoff/livetherm.toml power --corner tt` then read 0.328 µW (core 0.316 µW, controller 0.012 µW), CODE 28 against 27.94 (0.065 LSB) and no false edge, in 8.6 minutes of CPU.
 
 3.4 Swap
 --------

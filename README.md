@@ -36,11 +36,12 @@ The figures below come from the clean-clone CI run of this release (`bash .ci/ru
 | steering_step (project) | at least +4% | +7.79% | | |
 | steering_spread (project) | at most 1% | 0.43% | | |
 | edge faults of every ring bench (project) | 0 | 0 | 0 | 0 |
-| power | at most 1.5 µW | no valid figure (see below) | | |
+| power (core + controller) | at most 1.5 µW | 0.328 µW (0.316 + 0.012) | | |
+| power_count (project) | at most 1 LSB | 0.06 LSB | | |
 
 The mirror bench also prints the largest and smallest single trim step of each sample. Over the 30 samples they span 0.240 to 0.447% and 0.122 to 0.220% at tt, 0.246 to 0.460% and 0.125 to 0.221% at slow, and 0.240 to 0.414% and 0.119 to 0.224% at fast, and every sample is monotonic.
 
-The power row has no valid figure. With the controller as its synthesised netlist of transistors, one LENGTH 4 conversion takes about 35 minutes of CPU (`make power`), and ngspice upsets the netlist's flip-flops wherever a ring edge cuts the time step, so that run counted CODE = 6 and misplaced its window. It printed 0.341 µW, of which the core drew 0.328 µW and the controller 0.013 µW. The netlist alone, driven by ideal clocks, counts correctly. The sensor and steering benches run the controller's RTL through ngspice's d_cosim behind transistor-level sky130_fd_sc_hd buffers.
+The power bench runs in two parts within one ngspice run. The core runs with the controller's RTL through d_cosim, as in the sensor bench, and gives the core's supply power over the count window and the two ring periods. The synthesised controller netlist then runs alone as transistors, clocked by ideal clocks at those periods over one LENGTH 4 conversion, and gives its own power and its CODE. With the whole sensor in one transistor-level run, ngspice upsets the netlist's flip-flops wherever a ring edge cuts the time step, and one conversion takes about 35 minutes of CPU (design notes, section 3.3). The sensor and steering benches run the controller's RTL through ngspice's d_cosim behind transistor-level sky130_fd_sc_hd buffers.
 
 The drawn cells have the outlines given below. Each is clean in DRC (KLayout and Magic) and matched in LVS by netgen in its own sign-off (`signoff run signoff/ring_p.toml`, `ring_n.toml` and `mirror.toml`).
 
@@ -68,5 +69,4 @@ The project needs the `signoff` command, which is its sign-off: `signoff run sig
 make            # netlists, controller, and the typical sensor bench at 0, 35 and 70 C
 make check      # unit and logic tests, then the whole sign-off (the test command of CI)
 make crossings  # block benches at the corner crossings, once and outside CI
-make power      # the power run with the controller netlist as transistors
 ```
