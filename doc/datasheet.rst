@@ -128,9 +128,9 @@ The ring P, ring N and mirror cells are drawn in Magic by the Tcl scripts named 
 5 Results
 =========
 
-The measured figures, each with the run that made it, are in the results table of the README. Figure 1 shows the period ratio at typical over temperature with the nominal line, and the residual about that line in kelvin. It comes from ``signoff sim signoff/livetherm.toml linearity --corner tt`` with the extracted rings and mirror, and the plot is made by ``doc/plots/ratio_vs_temperature.py`` (matplotlib). The nominal line is
+The measured figures, each with the run that made it, are in the results table of the README. Figure 1 shows the period ratio at typical over temperature with the nominal line, and the residual about that line in kelvin. It comes from the linearity bench at tt in the CI run (``signoff run signoff/livetherm.toml``) with the extracted rings and mirror, and the plot is made by ``doc/plots/ratio_vs_temperature.py`` (matplotlib). The nominal line is
 
-  R = 1.68947 − 0.0014188·(T − 35 C),
+  R = 1.72921 − 0.0012650·(T − 35 C),
 
 and the 35 C trim is an offset on it. Each ring's period follows T = Q/I + t0 over its current, with the figures in the following table from the ring block benches at tt (``signoff sim signoff/ring_p.toml ring_p_block --corner tt`` and the same for ring_n, extracted), which step the current from 20 to 25 nA.
 

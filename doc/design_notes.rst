@@ -230,12 +230,12 @@ Attempt 2 cascoded the generator's three drains that followed VDD (section 1.2),
 
 Attempt 3 drew the rings and the mirror and split the step. With the extracted rings and mirror, `signoff sim signoff/livetherm.toml supply` gave +9.96, +6.24 and +12.78 C/V at tt, slow and fast, and the CI run of this release +13.54, +7.58 and +18.21 C/V after the start-up changes, against +1.47 and +2.50 C/V at tt and fast with the schematic rings. Ring N's period rises by about 1%/V of supply while ring P's stays flat, so the cause lies in the drawn rings. The ring block benches (section 5) show a delay of 5.5 to 8 µs in each period that does not scale with the current, which points at the fire detector and fire inverter, whose speed depends on VDD. The row stays open with these figures.
 
-Attempt 4 moved each fire detector's load gate from the raw node to the timing node (section 1.1). `signoff sim signoff/livetherm.toml supply --corner tt` then read −3.45 C/V (R = 1.7284, 1.7290 and 1.7301 at 1.62, 1.8 and 1.98 V). A variant that held each ring within ±0.08%/V on its own block bench still read −6.6 C/V in the sensor, where T_N moved by −0.44%/V against +0.006%/V on the bench's ideal current source, so the rest lies in ring N's current as the mirror delivers it, and the bench's 400 µs windows after each supply step are not fully settled either.
+Attempt 4 moved each fire detector's load gate from the raw node to the timing node (section 1.1). The CI run then read −3.87, −1.22 and −5.03 C/V at tt, slow and fast through the nominal line of that run (−3.45 C/V at tt through the earlier line, R = 1.7284, 1.7290 and 1.7301 at 1.62, 1.8 and 1.98 V in `signoff sim signoff/livetherm.toml supply --corner tt`), so the row is met at slow and missed at tt and fast. A variant that held each ring within ±0.08%/V on its own block bench still read −6.6 C/V in the sensor, where T_N moved by −0.44%/V against +0.006%/V on the bench's ideal current source, so the rest lies in ring N's current as the mirror delivers it, and the bench's 400 µs windows after each supply step are not fully settled either.
 
 3.2 Nonlinearity at the slow corner (met)
 -----------------------------------------
 
-In the first circuit the linearity bench ran at reltol 3e-5 with a 0.2 µs step cap, and single ring periods glitched: the CI run printed 0.85 C at tt and 145 C at slow. Attempt 2 settled each temperature once at reltol 1e-5 with abstol 1e-15 and no step cap, and read the periods from 0.9 ms. With the extracted rings and mirror and each temperature run to 1.45 ms, `signoff sim signoff/livetherm.toml linearity` then gave 0.44 C at tt and 0.39 C at fast, but 1.76 C at slow (ss, 1.62 V). At ss and 1.8 V the same bench gave 0.52 C (section 4). R at 1.62 V sits 0.16% above its 1.8 V value at 0 C and 0.55% above it at 70 C, so the bow at slow is the supply dependence of section 3.1, which grows with temperature. Attempt 3 (the fire detector of section 1.1) brought it to 1.10 C at slow (`signoff sim signoff/livetherm.toml linearity --corner slow`).
+In the first circuit the linearity bench ran at reltol 3e-5 with a 0.2 µs step cap, and single ring periods glitched: the CI run printed 0.85 C at tt and 145 C at slow. Attempt 2 settled each temperature once at reltol 1e-5 with abstol 1e-15 and no step cap, and read the periods from 0.9 ms. With the extracted rings and mirror and each temperature run to 1.45 ms, `signoff sim signoff/livetherm.toml linearity` then gave 0.44 C at tt and 0.39 C at fast, but 1.76 C at slow (ss, 1.62 V). At ss and 1.8 V the same bench gave 0.52 C (section 4). R at 1.62 V sits 0.16% above its 1.8 V value at 0 C and 0.55% above it at 70 C, so the bow at slow is the supply dependence of section 3.1, which grows with temperature. Attempt 3 (the fire detector of section 1.1) brought it to 1.10 C at slow, and the CI run read 0.58, 1.10 and 0.44 C at tt, slow and fast. The change also lowered the relative sensitivity at tt from −0.084 to −0.073%/K.
 
 3.3 Power (met)
 ---------------
@@ -249,12 +249,12 @@ Attempt 3 splits the run in two circuits inside one ngspice process. The first i
 3.4 Swap
 --------
 
-The row holds A/B, the normal ratio over the swapped one, against x² from the mirror's DC currents within ±0.1%. Attempt 1 (turnaround cascodes) brought it from 0.236% to −0.023% at slow in the first circuit. Attempt 2 added the keep-alive paths, and the bench then read +0.243% at slow because the start-up settled more slowly, while its runs at tt and fast did not finish within the 30-minute bench limit. Attempt 3 (this release) settles once, steps SWAP and CHOP inside one run, and reads the normal state from 1.1 ms, with each window's drift under 0.04%. With the extracted rings and mirror the CI run then gave +0.068% at tt, +0.149% at slow and +0.145% at fast. Part of it is the reference. The rings' periods fall as I^−0.90 to I^−0.94 (section 5), not as 1/I, so A/B follows about x^1.83, which lies 0.03 to 0.04% closer to 1 than x². The rest, about 0.11% at slow and fast, has not been traced. The row stays open at slow and fast.
+The row holds A/B, the normal ratio over the swapped one, against x² from the mirror's DC currents within ±0.1%. Attempt 1 (turnaround cascodes) brought it from 0.236% to −0.023% at slow in the first circuit. Attempt 2 added the keep-alive paths, and the bench then read +0.243% at slow because the start-up settled more slowly, while its runs at tt and fast did not finish within the 30-minute bench limit. Attempt 3 (this release) settles once, steps SWAP and CHOP inside one run, and reads the normal state from 1.1 ms, with each window's drift under 0.04%. With the extracted rings and mirror the CI run then gave +0.068% at tt, +0.149% at slow and +0.145% at fast, and with the fire-detector change of section 1.1 +0.076%, +0.288% and +0.168%. Part of it is the reference. The rings' periods fall as I^−0.90 to I^−0.94 (section 5), not as 1/I, so A/B follows about x^1.83, which lies 0.03 to 0.04% closer to 1 than x². The rest, 0.13 to 0.25% at slow and fast, has not been traced. The row stays open at slow and fast.
 
 4 Corner crossings
 ==================
 
-`make crossings` ran each block's shortest bench once, outside CI, at the crossings of the specification's ranges that sign-off does not run (``benches/crossings.toml``, nominal sample, extracted rings and mirror, bias schematic). Every row held at every crossing, and no block stopped working.
+`make crossings` ran each block's shortest bench once, outside CI, with the rings as they stood before the fire-detector change of section 1.1, at the crossings of the specification's ranges that sign-off does not run (``benches/crossings.toml``, nominal sample, extracted rings and mirror, bias schematic). Every row held at every crossing, and no block stopped working.
 
 The start-up and mirror benches gave the figures in the following table (``signoff sim benches/crossings.toml startup --corner CORNER`` and the same for ``mirror``, as `make crossings` runs them).
 
@@ -297,7 +297,7 @@ The start-up and mirror benches gave the figures in the following table (``signo
      - +3.426
      - −0.172
 
-The linearity bench ran at sf, fs, ss and ff, each at 1.8 V over 0 to 70 C (``signoff sim benches/crossings.toml linearity --corner sf``, and ``fs``, ``ss_nominal``, ``ff_nominal``), against tt from ``signoff sim signoff/livetherm.toml linearity --corner tt``. Its slope and bow are given in the following table, with the error that a 35 C trim leaves at 0 and 70 C when the host keeps the nominal line (R = 1.68947 − 0.0014188·(T − 35 C)). The offset trim moves the line and keeps its slope. A gain trim scales R to the nominal line at 35 C and keeps the relative slope.
+The linearity bench ran at sf, fs, ss and ff, each at 1.8 V over 0 to 70 C (``signoff sim benches/crossings.toml linearity --corner sf``, and ``fs``, ``ss_nominal``, ``ff_nominal``), against tt from ``signoff sim signoff/livetherm.toml linearity --corner tt``. Its slope and bow are given in the following table, with the error that a 35 C trim leaves at 0 and 70 C when the host keeps the nominal line of those rings (R = 1.68947 − 0.0014188·(T − 35 C)). The offset trim moves the line and keeps its slope. A gain trim scales R to the nominal line at 35 C and keeps the relative slope.
 
 .. list-table::
    :header-rows: 1
@@ -397,7 +397,7 @@ The fixed delay t0 is 7.0% of T_P and 8.6% of T_N at 20 nA and tt, so R falls by
 6 Bench times
 =============
 
-The first circuit's sign-off took about 425 CPU minutes, with three runs cut off at their 30-minute limit: mirror 101, linearity 78, swap 75, sensor 74, supply 59, planted faults 19, steering 10 and start-up 10 minutes, each summed over its corners. The clean-clone CI run of this release took the times given in the following table, read from the run folders as the time from each deck's copy to the last file it wrote. Each ngspice run has one thread and the runs shared 8 cores, so these times are close to CPU times. The whole `signoff run signoff/livetherm.toml` took 9846 s of CPU (164 minutes) and 2286 s of wall time, within the 200 CPU minutes of the target but over its 25 minutes of wall time, because the linearity runs, the steering run and the planted fault that reruns the steering bench form a long chain.
+The first circuit's sign-off took about 425 CPU minutes, with three runs cut off at their 30-minute limit: mirror 101, linearity 78, swap 75, sensor 74, supply 59, planted faults 19, steering 10 and start-up 10 minutes, each summed over its corners. The clean-clone CI run of this release took the times given in the following table, read from the run folders as the time from each deck's copy to the last file it wrote. Each ngspice run has one thread and the runs shared 8 cores, so these times are close to CPU times. The whole `signoff run signoff/livetherm.toml` took 9528 s of CPU (159 minutes) and 1797 s of wall time, and the whole CI run 31 minutes 24 seconds. The CPU time is within the target of 200 minutes. The wall time is over the 25 minutes that the target implies, because the linearity runs, the steering run and the planted fault that reruns the steering bench after the spec runs form a long chain.
 
 .. list-table::
    :header-rows: 1
@@ -408,44 +408,49 @@ The first circuit's sign-off took about 425 CPU minutes, with three runs cut off
      - fast (s)
      - Runs
    * - mirror, one sample
-     - 12 to 21
-     - 11 to 21
-     - 13 to 20
+     - 11 to 14
+     - 10 to 11
+     - 11 to 12
      - 30 a corner
    * - linearity
-     - 833
-     - 685
-     - 993
+     - 655
+     - 575
+     - 757
+     - 1
+   * - power
+     - 587
+     -
+     -
      - 1
    * - sensor, one temperature
-     - 433 to 497
-     - 398 to 455
-     - 492 to 509
+     - 338 to 363
+     - 298 to 319
+     - 350 to 394
      - 3 a corner
    * - steering
-     - 569
+     - 507
      -
      -
      - 1
    * - swap
-     - 355
-     - 270
-     - 437
+     - 296
+     - 230
+     - 394
      - 1
    * - supply
-     - 185
-     - 171
-     - 214
+     - 167
+     - 150
+     - 178
      - 1
    * - start-up
-     - 98
-     - 71
-     - 148
+     - 91
+     - 62
+     - 125
      - 1
    * - brown-out
-     - 53
-     - 31
-     - 82
+     - 48
+     - 29
+     - 75
      - 1
    * - leakage
      -
@@ -453,10 +458,9 @@ The first circuit's sign-off took about 425 CPU minutes, with three runs cut off
      - 2
      - 1
    * - planted faults
-     - 521 (steering), 9 (start-up)
+     - 507 (steering), 7 (start-up)
      - 7
-     - 10
+     - 7
      - 4
 
-The linearity run at fast (about 17 minutes) and the sensor, steering and linearity runs at tt (8 to 14 minutes) miss the target of 10 minutes a run. Their time comes from the reltol of 1e-5 that the ring periods need (section 2) and from the 1.45 ms that each of the eight linearity temperatures spends settling from 0 V.
-
+The linearity run at fast (about 13 minutes) and at tt (11 minutes) miss the target of 10 minutes a run. Their time comes from the reltol of 1e-5 that the ring periods need (section 2) and from the 1.45 ms that each of the eight temperatures spends settling from 0 V.

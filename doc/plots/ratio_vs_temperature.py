@@ -4,8 +4,8 @@
 # ============================================================================
 
 # Writes doc/plots/ratio_vs_temperature.png (committed) from the figures of
-# `signoff sim signoff/livetherm.toml linearity --corner tt`, with the
-# extracted rings and mirror.
+# the linearity bench at tt in the CI run (`signoff run
+# signoff/livetherm.toml`), with the extracted rings and mirror.
 
 import pathlib
 import sys
@@ -21,7 +21,7 @@ sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[2] / "python"))
 from livetherm import line  # noqa: E402
 
 TEMPS = np.array([0, 10, 20, 30, 40, 50, 60, 70], dtype=float)
-RATIOS = np.array([1.7386, 1.7249, 1.7109, 1.6971, 1.6825, 1.6686, 1.6540, 1.6392])
+RATIOS = np.array([1.77373, 1.76113, 1.74820, 1.73520, 1.72242, 1.70987, 1.69747, 1.68566])
 
 
 def main():

@@ -5,8 +5,8 @@
 # Least-squares line of T_P/T_N over 0 to 70 C at tt, TRIM = 16, from
 # `signoff sim signoff/livetherm.toml linearity --corner tt` with the
 # extracted rings and mirror and the bias schematic.
-SLOPE_PER_K = -0.0014188
-RATIO_AT_35C = 1.68947
+SLOPE_PER_K = -0.0012650
+RATIO_AT_35C = 1.72921
 
 
 def temperature(ratio):

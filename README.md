@@ -16,25 +16,25 @@ livetherm is a clock-free temperature sensor IP for SKY130, made for the laser-d
 
 ## Results
 
-The figures below come from the clean-clone CI run of this release (`bash .ci/run`, which runs `signoff run signoff/livetherm.toml`). Every bench simulates the extracted netlists of ring_p, ring_n and the mirror (capacitance only) with the bias and buffer schematics, so each figure is marked "extracted". The corners are tt (1.8 V, 27 C), slow (ss, 1.62 V, 0 C, high R and C) and fast (ff, 1.98 V, 70 C, low R and C), and the sensor and supply benches set their own temperatures. Rows not met, and parts not built yet, stand in `signoff/pending` and are marked there.
+The figures below come from the clean-clone CI run of this release (`bash .ci/run`, which runs `signoff run signoff/livetherm.toml`). The supply figures are given through the nominal line of that run, which `python/livetherm/line.py` now holds. Every bench simulates the extracted netlists of ring_p, ring_n and the mirror (capacitance only) with the bias and buffer schematics, so each figure is marked "extracted". The corners are tt (1.8 V, 27 C), slow (ss, 1.62 V, 0 C, high R and C) and fast (ff, 1.98 V, 70 C, low R and C), and the sensor and supply benches set their own temperatures. Rows not met, and parts not built yet, stand in `signoff/pending` and are marked there.
 
 | Row | Limit | tt | slow | fast |
 |---|---|---|---|---|
-| function_tt, function (0, 35, 70 C) | at most 1 LSB | 0.86 LSB | 0.84 LSB | 0.76 LSB |
-| sensor_drift (project) | at most 0.05% | 0.005% | 0.004% | 0.006% |
+| function_tt, function (0, 35, 70 C) | at most 1 LSB | 0.92 LSB | 0.43 LSB | 0.39 LSB |
+| sensor_drift (project) | at most 0.05% | 0.008% | 0.002% | 0.004% |
 | mirror_spread (3σ of 30 samples) | ±3% | −1.94 to +1.64% | −2.16 to +1.65% | −1.83 to +1.49% |
 | trim_step | 0.2 to 0.25% | 0.224 to 0.233% | 0.224 to 0.232% | 0.226 to 0.234% |
 | trim_range_low | at most −3.2% | −3.80 to −3.56% | −3.80 to −3.56% | −3.80 to −3.57% |
 | trim_range_high | at least +3.2% | +3.37 to +3.52% | +3.36 to +3.52% | +3.40 to +3.55% |
-| nonlinearity | at most 1.2 C | 0.44 C | 1.76 C (missed) | 0.39 C |
-| supply_sensitivity (35 C) | ±2 C/V | +13.5 C/V (missed) | +7.6 C/V (missed) | +18.2 C/V (missed) |
-| startup_bias | at most 1000 µs | 371 µs | 465 µs | 339 µs |
-| startup_rings | at most 1000 µs | 92 µs | 309 µs | 29 µs |
-| brownout_rings (project) | at most 1000 µs | 304 µs | 674 µs | 103 µs |
-| swap (project) | ±0.1% | +0.068% | +0.149% (missed) | +0.145% (missed) |
+| nonlinearity | at most 1.2 C | 0.58 C | 1.10 C | 0.44 C |
+| supply_sensitivity (35 C) | ±2 C/V | −3.87 C/V (missed) | −1.22 C/V | −5.03 C/V (missed) |
+| startup_bias | at most 1000 µs | 371 µs | 466 µs | 339 µs |
+| startup_rings | at most 1000 µs | 68 µs | 212 µs | 25 µs |
+| brownout_rings (project) | at most 1000 µs | 217 µs | 609 µs | 69 µs |
+| swap (project) | ±0.1% | +0.076% | +0.288% (missed) | +0.168% (missed) |
 | leakage (project) | ±0.02% | | | +0.0041% |
-| steering_step (project) | at least +4% | +7.79% | | |
-| steering_spread (project) | at most 1% | 0.43% | | |
+| steering_step (project) | at least +4% | +7.78% | | |
+| steering_spread (project) | at most 1% | 0.47% | | |
 | edge faults of every ring bench (project) | 0 | 0 | 0 | 0 |
 | power (core + controller) | at most 1.5 µW | 0.328 µW (0.316 + 0.012) | | |
 | power_count (project) | at most 1 LSB | 0.06 LSB | | |
@@ -55,11 +55,11 @@ The ring figures at typical are given in the following table (TRIM = 16).
 
 | Quantity | Value |
 |---|---|
-| T_P, T_N at 35 C | 107.1 µs, 63.1 µs (sensor bench, both steering states) |
-| R = T_P/T_N at 0, 35 and 70 C | 1.7386, 1.6895 (line), 1.6392 (linearity bench) |
-| Sensitivity S = (dR/dT)/R | −0.084%/K (R falls with temperature) |
-| Nominal line | R = 1.68947 − 0.0014188·(T − 35 C), from the linearity bench at tt |
-| Period law of each ring | T = Q/I + t0, with t0 of 7.9 µs (ring P) and 5.5 µs (ring N) at 20 nA |
+| T_P, T_N at 35 C | 103.5 µs, 59.6 µs (sensor bench, both steering states) |
+| R = T_P/T_N at 0, 35 and 70 C | 1.7737, 1.7292 (line), 1.6857 (linearity bench) |
+| Sensitivity S = (dR/dT)/R | −0.073%/K (R falls with temperature) |
+| Nominal line | R = 1.72921 − 0.0012650·(T − 35 C), from the linearity bench at tt |
+| Period law of each ring | T = Q/I + t0, with t0 of 7.8 µs (ring P) and 5.3 µs (ring N) at 20 nA (ring block benches) |
 
 ## Tools and set-up
 
