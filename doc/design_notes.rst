@@ -397,7 +397,7 @@ The fixed delay t0 is 7.0% of T_P and 8.6% of T_N at 20 nA and tt, so R falls by
 6 Bench times
 =============
 
-The first circuit's sign-off took about 425 CPU minutes, with three runs cut off at their 30-minute limit: mirror 101, linearity 78, swap 75, sensor 74, supply 59, planted faults 19, steering 10 and start-up 10 minutes, each summed over its corners. The clean-clone CI run of this release took the times given in the following table, read from the run folders as the time from each deck's copy to the last file it wrote. Each ngspice run has one thread and the runs shared 8 cores, so these times are close to CPU times. The whole `signoff run signoff/livetherm.toml` took 9528 s of CPU (159 minutes) and 1797 s of wall time, and the whole CI run 31 minutes 24 seconds. The CPU time is within the target of 200 minutes. The wall time is over the 25 minutes that the target implies, because the linearity runs, the steering run and the planted fault that reruns the steering bench after the spec runs form a long chain.
+The first circuit's sign-off took about 425 CPU minutes, with three runs cut off at their 30-minute limit: mirror 101, linearity 78, swap 75, sensor 74, supply 59, planted faults 19, steering 10 and start-up 10 minutes, each summed over its corners. The clean-clone CI run of this release took the times given in the following table, read from the run folders as the time from each deck's copy to the last file it wrote. Each ngspice run has one thread and the runs shared 8 cores, so these times are close to CPU times. The whole `signoff run signoff/livetherm.toml` took 9528 s of CPU (159 minutes) and 1797 s of wall time, and the whole CI run 31 minutes 24 seconds. A later clean-clone run of the final release, with only documents, the nominal line and the CI script changed, took 10490 s of CPU and 1925 s of wall time for the sign-off and 33 minutes 36 seconds in all. The CPU time is within the target of 200 minutes. The wall time is over the 25 minutes that the target implies, because the linearity runs, the steering run and the planted fault that reruns the steering bench after the spec runs form a long chain.
 
 .. list-table::
    :header-rows: 1
