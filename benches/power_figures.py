@@ -12,7 +12,7 @@ import numpy as np
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent / "python"))
 
 from livetherm import measure, waves  # noqa: E402
-from livetherm.bench import emit, fail, run_folder  # noqa: E402
+from livetherm.bench import conversion, emit, fail, run_folder  # noqa: E402
 
 # Reset rises here in the core run, and edges are checked from then on.
 RESET_RELEASE = 1200e-6
@@ -28,24 +28,6 @@ CLOCKS = ["time", "clk_p", "clk_n", "swap", "done"]
 CORE_COLUMNS = CLOCKS + ["core_current"]
 CONTROLLER_COLUMNS = CLOCKS + ["ctrl_current"] + BITS
 
-
-# ----------------------------------------------------------------------------
-# Count window
-# ----------------------------------------------------------------------------
-
-def conversion(wave, level, periods, run):
-    """Ring edges and the count window of one run."""
-    time = wave["time"]
-    slow = measure.crossings(time, wave["clk_p"], level, "rise")
-    fast = measure.crossings(time, wave["clk_n"], level, "rise")
-    swap_fall = measure.crossings(time, wave["swap"], level, "fall")
-    done_rise = measure.crossings(time, wave["done"], level, "rise")
-    if swap_fall.size == 0 or done_rise.size == 0:
-        raise measure.MeasureError(f"no complete conversion in the {run} run: swap never fell or done never rose")
-    if done_rise[0] < swap_fall[0]:
-        raise measure.MeasureError(f"done rose before the first window closed in the {run} run")
-    start, end = measure.count_window(slow, swap_fall[0], periods)
-    return slow, fast, start, end
 
 
 def window_periods(slow, fast, start, end, periods):

@@ -10,7 +10,7 @@ import sys
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent / "python"))
 
 from livetherm import measure, waves  # noqa: E402
-from livetherm.bench import Rings, emit, fail, run_folder  # noqa: E402
+from livetherm.bench import Rings, conversion, emit, fail, run_folder  # noqa: E402
 
 # Reset rises here in the deck, and edges are checked from then on.
 RESET_RELEASE = 1200e-6
@@ -27,16 +27,7 @@ def main():
     try:
         wave = waves.read_wrdata(run_folder() / "sensor.txt", ["time", "clk_p", "clk_n", "swap", "done"] + BITS)
         time = wave["time"]
-        slow = measure.crossings(time, wave["clk_p"], level, "rise")
-        fast = measure.crossings(time, wave["clk_n"], level, "rise")
-        swap_fall = measure.crossings(time, wave["swap"], level, "fall")
-        done_rise = measure.crossings(time, wave["done"], level, "rise")
-        if swap_fall.size == 0 or done_rise.size == 0:
-            fail("no complete conversion: swap never fell or done never rose")
-        if done_rise[0] < swap_fall[0]:
-            fail("done rose before the first window closed")
-
-        start, end = measure.count_window(slow, swap_fall[0], periods)
+        slow, fast, start, end = conversion(wave, level, periods, "sensor")
         reference = measure.count_reference(fast, start, end)
         code = measure.read_code(time, [wave[bit] for bit in BITS], time[-1], level)
         inside = fast[(fast >= start) & (fast <= end)]

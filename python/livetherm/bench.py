@@ -62,6 +62,23 @@ class Rings:
                    for rise, fall in zip(self.rise, self.fall))
 
 
+def conversion(wave, level, periods, run):
+    """Ring edges and the count window of one run."""
+    from livetherm import measure
+
+    time = wave["time"]
+    slow = measure.crossings(time, wave["clk_p"], level, "rise")
+    fast = measure.crossings(time, wave["clk_n"], level, "rise")
+    swap_fall = measure.crossings(time, wave["swap"], level, "fall")
+    done_rise = measure.crossings(time, wave["done"], level, "rise")
+    if swap_fall.size == 0 or done_rise.size == 0:
+        raise measure.MeasureError(f"no complete conversion in the {run} run: swap never fell or done never rose")
+    if done_rise[0] < swap_fall[0]:
+        raise measure.MeasureError(f"done rose before the first window closed in the {run} run")
+    start, end = measure.count_window(slow, swap_fall[0], periods)
+    return slow, fast, start, end
+
+
 def ring_start(rings):
     """Second rising edge of each ring, and the false edges after both.
 
