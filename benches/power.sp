@@ -6,7 +6,10 @@
 .include $ROOT/spice/livetherm_ctrl_cosim.spice
 .include $ROOT/build/ctrl/livetherm_ctrl.spice
 
-.model livetherm_ctrl_rtl d_cosim simulation="ivlng" delay=100p sim_args=["$ROOT/build/ctrl/livetherm_ctrl_cosim.vvp"]
+* The core run's RTL sits in a testbench wrapper that cuts the start-up
+* search to one pair, since only the conversion after it is read. The
+* controller netlist runs the whole search.
+.model livetherm_ctrl_rtl d_cosim simulation="ivlng" delay=100p sim_args=["$ROOT/build/ctrl/ctrl_one_pair_cosim.vvp"]
 
 * The bench runs two circuits in one ngspice process. The first is the
 * sensor bench, core on the measured supply. The second is the controller
@@ -28,9 +31,10 @@ c1 node 0 5f
 + code7 code6 code5 code4 code3 code2 code1 code0 vdd
 
 * The RTL wrapper has its own supply, as it is not the product's controller.
-* Reset is held until the generator has settled.
+* Reset rises once the generator runs, which has settled by the end of the
+* wait and the one search pair.
 vdd_rtl  vdd_rtl   0  pwl(0 0 10u {vdd})
-vrst     rst_drive 0  pwl(0 0 1200u 0 1201u {vdd})
+vrst     rst_drive 0  pwl(0 0 300u 0 301u {vdd})
 rrst     rst_drive rst_n  1k
 
 * LENGTH = 4
@@ -139,14 +143,15 @@ let core_current = -i(vdd)
 wrdata power_core.txt clk_p clk_n swap done core_current
 
 * Count window
-* It closes on the last ring P edge before SWAP falls and holds 16 ring P
-* periods, of which SWAP is high for the last 8. A failed measure keeps its
-* preset value, which stops the run.
+* It closes on the last ring P edge before SWAP falls for the second time,
+* after the search pair, and holds 16 ring P periods, of which SWAP is high
+* for the last 8. A failed measure keeps its preset value, which stops the
+* run.
 let level = vecmax(v(vdd)) / 2
 let swap_rise = -1
 let swap_fall = -1
-meas tran swap_rise when v(swap)=$&level rise=1
-meas tran swap_fall when v(swap)=$&level fall=1
+meas tran swap_rise when v(swap)=$&level rise=2
+meas tran swap_fall when v(swap)=$&level fall=2
 if swap_rise lt 0 or swap_fall lt 0
   echo "error: SWAP did not rise and fall in the core run"
   quit 1
@@ -195,8 +200,9 @@ let clock_n = (last_n - first_n) / periods_n
 * It is the run deck as signoff wrote it, flattened, with the controller
 * bench placed and no control block. Only the core's cells are in
 * cells.spice, so the kit's cell library takes its place. The run stops at
-* 32 ring P periods, ten more than a conversion needs.
-let stop_time = 20u + 32 * clock_p
+* 66 ring P periods, eight more than the wait, the search and the first
+* conversion need at LENGTH 4.
+let stop_time = 20u + 66 * clock_p
 set stop_time = "$&stop_time"
 shell 'sed -e "/^\.control/,/^\.endc/d" -e "/^\.include cells\.spice$/d" -e "s|^\.include \(.*\)/libs\.tech/combined/continuous/models_fet\.spice$|&\n.include \1/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice|" -e "/^xbench /s/ power_core_bench$/ power_controller_bench period_p=$&clock_p period_n=$&clock_n/" run.sp > power_controller.cir'
 source power_controller.cir

@@ -15,7 +15,7 @@ from livetherm import measure, waves  # noqa: E402
 from livetherm.bench import conversion, emit, fail, run_folder  # noqa: E402
 
 # Reset rises here in the core run, and edges are checked from then on.
-RESET_RELEASE = 1200e-6
+RESET_RELEASE = 300e-6
 
 # The controller run's clocks must follow the core's periods this closely.
 CLOCK_TOLERANCE_PCT = 0.2

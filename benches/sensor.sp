@@ -12,10 +12,12 @@
 .model livetherm_ctrl_rtl d_cosim simulation="ivlng" delay=100p sim_args=["$ROOT/build/ctrl/livetherm_ctrl_cosim.vvp"]
 
 * Supply and reset
-* Reset is held until the generator has settled to about 0.03% (1 ms at
-* tt, 1.2 ms at slow), so the conversion window reads settled periods.
+* Reset rises once the generator runs. The wait and the search take 40
+* ring P periods at LENGTH 4, by which time the generator has settled to
+* about 0.03% (1 ms at tt, 1.2 ms at slow), so the conversion window reads
+* settled periods.
 vdd     vdd       0  pwl(0 0 10u {vdd})
-vrst    rst_drive 0  pwl(0 0 1200u 0 1201u {vdd})
+vrst    rst_drive 0  pwl(0 0 300u 0 301u {vdd})
 rrst    rst_drive rst_n  1k
 
 * LENGTH = 4

@@ -13,7 +13,7 @@ from livetherm import measure, waves  # noqa: E402
 from livetherm.bench import Rings, conversion, emit, fail, run_folder  # noqa: E402
 
 # Reset rises here in the deck, and edges are checked from then on.
-RESET_RELEASE = 1200e-6
+RESET_RELEASE = 300e-6
 
 BITS = [f"code{bit}" for bit in range(15, -1, -1)]
 

@@ -11,8 +11,9 @@
 * controller's RTL in d_cosim. Its TRIM outputs are replaced by code 0,
 * which sets IREFP 3.7% below IREFN, so the swapped half of the window
 * reads a period ratio about 7.8% above the normal half and each quarter
-* shows which state it ran in.
-.model livetherm_ctrl_rtl d_cosim simulation="ivlng" delay=100p sim_args=["$ROOT/build/ctrl/livetherm_ctrl_cosim.vvp"]
+* shows which state it ran in. The RTL runs in a testbench wrapper that
+* cuts the search to one pair, since a search at code 0 means nothing here.
+.model livetherm_ctrl_rtl d_cosim simulation="ivlng" delay=100p sim_args=["$ROOT/build/ctrl/ctrl_one_pair_cosim.vvp"]
 
 .subckt livetherm_ctrl CLK_P CLK_N RST_N LENGTH3 LENGTH2 LENGTH1 LENGTH0
 + CODE15 CODE14 CODE13 CODE12 CODE11 CODE10 CODE9 CODE8
@@ -32,9 +33,10 @@ rtrim0  TRIM0 VSS  1k
 .ends livetherm_ctrl
 
 * Supply and reset
-* Reset is held until the generator has settled, as in the sensor bench.
+* Reset rises once the generator runs. The wait and the one search pair
+* take 14 ring P periods, by which time it has settled.
 vdd     vdd       0  pwl(0 0 10u {vdd})
-vrst    rst_drive 0  pwl(0 0 1200u 0 1201u {vdd})
+vrst    rst_drive 0  pwl(0 0 300u 0 301u {vdd})
 rrst    rst_drive rst_n  1k
 
 * LENGTH = 5, quarters of eight ring P periods

@@ -10,12 +10,13 @@ import sys
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent / "python"))
 
 from livetherm import measure, waves  # noqa: E402
-from livetherm.bench import Rings, emit, fail, run_folder  # noqa: E402
+from livetherm.bench import Rings, conversion, emit, fail, run_folder  # noqa: E402
 
 # Reset rises here in the deck, and edges are checked from then on.
-RESET_RELEASE = 1200e-6
+RESET_RELEASE = 300e-6
 
-COLUMNS = ["time", "v(xdut.clk_p)", "v(xdut.clk_n)", "v(xdut.swap)", "v(xdut.chop)", "v(done)"]
+COLUMNS = ["time", "v(xdut.clk_p)", "v(xdut.clk_n)", "v(xdut.swap)", "v(done)"]
+NAMES   = ["time", "clk_p", "clk_n", "swap", "done"]
 
 
 def main():
@@ -26,13 +27,8 @@ def main():
 
     try:
         wave = waves.read_wrdata(run_folder() / "steering.txt", COLUMNS)
-        time = wave["time"]
-        slow = measure.crossings(time, wave["v(xdut.clk_p)"], level, "rise")
-        fast = measure.crossings(time, wave["v(xdut.clk_n)"], level, "rise")
-        swap_fall = measure.crossings(time, wave["v(xdut.swap)"], level, "fall")
-        if swap_fall.size == 0:
-            fail("no complete conversion: swap never fell")
-        start, end = measure.count_window(slow, swap_fall[0], periods)
+        named = {name: wave[column] for name, column in zip(NAMES, COLUMNS)}
+        slow, fast, start, end = conversion(named, level, periods, "steering")
         ratios = measure.part_ratios(slow, fast, start, end, 4)
         step, spread = measure.steering_figures(ratios)
         faults = Rings(run_folder() / "steering.txt", level, COLUMNS[1:3]).edge_faults(RESET_RELEASE)

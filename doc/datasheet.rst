@@ -40,15 +40,49 @@ The ports of the top cell ``livetherm`` are listed in the following table. Digit
      - High for one ring P period, two periods after CODE is loaded.
    * - CAL_DONE
      - output
-     - High once the start-up search has ended. Held low in this release, which has no search.
+     - High from the end of the start-up search until RST_N falls.
    * - TRIM_CODE[4:0]
      - output
-     - Trim code in use. Held at 16 (untrimmed) in this release.
+     - Trim code found by the search, 16 until it ends.
 
 3 Operation
 ===========
 
-After RST_N rises both rings run for 2^(LENGTH−6) ring P periods, at least 4, with the trim at 16 and the steering network in the normal state. Conversions then follow back to back, each closing on the ring P edge that opens the next. Within a window of M periods the steering signals change on ring P edges as given in the following table.
+3.1 Start-up search
+-------------------
+
+After RST_N rises the controller holds TRIM at 16 and the steering network in the normal state while the generator settles. It then searches TRIM[4:0] by successive approximation, most significant bit first. Each decision counts ring N over a normal window (count A, SWAP = 0) and then over a swapped window of equal length (count B, SWAP = 1, CHOP low for the first half and high for the second). With x = IREFP/IREFN, A follows x and B follows 1/x, so A > B means that IREFP is too high and the bit under trial is cleared. A tie keeps the bit. After the fifth bit the controller counts the neighbour on the side where the crossing lies (one code up if the last bit was kept, one code down if it was cleared, code 31 counted again if it has no upper neighbour) and keeps whichever of the two codes has the smaller \|A − B\|, the code of the bit decisions on a tie. TRIM and TRIM_CODE then take that code, CAL_DONE rises and conversions follow.
+
+Each window is one continuous count, and the trial code or the steering state changes on the ring P edge that opens it. The count of a B window reaches the controller through the ring N synchroniser about two ring N periods after the window closes, so each B window is followed by a turnaround of two ring P periods in the swapped state, whose count is dropped, before the next trial code starts with its A window. The lengths of the start-up stages are given in the following table, in ring P periods.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Stage
+     - LENGTH 8 to 14
+     - LENGTH 4 to 7
+   * - Wait after RST_N rises
+     - 32
+     - 4
+   * - Each A or B window
+     - 2048
+     - 2^(LENGTH−3)
+   * - Turnaround after each B window
+     - 2
+     - 2
+   * - Whole search (six pairs)
+     - 24 620
+     - 40 at LENGTH 4
+   * - Time to CAL_DONE at tt, 27 C
+     - about 2.6 s
+     - about 4 ms at LENGTH 4
+
+The wait of 32 periods is at least 2 ms at the shortest ring P period of any corner (about 74 µs at ff, 1.98 V and 70 C), by which time the generator is within 0.03% of its final current. At the test lengths 4 to 7 the wait is cut to 4 periods, so that the transistor benches fit their time, and a window of 2 to 16 periods resolves far less than a trim step. These lengths serve the benches only. At LENGTH 8 to 14 the A count is near 2048·R, about 3500, and one trim step of 0.23% moves A/B by 0.46%, or about 16 counts, so a count resolves a sixteenth of a step.
+
+3.2 Conversion
+--------------
+
+Conversions follow the search back to back, each closing on the ring P edge that opens the next. Within a window of M = 2^LENGTH ring P periods the steering signals change on ring P edges as given in the following table.
 
 .. list-table::
    :header-rows: 1
@@ -66,9 +100,9 @@ After RST_N rises both rings run for 2^(LENGTH−6) ring P periods, at least 4, 
      - 1
      - 1
 
-The ring N counter runs through both changes. It is enabled through a two-flop synchroniser in its own clock domain, and the window starts and ends through the same synchroniser, so its latency cancels and \|CODE − M·R\| is at most 1 LSB. CODE and the registers that load once a window are clocked through sky130_fd_sc_hd__dlclkp gates, so only the two ring counters toggle at the ring rate.
+The ring N counter runs through both changes. It is enabled through a two-flop synchroniser in its own clock domain, and the window starts and ends through the same synchroniser, so its latency cancels and \|CODE − M·R\| is at most 1 LSB. CODE, the held counts A and B and the search registers are clocked through sky130_fd_sc_hd__dlclkp gates, so only the two ring counters and the synchroniser toggle at the ring rate. The count that closes as the first conversion opens is the last turnaround's, and it is not loaded into CODE. DONE is high for one ring P period, two periods after CODE is loaded, so the first DONE comes 58 ring P periods after RST_N rises at LENGTH 4. The conversion time is M·T_P, about 1.7 s at LENGTH 14 and 0.43 s at LENGTH 12 at tt and 27 C (T_P near 104 µs). One LSB of CODE/M is 1/M, which is 0.048 C at LENGTH 14 through the nominal line.
 
-The start-up search over TRIM is not part of this release. When it is added, each comparison count will last 2048 ring P periods for every LENGTH from 8 to 14, so that a count resolves an eighth of a trim step. LENGTH 4 to 7 will run a shortened search and serve as test lengths only.
+The counting depends on ring N being the faster ring (R > 1 at every corner and temperature, 1.645 to 1.811 in the linearity bench), because the held counts load on the falling ring N edge within the stage that follows a window.
 
 4 Blocks
 ========

@@ -464,3 +464,5 @@ The first circuit's sign-off took about 425 CPU minutes, with three runs cut off
      - 4
 
 The linearity run at fast (about 13 minutes) and at tt (11 minutes) miss the target of 10 minutes a run. Their time comes from the reltol of 1e-5 that the ring periods need (section 2) and from the 1.45 ms that each of the eight temperatures spends settling from 0 V.
+
+Fewer temperatures were tried on the same netlist by feeding subsets of the CI run's eight settled runs to ``benches/linearity_figures.py`` (each temperature starts from 0 V on its own, so a subset equals a shorter run of the same deck). None agrees with the eight-temperature figure within 0.05 C, because the residual is not a smooth bow. At tt the eight temperatures give 0.575 C, against 0.461 C for 0, 20, 50 and 70 C, 0.432 C for 0, 30, 40 and 70 C, 0.440 C for five temperatures 20 C apart and 0.419 C for 0, 10, 30, 50 and 70 C. At slow the same sets give 1.102, 0.945, 0.792, 0.883 and 0.850 C, and at fast 0.439, 0.423, 0.349, 0.334 and 0.393 C. The bench therefore keeps its eight temperatures.

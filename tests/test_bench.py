@@ -9,7 +9,7 @@ import sys
 import numpy as np
 import pytest
 
-from livetherm.bench import Rings, ring_start
+from livetherm.bench import Rings, conversion, ring_start
 from livetherm.measure import MeasureError
 
 
@@ -95,3 +95,31 @@ def test_startup_script_fails_on_a_missing_file(tmp_path):
     result = run_startup(tmp_path)
     assert result.returncode != 0
     assert "bias_us" not in result.stdout
+
+
+# ----------------------------------------------------------------------------
+# Conversion window
+# ----------------------------------------------------------------------------
+
+def step_wave(time, rises, falls):
+    value = np.zeros_like(time)
+    for rise, fall in zip(rises, falls):
+        value[(time >= rise) & (time < fall)] = 1.8
+    return value
+
+
+def test_conversion_window_closes_before_done_and_after_the_search():
+    time = np.arange(0.0, 1800e-6, 0.05e-6)
+    wave = {
+        "time":  time,
+        "clk_p": np.where((time % 100e-6) < 50e-6, 1.8, 0.0),
+        "clk_n": np.where((time % 40e-6) < 20e-6, 1.8, 0.0),
+        "swap":  step_wave(time, [200.5e-6, 1000.5e-6], [400.5e-6, 1400.5e-6]),
+        "done":  step_wave(time, [1600.5e-6], [1700.5e-6]),
+    }
+    slow, fast, start, end = conversion(wave, 0.9, 8, "test")
+    assert (start, end) == (pytest.approx(600e-6, abs=0.1e-6), pytest.approx(1400e-6, abs=0.1e-6))
+
+    wave["done"] = step_wave(time, [300.5e-6], [350.5e-6])
+    with pytest.raises(MeasureError):
+        conversion(wave, 0.9, 8, "test")

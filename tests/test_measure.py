@@ -142,6 +142,24 @@ def test_supply_sensitivity_fails_without_a_span():
 
 # Settling
 
+def test_ratio_error_is_signed_and_in_percent():
+    assert measure.ratio_error_pct([1.002], [2.0 / 2]) == pytest.approx(0.2)
+    assert measure.ratio_error_pct([0.5], [1.0]) == pytest.approx(-50)
+
+
+def test_ratio_error_picks_the_largest_magnitude_in_either_order():
+    predicted, simulated = [1.001, 0.997], [1.0, 1.0]
+    assert measure.ratio_error_pct(predicted, simulated) == pytest.approx(-0.3)
+    assert measure.ratio_error_pct(predicted[::-1], simulated) == pytest.approx(-0.3)
+    assert measure.ratio_error_pct([0.999, 1.004], simulated) == pytest.approx(0.4)
+
+
+def test_ratio_error_fails_on_missing_or_garbled_ratios():
+    for predicted, simulated in (([], []), ([1.0], [1.0, 1.0]), ([float("nan")], [1.0]), ([1.0], [0.0])):
+        with pytest.raises(MeasureError):
+            measure.ratio_error_pct(predicted, simulated)
+
+
 def test_settle_time_of_an_exponential():
     time = np.linspace(0, 1e-3, 10001)
     current = 20e-9 * (1 - np.exp(-time / 50e-6))
@@ -341,9 +359,9 @@ def test_normal_half_drift_reads_a_known_change():
     fast = 60e-6 * (1 + 1e-4 * np.arange(60))
     slow, fast_edges = half_edges(100e-6, fast)
     drift = measure.normal_half_drift_pct(slow, fast_edges, slow[2], 16)
-    # Mean periods over the spans [4, 8) and [0, 4) slow periods apart by
-    # 1.67 fast periods of 0.01% at ~0.6 slow period each
-    assert 0.045 < drift < 0.075
+    # Mean periods over the spans [4, 7) and [1, 4), 3.5 slow periods apart,
+    # or about 5.8 fast periods of 0.01% each
+    assert 0.045 < drift < 0.07
     steady = measure.normal_half_drift_pct(*half_edges(100e-6, np.full(60, 60e-6)), 100e-6, 16)
     assert steady == pytest.approx(0, abs=1e-9)
 
@@ -362,6 +380,22 @@ def test_normal_half_drift_leaves_out_the_swap_step():
     while early[-1] < slow[-1]:
         early.append(early[-1] + (60e-6 if early[-1] < slow[2 + 6] else 58.2e-6))
     assert measure.normal_half_drift_pct(slow, np.array(early), slow[2], 16) > 0.5
+
+
+def test_normal_half_drift_leaves_out_the_step_that_opens_the_window():
+    # Ring N's first period of the window is 9% long, as after the chopped
+    # quarter or the search's turnaround
+    slow = 100e-6 + 100e-6 * np.arange(20)
+    fast = [95e-6, 95e-6 + 65.4e-6]
+    while fast[-1] < slow[-1]:
+        fast.append(fast[-1] + 60e-6)
+    drift = measure.normal_half_drift_pct(slow, np.array(fast), slow[0], 16)
+    assert drift == pytest.approx(0, abs=1e-9)
+    # The same long period inside the first quarter is drift
+    late = [95e-6]
+    while late[-1] < slow[-1]:
+        late.append(late[-1] + (65.4e-6 if len(late) == 3 else 60e-6))
+    assert measure.normal_half_drift_pct(slow, np.array(late), slow[0], 16) > 1
 
 
 def test_normal_half_drift_needs_the_half():

@@ -63,7 +63,11 @@ class Rings:
 
 
 def conversion(wave, level, periods, run):
-    """Ring edges and the count window of one run."""
+    """Ring edges and the window of the first conversion of one run.
+
+    The search toggles SWAP before the first conversion, so the window is
+    the one that closes on the last SWAP fall before DONE first rises.
+    """
     from livetherm import measure
 
     time = wave["time"]
@@ -73,9 +77,10 @@ def conversion(wave, level, periods, run):
     done_rise = measure.crossings(time, wave["done"], level, "rise")
     if swap_fall.size == 0 or done_rise.size == 0:
         raise measure.MeasureError(f"no complete conversion in the {run} run: swap never fell or done never rose")
-    if done_rise[0] < swap_fall[0]:
+    closing = swap_fall[swap_fall < done_rise[0]]
+    if closing.size == 0:
         raise measure.MeasureError(f"done rose before the first window closed in the {run} run")
-    start, end = measure.count_window(slow, swap_fall[0], periods)
+    start, end = measure.count_window(slow, closing[-1], periods)
     return slow, fast, start, end
 
 

@@ -231,6 +231,18 @@ def supply_sensitivity_c_per_v(vdds, ratios, slope_per_k):
     return float((ratios[high] - ratios[low]) / (vdds[high] - vdds[low]) / slope_per_k)
 
 
+def ratio_error_pct(predicted, simulated):
+    """Signed error of the predicted ratio of largest magnitude, in % of the simulated one."""
+    predicted = np.asarray(predicted, dtype=float)
+    simulated = np.asarray(simulated, dtype=float)
+    if predicted.shape != simulated.shape or predicted.size == 0:
+        raise MeasureError("need equal, non-empty lists of predicted and simulated ratios")
+    if not (np.all(np.isfinite(predicted)) and np.all(np.isfinite(simulated))) or np.any(simulated <= 0):
+        raise MeasureError("a ratio is missing, not finite or not positive")
+    errors = 100 * (predicted / simulated - 1)
+    return float(errors[np.argmax(np.abs(errors))])
+
+
 # ----------------------------------------------------------------------------
 # Settling
 # ----------------------------------------------------------------------------
@@ -319,17 +331,20 @@ def normal_half_drift_pct(slow_edges, fast_edges, start, periods):
     """Larger period change of the two rings over a window's normal half, in %.
 
     The mean period over the half's second quarter is held against the
-    first quarter's. The second quarter closes one slow period before the
-    half, where SWAP changes, so that the fast edge interpolated at its end
+    first quarter's. Each quarter leaves out one slow period at its end of
+    the half: the first opens one slow period after the window, which the
+    step back from the swapped state opens, and the second closes one slow
+    period before SWAP rises, so that the fast edge interpolated at its end
     comes before the steering step.
     """
     slow_edges = np.asarray(slow_edges, dtype=float)
     first = int(np.searchsorted(slow_edges, start))
     if periods < 8 or first + periods // 2 >= slow_edges.size:
         raise MeasureError("the normal half needs eight slow periods inside the edges")
+    opening = slow_edges[first + 1]
     quarter = slow_edges[first + periods // 4]
     close = slow_edges[first + periods // 2 - 1]
-    return max(abs(100 * (span_period(edges, quarter, close) / span_period(edges, start, quarter) - 1))
+    return max(abs(100 * (span_period(edges, quarter, close) / span_period(edges, opening, quarter) - 1))
                for edges in (slow_edges, np.asarray(fast_edges, dtype=float)))
 
 

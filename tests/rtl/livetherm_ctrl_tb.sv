@@ -15,7 +15,7 @@ module livetherm_ctrl_tb;
   localparam real PERIOD_P  = 10000.0;
   localparam real SETTLE    = 20.0;
   localparam real GUARD     = 5.0;
-  localparam int  MAX_RISES = 40000;
+  localparam int  MAX_RISES = 60000;
 
   logic        clk_p  = 1'b0;
   logic        clk_n  = 1'b0;
@@ -81,17 +81,25 @@ module livetherm_ctrl_tb;
   // Output checks
   // --------------------------------------------------------------------------
 
-  task automatic check_constant_outputs();
+  task automatic check_known_outputs();
     if ((^{code, done, cal_done, trim_code, trim, swap, chop}) === 1'bx)
       fail($sformatf("unknown output: code %b done %b cal_done %b trim_code %b trim %b swap %b chop %b",
                      code, done, cal_done, trim_code, trim, swap, chop));
-    if (trim !== 5'd16 || trim_code !== 5'd16 || cal_done !== 1'b0)
-      fail($sformatf("trim %0d, trim_code %0d, cal_done %b", trim, trim_code, cal_done));
   endtask
 
   task automatic check_reset_outputs();
-    if (code !== 16'd0 || done !== 1'b0 || swap !== 1'b0 || chop !== 1'b0)
-      fail($sformatf("not at reset values: code %0d done %b swap %b chop %b", code, done, swap, chop));
+    if (code !== 16'd0 || done !== 1'b0 || swap !== 1'b0 || chop !== 1'b0 ||
+        trim !== 5'd16 || trim_code !== 5'd16 || cal_done !== 1'b0)
+      fail($sformatf("not at reset values: code %0d done %b swap %b chop %b trim %0d trim_code %0d cal_done %b",
+                     code, done, swap, chop, trim, trim_code, cal_done));
+  endtask
+
+  // Search stage: the trial code may move, the rest stays at reset values
+  task automatic check_search_outputs(input int position, input int window);
+    if (code !== 16'd0 || done !== 1'b0 || trim_code !== 5'd16 || cal_done !== 1'b0)
+      fail($sformatf("search: code %0d done %b trim_code %0d cal_done %b", code, done, trim_code, cal_done));
+    if (swap !== (position >= window) || chop !== (position >= window + window / 2))
+      fail($sformatf("search period %0d: swap %b chop %b", position, swap, chop));
   endtask
 
   // --------------------------------------------------------------------------
@@ -118,7 +126,12 @@ module livetherm_ctrl_tb;
     real     expected;
     int      clamped;
     int      periods;
-    int      warm;
+    int      settle;
+    int      window;
+    int      pair;
+    int      warmup;
+    int      search_rise;
+    int      found;
     int      rises_p;
     int      edges_n;
     int      sample_rise;
@@ -139,7 +152,10 @@ module livetherm_ctrl_tb;
     period_n = PERIOD_P / ratio;
     clamped  = (length_in < 4) ? 4 : (length_in > 14) ? 14 : length_in;
     periods  = 1 << clamped;
-    warm     = (clamped <= 8) ? 4 : 1 << (clamped - 6);
+    settle   = (clamped < 8) ? 4 : 32;
+    window   = (clamped < 8) ? 1 << (clamped - 3) : 2048;
+    pair     = 2 * window + 2;
+    warmup   = settle + 6 * pair;
 
     duty_p  = 0.3 + 0.4 * uniform();
     duty_n  = 0.25 + 0.5 * uniform();
@@ -156,6 +172,8 @@ module livetherm_ctrl_tb;
     reset_done   = 1'b0;
     sample_due   = 1'b0;
     open_rise    = -1;
+    search_rise  = -1;
+    found        = -1;
     time_assert  = 1.0e30;
     time_release = start_p + PERIOD_P * (2.05 + 0.9 * uniform());
     previous_code = 16'd0;
@@ -188,10 +206,15 @@ module livetherm_ctrl_tb;
         end
         2: begin
           sample_due = 1'b0;
-          check_constant_outputs();
-          if (!released || sample_rise < open_rise) begin
+          check_known_outputs();
+          if (!released || sample_rise < search_rise) begin
             check_reset_outputs();
+          end else if (sample_rise < open_rise) begin
+            check_search_outputs((sample_rise - search_rise) % pair, window);
           end else begin
+            if (found < 0) found = trim_code;
+            if (cal_done !== 1'b1 || trim_code !== found[4:0] || trim !== trim_code)
+              fail($sformatf("after the search: cal_done %b trim_code %0d trim %0d", cal_done, trim_code, trim));
             position   = (sample_rise - open_rise) % periods;
             conversion = (sample_rise - open_rise) / periods;
             if (swap !== (position >= periods / 2) || chop !== (position >= 3 * periods / 4))
@@ -219,9 +242,11 @@ module livetherm_ctrl_tb;
         end
         3: begin
           if (!released) begin
-            rst_n     = 1'b1;
-            released  = 1'b1;
-            open_rise = rises_p + warm - 1;
+            rst_n       = 1'b1;
+            released    = 1'b1;
+            search_rise = rises_p + settle - 1;
+            open_rise   = rises_p + warmup - 1;
+            found       = -1;
           end else begin
             rst_n         = 1'b0;
             released      = 1'b0;
@@ -253,7 +278,7 @@ module livetherm_ctrl_tb;
   initial begin
     #0.1 rst_n = 1'b0;
     #10;
-    check_constant_outputs();
+    check_known_outputs();
     check_reset_outputs();
     if (errors != 0) begin
       failed++;
