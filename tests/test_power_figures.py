@@ -24,7 +24,7 @@ PERIOD_P = 100e-6
 PERIOD_N = 57e-6
 
 # Ring P edge 0 of each run; the core's comes after its reset release.
-CORE_START = 1203e-6
+CORE_START = power_figures.RESET_RELEASE + 3e-6
 CONTROLLER_START = 30e-6
 
 # 16 ring P periods of 100 us hold 1600/57 = 28.0702 ring N periods.
@@ -206,7 +206,8 @@ def test_a_split_period_after_reset_is_one_fault(name):
 
 def test_a_split_period_before_reset_is_left_out():
     core = core_run()
-    extra = (core["time"] > 600e-6) & (core["time"] < 600.3e-6)
+    split = power_figures.RESET_RELEASE / 2
+    extra = (core["time"] > split) & (core["time"] < split + 0.3e-6)
     core["clk_p"] = np.where(extra, VDD - core["clk_p"], core["clk_p"])
     assert figures(core)["edge_faults"] == 0
 
