@@ -20,6 +20,8 @@ include mk/ctrl.mk
 include mk/cosim.mk
 include mk/layout.mk
 include mk/crossings.mk
+include mk/model.mk
+include mk/flow.mk
 
 # ----------------------------------------------------------------------------
 # Leaf cells

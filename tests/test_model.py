@@ -1,0 +1,273 @@
+# ============================================================================
+# test_model.py  known-answer tests of the error model
+# ============================================================================
+
+import pathlib
+
+import numpy as np
+import pytest
+
+from livetherm import blocks, controller, line, model
+from livetherm.blocks import BlockError, ModelError, RingPoint
+
+CASES = pathlib.Path(__file__).resolve().parent / "cases" / "model"
+SUPPLIES = (1.62, 1.98)
+
+
+# ----------------------------------------------------------------------------
+# Synthetic sensor
+# ----------------------------------------------------------------------------
+
+def mirror_runs(x16=1.0, step=0.0025, current=20e-9):
+    """Equal legs but for x16 at code 16 and a linear trim, the same at every temperature and supply."""
+    states = {}
+    for temp in blocks.TEMPERATURES:
+        states[(temp, 1.8, 0, 0)] = (current, current * x16)
+        states[(temp, 1.8, 1, 0)] = (current * x16, current)
+        states[(temp, 1.8, 1, 1)] = (current * x16, current)
+    for supply in SUPPLIES:
+        for key in ((0, 0), (1, 0), (1, 1)):
+            states[(35.0, supply, *key)] = states[(35.0, 1.8, *key)]
+    codes = {code: (current, current * x16 * (1 + (code - 16) * step)) for code in range(32)}
+    start = {temp: states[(temp, 1.8, 0, 0)] for temp in blocks.TEMPERATURES}
+    return blocks.MirrorRuns(start, states, codes, {})
+
+
+def nominal_fit(x16=1.0, supply_factor=(1.0, 1.0, 1.0)):
+    """Rings whose T_P/T_N follows the nominal line exactly at equal currents."""
+    temps = blocks.TEMPERATURES
+    charge_p = tuple(1e-12 * (line.RATIO_AT_35C + line.SLOPE_PER_K * (temp - 35)) for temp in temps)
+    ring_p = model.RingLaw(temps, charge_p, (0.0,) * 3, (1.62, 1.8, 1.98), supply_factor)
+    ring_n = model.RingLaw(temps, (1e-12,) * 3, (0.0,) * 3, (1.62, 1.8, 1.98), (1.0, 1.0, 1.0))
+    return model.Fit(ring_p, ring_n, model.Mirror(mirror_runs(x16), 1.8), {"vdd": 1.8})
+
+
+# ----------------------------------------------------------------------------
+# Period law
+# ----------------------------------------------------------------------------
+
+def test_period_law_gives_back_charge_and_delay():
+    charge, delay = 2e-12, 8e-6
+    low = RingPoint(35.0, 1.8, 18e-9, charge / 18e-9 + delay)
+    high = RingPoint(35.0, 1.8, 20e-9, charge / 20e-9 + delay)
+    assert model.period_law(low, high) == pytest.approx((charge, delay), rel=1e-9)
+    assert model.period_law(high, low) == pytest.approx((charge, delay), rel=1e-9)
+    assert model.ring_period(charge, delay, 10e-9) == pytest.approx(208e-6, rel=1e-12)
+
+
+def test_period_law_refuses_a_period_that_rises_with_current():
+    with pytest.raises(ModelError):
+        model.period_law(RingPoint(0.0, 1.8, 18e-9, 100e-6), RingPoint(0.0, 1.8, 20e-9, 110e-6))
+
+
+def test_ring_law_is_quadratic_through_its_temperatures_and_scales_with_supply():
+    law = model.RingLaw((0.0, 35.0, 70.0), (1.0e-12, 1.1e-12, 1.3e-12), (0.0, 0.0, 0.0),
+                        (1.62, 1.8, 1.98), (0.99, 1.0, 1.02))
+    # Lagrange weights at 17.5 C
+    expected = (0.375 * 1.0 + 0.75 * 1.1 - 0.125 * 1.3) * 1e-12 / 1e-9
+    assert law.period(17.5, 1.8, 1e-9) == pytest.approx(expected, rel=1e-9)
+    assert law.period(35.0, 1.98, 1e-9) == pytest.approx(1.1e-3 * 1.02, rel=1e-9)
+    assert law.period(35.0, 1.71, 1e-9) == pytest.approx(1.1e-3 * 0.995, rel=1e-9)
+    with pytest.raises(ModelError):
+        law.period(35.0, 2.1, 1e-9)
+
+
+# ----------------------------------------------------------------------------
+# Mirror and ratio
+# ----------------------------------------------------------------------------
+
+def test_swapped_state_moves_the_trim_onto_ring_p():
+    fit = nominal_fit(x16=1.01)
+    normal = fit.mirror.currents(35.0, 1.8, 20, 0, 0)
+    swapped = fit.mirror.currents(35.0, 1.8, 20, 1, 0)
+    assert normal == pytest.approx((20e-9, 20e-9 * 1.01 * 1.01), rel=1e-9)
+    assert swapped == pytest.approx((20e-9 * 1.01 * 1.01, 20e-9), rel=1e-9)
+    assert model.ratio(fit, 35.0, 1.8, 20, 0) / model.ratio(fit, 35.0, 1.8, 20, 1) == pytest.approx(1.0201 ** 2)
+
+
+def test_ideal_word_cancels_the_leg_ratio_to_first_order():
+    fit = nominal_fit(x16=1.01)
+    word = model.ideal_word(fit, 35.0, 1.8, 16)
+    assert word == pytest.approx(line.RATIO_AT_35C * (1.01 + 1 / 1.01) / 2, rel=1e-12)
+    assert word == pytest.approx(line.RATIO_AT_35C, rel=1e-4)
+
+
+# ----------------------------------------------------------------------------
+# Host conversion
+# ----------------------------------------------------------------------------
+
+def test_host_conversion_on_the_nominal_line():
+    word_35 = model.word(28331)
+    code_45 = 28331 + line.SLOPE_PER_K * 10 * 2 ** 14
+    assert model.host_temperature(model.word(code_45), word_35) == pytest.approx(45.0, abs=1e-9)
+    assert model.word(2 ** 14) == 1.0
+    assert model.host_temperature(word_35 - 0.001265, word_35) == pytest.approx(36.0, abs=1e-6)
+
+
+def test_ideal_sensor_reads_within_one_count_after_the_trim():
+    found = model.errors(nominal_fit(), controller, seed=3)
+    one_count = 1 / (2 ** model.LENGTH * abs(line.SLOPE_PER_K))
+    assert found.production_trim == 16
+    assert 0 <= found.high <= 2 * one_count
+    assert -2 * one_count <= found.low <= 0
+    assert len(found.readings) == 9 * len(model.READ_TEMPERATURES)
+
+
+def test_search_trims_a_one_percent_leg_error():
+    fit = nominal_fit(x16=1.01)
+    found = model.errors(fit, controller, seed=5)
+    assert set(found.trims.values()) == {12}
+    assert found.cal_error == pytest.approx(100 * (1.01 * 0.99 - 1), abs=1e-9)
+
+
+def test_supply_dependence_shows_as_a_reading_error():
+    fit = nominal_fit(supply_factor=(1.0, 1.0, 1.001))
+    found = model.errors(fit, controller, seed=3)
+    shift = line.RATIO_AT_35C * 0.001 / abs(line.SLOPE_PER_K)
+    assert found.low == pytest.approx(-shift, abs=0.1)
+    assert max(error for (_, vdd, _), error in found.readings.items() if vdd == 1.8) < 0.1
+
+
+# ----------------------------------------------------------------------------
+# Worst cases
+# ----------------------------------------------------------------------------
+
+@pytest.mark.parametrize("values, high, low, worst", [
+    ((0.4, -1.1, 0.9), 0.9, -1.1, -1.1),
+    ((-0.4, 1.1, -0.9), 1.1, -0.9, 1.1),
+])
+def test_worst_values_in_both_orders(values, high, low, worst):
+    found = model.Errors(16, 1.7, {(0, 1.8, k): value for k, value in enumerate(values)}, {},
+                         {(k, 1.8): value for k, value in enumerate(values)})
+    assert found.high == high
+    assert found.low == low
+    assert found.cal_error == worst
+
+
+def test_signed_worst_of_nothing_fails():
+    with pytest.raises(ModelError):
+        model.signed_worst([])
+
+
+# ----------------------------------------------------------------------------
+# Budget
+# ----------------------------------------------------------------------------
+
+def test_budget_lines_add_up_and_quantisation_is_one_count():
+    fit = nominal_fit(supply_factor=(1.0, 1.0, 1.001))
+    found = model.errors(fit, controller, seed=3)
+    budget = model.budget(fit, found, jitter=0.5)
+    lines = budget["lines"]
+    assert lines["total"] == pytest.approx(sum(value for name, value in lines.items() if name != "total"))
+    assert lines["quantisation"] == pytest.approx(1 / (2 ** 14 * abs(line.SLOPE_PER_K)), rel=1e-6)
+    assert lines["jitter"] == pytest.approx(lines["quantisation"] / 2, rel=1e-9)
+    assert lines["slope"] == pytest.approx(0, abs=1e-6)
+    assert lines["supply"] == pytest.approx(line.RATIO_AT_35C * 0.001 / abs(line.SLOPE_PER_K), rel=1e-3)
+    assert budget["sensitivity_pct_per_k"] == pytest.approx(100 * line.SLOPE_PER_K / line.RATIO_AT_35C, rel=1e-6)
+
+
+# ----------------------------------------------------------------------------
+# Noise
+# ----------------------------------------------------------------------------
+
+WHITE_GRID = np.logspace(-4, 5, 9001)
+
+
+def test_white_noise_averaged_over_a_window():
+    density = np.full(WHITE_GRID.size, 1e-13)
+    sigma = model.window_noise(WHITE_GRID, density, 1.0)
+    assert sigma == pytest.approx(1e-13 / np.sqrt(2.0), rel=0.01)
+    assert model.window_noise(WHITE_GRID, density, 4.0) == pytest.approx(sigma / 2, rel=0.01)
+
+
+def test_jitter_count_of_white_current_noise():
+    fit = nominal_fit()
+    fit.noise = (WHITE_GRID, np.full(WHITE_GRID.size, 1e-13), 20e-9)
+    fit.settings["temp"] = 35.0
+    window = 2 ** 14 * 1e-12 * line.RATIO_AT_35C / 20e-9
+    expected = 3 * 2 ** 14 * 1.7 * 1e-13 / np.sqrt(2 * window) / 20e-9
+    assert model.jitter_count(fit, 1.7) == pytest.approx(expected, rel=0.01)
+
+
+def test_ratio_noise_without_a_noise_run_fails():
+    with pytest.raises(ModelError):
+        model.ratio_noise(nominal_fit(), 1.0)
+
+
+def test_noise_table_is_read_and_bad_ones_fail(tmp_path):
+    good = tmp_path / "good.txt"
+    good.write_text("frequency onoise_spectrum\n0.01 3e-12\n0.1 1e-12\n1 4e-13\n")
+    frequency, density = blocks.read_noise(good)
+    assert list(frequency) == [0.01, 0.1, 1.0]
+    assert density[1] == 1e-12
+    bad = tmp_path / "bad.txt"
+    bad.write_text("frequency onoise_spectrum\n0.01 3e-12\n0.1 -1e-12\n1 4e-13\n")
+    for path in (bad, tmp_path / "none.txt"):
+        with pytest.raises(BlockError):
+            blocks.read_noise(path)
+
+
+# ----------------------------------------------------------------------------
+# Block-run files
+# ----------------------------------------------------------------------------
+
+def test_mirror_log_is_read():
+    runs = blocks.read_mirror(CASES / "mirror.log", 1.8, SUPPLIES)
+    assert len(runs.codes) == 32
+    assert blocks.ratio(runs.codes[12]) == pytest.approx(1.01 * 0.99, rel=1e-6)
+    assert runs.states[(0.0, 1.8, 1, 0)] == pytest.approx((17e-9 * 1.01, 17e-9), rel=1e-6)
+    assert runs.states[(35.0, 1.98, 0, 0)] == pytest.approx((20e-9, 20.2e-9), rel=1e-6)
+    assert runs.settling[("start", 35.0)] == pytest.approx(0, abs=1e-9)
+
+
+@pytest.mark.parametrize("name", ["mirror_garbled.log", "mirror_missing_code.log", "no_such.log"])
+def test_bad_mirror_log_fails(name):
+    with pytest.raises(BlockError):
+        blocks.read_mirror(CASES / name, 1.8, SUPPLIES)
+
+
+def test_ring_run_is_read():
+    points = blocks.read_ring(CASES / "ring_p_run.txt", "ring_p", 35.0, 1.8, 380e-6, 640e-6, 0.0)
+    assert [point.period for point in points] == pytest.approx([100e-6, 90e-6], rel=1e-6)
+    assert [point.current for point in points] == pytest.approx([20e-9, 22e-9], rel=1e-6)
+
+
+@pytest.mark.parametrize("name", ["ring_p_run_garbled.txt", "no_such.txt"])
+def test_bad_ring_run_fails(name):
+    with pytest.raises(BlockError):
+        blocks.read_ring(CASES / name, "ring_p", 35.0, 1.8, 380e-6, 640e-6, 0.0)
+
+
+def test_ring_run_that_ends_early_fails():
+    with pytest.raises(BlockError):
+        blocks.read_ring(CASES / "ring_p_run.txt", "ring_p", 35.0, 1.8, 380e-6, 900e-6, 0.0)
+
+
+def test_garbled_schedule_fails(tmp_path):
+    log = tmp_path / "model_ring_p.log"
+    log.write_text("schedule 0 1e-4 2e-4 0\nschedule 1 1e-4 2e-4\nschedule 2 1e-4 2e-4 0\n")
+    with pytest.raises(BlockError):
+        blocks.read_schedule(log)
+    log.write_text("schedule 0 1e-4 2e-4 0\nschedule 2 1e-4 2e-4 0\n")
+    with pytest.raises(BlockError):
+        blocks.read_schedule(log)
+
+
+def test_unfilled_deck_token_fails(tmp_path):
+    settings = {"header": tmp_path / "header.spice", "netlist": tmp_path / "cells.spice"}
+    with pytest.raises(BlockError):
+        blocks.render("model_mirror.sp", tmp_path, settings, {"SUPPLY_A": 1.62})
+
+
+def test_missing_corner_setting_fails():
+    with pytest.raises(BlockError):
+        blocks.environment({"SIGNOFF_HEADER": "h", "SIGNOFF_NETLIST": "n", "SIGNOFF_TEMP": "27"})
+    with pytest.raises(BlockError):
+        blocks.other_supplies(1.7)
+
+
+def test_failing_ngspice_run_raises(tmp_path):
+    deck = tmp_path / "broken.sp"
+    deck.write_text("broken deck\nv1 a 0 1\nr1 a 0 nonsense\n.control\nop\n.endc\n.end\n")
+    with pytest.raises(BlockError):
+        blocks.run(deck)
