@@ -104,6 +104,15 @@ The ring N counter runs through both changes. It is enabled through a two-flop s
 
 The counting depends on ring N being the faster ring (R > 1 at every corner and temperature, 1.645 to 1.811 in the linearity bench), because the held counts load on the falling ring N edge within the stage that follows a window.
 
+3.3 Host conversion and production trim
+---------------------------------------
+
+The host forms the ratio word W = CODE/M and converts it with the nominal line, which was fixed at typical from the linearity bench at tt with the extracted rings and mirror:
+
+  T = 35 C + (W − W35)/(−0.0012650 per kelvin),
+
+where W35 is the part's own word at 35 C. The production trim is one reading at 35 C and 1.8 V, at LENGTH 14, after CAL_DONE. The host stores that word as W35, so the trim is an offset on the nominal line and keeps its slope. A gain trim, which scales W to the nominal line at 35 C, would keep the relative slope instead and leave about twice the error at the range ends at the skewed process corners (section 6). The nominal line's value at 35 C (1.72921) serves only as a check of the trim reading.
+
 4 Blocks
 ========
 
@@ -132,7 +141,7 @@ The IP contains the cells listed below. Leaf cells are xschem schematics and the
      - The analog cells and the estimated wire loads.
    * - livetherm_ctrl
      - ``rtl/livetherm_ctrl.sv``
-     - Controller, synthesised by Yosys onto sky130_fd_sc_hd.
+     - Controller with the start-up search and the ratio counter, synthesised by Yosys onto sky130_fd_sc_hd (572 cells, 124 flip-flops, 5 clock gates). ``flow/run.sh`` places and routes it through the stock OpenROAD flow.
    * - livetherm
      - ``spice/livetherm.spice``
      - livetherm_core with the synthesised controller.

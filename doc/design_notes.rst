@@ -120,6 +120,9 @@ Each failure met while the first circuit was built is listed below with its caus
    * - The d_cosim controller printed "time reversal" errors in the Icarus shim, which void a run.
      - ngspice rejects and shortens a step after the digital side has moved on. It happened with trapezoidal integration at 0 and 35 C.
      - Gear integration in the sensor bench.
+   * - The search could not start the next trial code on the edge that closes a B window.
+     - The B count passes the ring N synchroniser about two ring N periods after its window has closed.
+     - Each B window is followed by a turnaround of two ring P periods in the swapped state, whose count is dropped. The next trial code starts with its A window.
 
 1.4 Benches
 -----------
@@ -161,6 +164,24 @@ Each failure met while the first circuit was built is listed below with its caus
    * - At fast the sensor bench read a ratio of 1.8386 at 0 C against 1.7728 in a later run, a drift of 15.9% at 35 C and two false ring N edges at 0 C.
      - At reltol 1e-4 a ring that neared its trip while the other ring fired was resolved late or early, so the two rings fired together. Ring P lost up to 30% of a period at such a coincidence.
      - reltol 1e-5 in the sensor and steering benches, as in the ring benches. The same command (`signoff sim signoff/livetherm.toml sensor --corner fast`) then read drifts under 0.007% and no false edge, and a run takes about 8.5 minutes of CPU instead of 4.5.
+   * - Once the search was in place, the sensor and power figures read a search window, not the conversion.
+     - The search toggles SWAP before the first conversion, and the figures took the first SWAP fall as the window's end.
+     - The window is the one that closes on the last SWAP fall before DONE first rises.
+   * - The sensor bench then read a drift of 0.31 to 1.03% at tt (`signoff sim signoff/livetherm.toml sensor --corner tt`).
+     - The first conversion opens on the step back from the search's swapped turnaround, as every later one opens on the step back from the chopped quarter, and ring N's first period of the window is 9% long. The drift figure held the quarter that holds this step against the next.
+     - The drift read leaves out the first ring P period of the window, which the steering rows judge. The same runs then read 0.016, 0.006 and 0.006% at 0, 35 and 70 C.
+   * - The model's DC operating point of bias and mirror failed at 0 C, and at gmin 1e-12 it converged with IREFP/IREFN 0.07% off.
+     - At gmin 1e-15 both gmin and source stepping fail and land near the zero-current state.
+     - The mirror block run is a transient with a 2 ms start-up at each temperature.
+   * - The model read the normal state 0.12% off 100 µs after a swapped state.
+     - The generator recovers slowly from a steering change (150 to 300 µs to 0.05%).
+     - The normal state is read last, 500 µs after the change.
+   * - The model's ring runs gave periods off by 0.05 to 0.3% at reltol 1e-4 or trtol 50.
+     - Ring periods need the tolerances of section 2.
+     - The ring decks of the model keep reltol 1e-5 and a 0.1 µs step cap. The mirror decks run at reltol 1e-3 with trtol 50 and a 5 µs cap, within 1.2e-5 of the tighter settings at tt, slow and fast, in a third of the time.
+   * - `.noise` of the mirror would not run.
+     - The input source had no AC value, and the operating point failed at gmin 1e-15.
+     - ac 1 on the input, default gmin with itl1 5000, and the mirror fed from its reference diodes on ideal currents.
 
 1.5 Layout
 ----------
@@ -250,6 +271,58 @@ Attempt 3 splits the run in two circuits inside one ngspice process. The first i
 --------
 
 The row holds A/B, the normal ratio over the swapped one, against x² from the mirror's DC currents within ±0.1%. Attempt 1 (turnaround cascodes) brought it from 0.236% to −0.023% at slow in the first circuit. Attempt 2 added the keep-alive paths, and the bench then read +0.243% at slow because the start-up settled more slowly, while its runs at tt and fast did not finish within the 30-minute bench limit. Attempt 3 (this release) settles once, steps SWAP and CHOP inside one run, and reads the normal state from 1.1 ms, with each window's drift under 0.04%. With the extracted rings and mirror the CI run then gave +0.068% at tt, +0.149% at slow and +0.145% at fast, and with the fire-detector change of section 1.1 +0.076%, +0.288% and +0.168%. Part of it is the reference. The rings' periods fall as I^−0.90 to I^−0.94 (section 5), not as 1/I, so A/B follows about x^1.83, which lies 0.03 to 0.04% closer to 1 than x². The rest, 0.13 to 0.25% at slow and fast, has not been traced. The row stays open at slow and fast.
+
+3.5 Inaccuracy after the trim (model)
+-------------------------------------
+
+The error model (``python/livetherm/model.py``, run by ``benches/model_bench.py``) fits each ring's period law T = Q/I + t0 at 0, 35 and 70 C from block runs at two currents, takes the mirror's currents at every code and steering state from a block run of bias and mirror, runs the start-up search and the LENGTH 14 conversion through the controller's exact twin (``python/livetherm/controller.py``), and converts with the nominal line after the 35 C trim. Power-up runs at 0, 35 and 70 C at 1.62, 1.8 and 1.98 V, and readings every 10 C. Attempt 1 is this first model of the circuit as it stands. Working runs (`signoff sim signoff/livetherm.toml model --corner CORNER`, extracted rings and mirror, bias schematic) gave the figures in the following table.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - error_high_c
+     - error_low_c
+     - cal_error_pct
+   * - tt, nominal sample
+     - +0.45
+     - −1.43
+     - +0.047
+   * - slow, nominal sample
+     - +1.57
+     - −2.35
+     - −0.058
+   * - fast, nominal sample
+     - +0.62
+     - −2.53
+     - +0.046
+   * - tt, 20 samples (3σ about the mean, cal_error worst)
+     - +0.89
+     - −2.36
+     - −0.133
+   * - slow, 3 samples
+     - +2.74
+     - −3.30
+     - −0.133 to +0.088
+   * - fast, 3 samples
+     - +0.59
+     - −2.73
+     - −0.114 to −0.032
+   * - sf and fs, nominal sample (``benches/crossings.toml``)
+     - +1.00 and +0.05
+     - −1.72 and −0.85
+     - +0.049 and +0.047
+
+At tt the budget lines of the nominal sample, at the simulated sensitivity of −0.0734%/K, are 0.71 C of curvature against the fixed line, 0.26 C of slope, 0.44 C of supply, 0.05 C of quantisation and 0.13 C of jitter (3σ, an estimate from .noise of the ring currents), 1.60 C in all. At fast the curvature (1.03 C), the supply (0.82 C, the ring periods move with VDD by about 2.3 C/V) and the slope (0.81 C) lead, and the low row is missed even with no mismatch. At slow the relative slope is −0.0782%/K against −0.0732%/K for the nominal line, which an offset trim leaves as 1.7 C at the range ends. The rows stay open at slow and fast. The next attempt must cut the supply dependence at fast (section 3.1), the curvature, and the slope spread between process corners.
+
+One model run takes 33 to 57 s of CPU (ring P 13 to 15 s, ring N about 12 s, the mirror about 7 s, the noise run about 2.5 s). `make sweep` (300 samples at tt, sf, fs, ss and ff at 1.8 V) was run on 5 samples at tt only (3σ +0.82 and −2.55 C, 277 s of CPU), because the 300-sample sweep takes about four CPU hours a corner.
+
+The planted fault ``tests/faults/mirror_lp_unit_missing.patch`` leaves one of the 27 units of LP's base device out of schematic and layout alike. IREFP then falls by about 3.7%, past the trim's upward range, the search ends at code 31, and the model at tt reads cal_error_pct −0.473% against +0.047% without it. The inaccuracy figures do not move, because the swap-averaged conversion cancels the leg ratio.
+
+3.6 Model agreement
+-------------------
+
+The agreement bench (``benches/agreement_bench.py``) runs the extracted core at 0, 35 and 70 C, TRIM = 16 and the normal state, each temperature settled from 0 V to 1.45 ms and read from 0.9 ms, and compares T_P/T_N with the model's prediction from its own block runs. Attempt 1 (`signoff sim signoff/livetherm.toml agreement --corner tt`) read +0.32% against ±0.1% (core 1.7737, 1.7289 and 1.6857, model 1.7794, 1.7341 and 1.6901). Split by ring, the model's T_N agrees with the core's within 0.04% at every temperature, and its T_P is 0.30 to 0.32% long. The mirror block run delivers 17.6, 20.6 and 23.4 nA to ring P, so the mean current that ring P draws from the mirror in the core is about 0.3% above the DC current of the block run. Where the difference arises between the mirror's output path and ring P has not been traced. The row stays open. The next attempt must take ring P's period law on the mirror's own output path.
 
 4 Corner crossings
 ==================

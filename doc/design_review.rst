@@ -5,7 +5,7 @@ livetherm design review table
 1 Scope
 =======
 
-The plan of livetherm was reviewed before design by reading and arithmetic, from the specification and the plan alone. The findings were fixed in the plan, and no requirement was eased. Section 2 holds the first review (R1 to R11) and section 3 a second review of the same plan (S1 to S5), made when the first circuit was being built. Each entry gives the failing case, its severity, the fix or the reason for none, and the test or run that covers it. "Pending" names the part that will cover a case once it is built, and each pending part stands in ``signoff/pending``.
+The plan of livetherm was reviewed before design by reading and arithmetic, from the specification and the plan alone. The findings were fixed in the plan, and no requirement was eased. Section 2 holds the first review (R1 to R11) and section 3 a second review of the same plan (S1 to S5), made when the first circuit was being built. Section 4 holds the review of the first circuit (C1 to C9) and section 5 that of the start-up search, the error model and the controller's flow (M1 to M7). Each entry gives the failing case, its severity, the fix or the reason for none, and the test or run that covers it. "Pending" names the part that will cover a case once it is built, and each pending part stands in ``signoff/pending``.
 
 2 First review
 ==============
@@ -25,7 +25,7 @@ The findings of the first review are listed in the following table.
      - A conversion counted in three gated windows (normal, swapped with CHOP low and high) adds up to three counts of quantisation. At LENGTH 4 the count misses 1 LSB in 16% of runs, and a calibration comparison is a third of a trim step off.
      - serious
      - Every count (conversion, A, B) is one continuous window. Both counters run through the SWAP and CHOP changes.
-     - RTL counter test in ``make check`` (incommensurate clocks, random phase, \|CODE − M·R\| ≤ 1). Rows function_tt and function. Model cal_error: pending.
+     - RTL counter test in ``make check`` (incommensurate clocks, random phase, \|CODE − M·R\| ≤ 1). Rows function_tt and function. Model row cal_error.
    * - R2
      - A trip device's threshold offset scales R by 1 + ΔV/V(T). The 35 C trim removes only its 35 C part. With trip devices of 1 to 4 µm² the 3σ error at the range ends is 1.2 to 3.1 C.
      - serious
@@ -155,12 +155,12 @@ The first whole circuit was reviewed from its schematics, netlists, benches and 
      - R moves by about −1.5% for each doubling of the ring current, so the generator's own temperature law enters the slope.
      - major
      - The model takes each ring's period at two currents.
-     - The ring block benches print each ring's period at 20 and 25 nA and the fitted Q and t0 (design notes, section 5). Model agreement row: pending.
+     - The ring block benches print each ring's period at 20 and 25 nA and the fitted Q and t0 (design notes, section 5). The model fits Q and t0 at 0, 35 and 70 C. Model agreement row: missed at tt by +0.32% (ring P), listed in ``signoff/pending``.
    * - C6
      - The first sensor window opened 300 µs after reset, while ring N's period was still 7% short.
      - major
-     - The sensor bench holds reset until the generator has settled. The controller's own wait after reset comes with the search logic.
-     - Project row sensor_drift at every corner. The controller's wait: pending with the search logic.
+     - The controller waits 32 ring P periods after reset (4 at the test lengths) and then runs the search, so the first conversion opens about 40 periods after reset at LENGTH 4, when the generator has settled.
+     - Project row sensor_drift at every corner, with the search in place. Logic bench rows (the wait is part of every case).
    * - C7
      - A 5 ns runt on CLK_P in the start-up bench at slow, and a split period at ss, 0 C and 1.62 V with default tolerances, would each miscount, and nothing reported them.
      - major
@@ -170,9 +170,59 @@ The first whole circuit was reviewed from its schematics, netlists, benches and 
      - The trim_step figure averages 31 steps, but the 15-to-16 step compares one unit with 15/16 of another and can reach about 0.42% at 3σ.
      - major
      - The mirror bench prints its largest and smallest single step beside the average.
-     - Figures largest_step_pct and smallest_step_pct of the mirror bench at every corner and sample. Model cal_error: pending.
+     - Figures largest_step_pct and smallest_step_pct of the mirror bench at every corner and sample. The model takes all 32 codes as simulated, and its cal_error row holds the search's result at every corner and sample.
    * - C9
      - The budget assumed a sensitivity of 0.1%/K, and the circuit has about 0.08%/K, so every line of the budget grows by 25%.
      - major
      - The model recomputes the budget at the simulated sensitivity of each corner.
-     - Model inaccuracy rows: pending.
+     - The model prints its budget at each corner's own sensitivity. Model inaccuracy rows: met at tt, missed at slow and fast, listed in ``signoff/pending``.
+
+5 Review of the search, the model and the flow
+==============================================
+
+The start-up search, the error model and the controller's flow were reviewed as they were built, from the RTL, the model's equations and short runs of each. The findings are listed in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 27 25
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - M1
+     - A search that starts the next trial code on the edge that closes a B window decides on a count that has not yet passed the ring N synchroniser, so every decision after the first uses the previous pair's B.
+     - serious
+     - A turnaround of two ring P periods in the swapped state follows each B window, and its count is dropped.
+     - Logic bench rows logic_bench and logic_checks, on the RTL and the gate netlist against the controller's exact twin.
+   * - M2
+     - A neighbour check on the wrong side of the last trial code counts a code that does not bracket the crossing.
+     - major
+     - The neighbour is one code up when the last bit was kept and one code down when it was cleared.
+     - Logic bench, and the planted fault ``tests/faults/livetherm_ctrl_neighbour_side.patch``.
+   * - M3
+     - The search toggles SWAP before the first conversion, so a bench that takes the first SWAP fall as the end of the count window reads a search window.
+     - major
+     - The sensor, power and steering figures take the window that closes on the last SWAP fall before DONE first rises.
+     - Unit test of the window reading (``tests/test_bench.py``). Rows function_tt, function and power_count.
+   * - M4
+     - Each conversion opens on the step back from a swapped state, and ring N's first period of the window is 9% long, so a drift read over the first quarter reads the steering step as drift (0.3 to 1.0% at tt).
+     - minor
+     - The drift read leaves out the window's first ring P period. The steering rows judge the step.
+     - Project row sensor_drift, and its unit test.
+   * - M5
+     - A search at TRIM code 0 in the steering bench, or a full search before the power bench's conversion, adds about 5 ms of simulated time to runs that read only the conversion.
+     - minor
+     - A testbench wrapper (``benches/ctrl_one_pair_cosim.sv``) holds the RTL's pair counter at the last pair, so one pair runs. The product is unchanged, and the power bench's controller netlist runs the whole search.
+     - Rows steering_step, steering_spread, power and power_count.
+   * - M6
+     - A circuit slip in one block that the swap-averaged conversion hides (one unit of LP left out) moves no inaccuracy figure.
+     - major
+     - The model runs the search on the mirror's simulated codes, so cal_error reads the leg ratio that the search cannot reach.
+     - Row cal_error, and the planted fault ``tests/faults/mirror_lp_unit_missing.patch``.
+   * - M7
+     - The model's T_P is 0.30 to 0.32% longer than the core's at tt, while T_N agrees within 0.04%.
+     - major
+     - Not found yet (design notes, section 3.6).
+     - Row model_agreement, listed in ``signoff/pending``.
