@@ -73,8 +73,13 @@ rlen1  length1 0    1k
 rlen0  length0 0    1k
 
 * Ring clocks, 0.3 ns edges
+* The netlist's run time follows its clock edges, and only the conversion
+* is read. Ring N's clock is therefore held low through the wait and the
+* search, which ring P's edges alone step through, and starts in the last
+* turnaround (ring P edges 37 to 39 at LENGTH 4), so the synchroniser has
+* settled when the conversion opens on edge 39.
 vclk_p  clk_p 0  pulse(0 {vdd} 30u 0.3n 0.3n {period_p / 2 - 0.3n} {period_p})
-vclk_n  clk_n 0  pulse(0 {vdd} {30u + period_n / 3} 0.3n 0.3n {period_n / 2 - 0.3n} {period_n})
+vclk_n  clk_n 0  pulse(0 {vdd} {30u + 37.5 * period_p} 0.3n 0.3n {period_n / 2 - 0.3n} {period_n})
 
 xctrl clk_p clk_n rst_n length3 length2 length1 length0
 + code15 code14 code13 code12 code11 code10 code9 code8

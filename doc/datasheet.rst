@@ -9,7 +9,7 @@ livetherm measures die temperature on SKY130 as the period ratio of two CMOS-thy
 
 A self-biased subthreshold generator feeds a long-channel mirror bank. Leg LN sinks IREFN and leg LP sources IREFP, which carries a five-bit binary trim. The steering network has two states. In the normal state ring P runs on IREFN and ring N on IREFP. In the swapped state the same legs feed the other ring through 1:1 turnaround mirrors, which are chopped halfway through the swapped half. Each ring input is the drain of one final cascode that both currents share, so a timing node sees the same devices in both states.
 
-The controller counts ring N during M = 2^LENGTH periods of ring P in one continuous window. The first half of the window is counted in the normal state and the second half in the swapped state, so the first-order effect of the IREFP/IREFN ratio cancels in the sum. The host converts the ratio word CODE/M to temperature with one nominal line fixed at typical, after one trim point at 35 C.
+At every power-up the controller steers both currents in turn into the same ring and searches the five-bit trim until the normal and swapped counts agree. It then counts ring N during M = 2^LENGTH periods of ring P in one continuous window. The first half of the window is counted in the normal state and the second half in the swapped state, so the first-order effect of the IREFP/IREFN ratio cancels in the sum. The host converts the ratio word CODE/M to temperature with one nominal line fixed at typical, after one trim point at 35 C.
 
 2 Ports
 =======
@@ -171,11 +171,21 @@ The ring P, ring N and mirror cells are drawn in Magic by the Tcl scripts named 
 5 Results
 =========
 
-The measured figures, each with the run that made it, are in the results table of the README. Figure 1 shows the period ratio at typical over temperature with the nominal line, and the residual about that line in kelvin. It comes from the linearity bench at tt in the CI run (``signoff run signoff/livetherm.toml``) with the extracted rings and mirror, and the plot is made by ``doc/plots/ratio_vs_temperature.py`` (matplotlib). The nominal line is
+5.1 Rows of the specification
+-----------------------------
 
-  R = 1.72921 − 0.0012650·(T − 35 C),
+Every row of the specification is given in the following table at the three sign-off corners, from the clean-clone CI run (``bash .ci/run``, which runs ``signoff run signoff/livetherm.toml``) named in section 5.2. Where a row has mismatch samples, a range covers the samples, and a 3σ row gives the mean less and plus three standard deviations. The corners are tt (1.8 V, 27 C), slow (ss, 1.62 V, 0 C, high R and C) and fast (ff, 1.98 V, 70 C, low R and C). The sensor, supply and agreement benches set their own temperatures. Rows that are missed stand in ``signoff/pending`` with their attempts in the livetherm design notes, section 3.
 
-and the 35 C trim is an offset on it. Each ring's period follows T = Q/I + t0 over its current, with the figures in the following table from the ring block benches at tt (``signoff sim signoff/ring_p.toml ring_p_block --corner tt`` and the same for ring_n, extracted), which step the current from 20 to 25 nA.
+RESULTS_TABLE
+
+5.2 Ratio and ring figures
+--------------------------
+
+Figure 1 shows the period ratio over temperature at the three corners, TRIM = 16 and the normal steering state, with the nominal line, and the bow of each corner about its own best-fit line. It comes from the linearity bench in the CI run with the extracted rings and mirror, and the plot is made by ``doc/plots/ratio_at_corners.py`` (matplotlib). The nominal line is
+
+  R = 1.72921 − 0.0012650·(T − 35 C).
+
+Each ring's period follows T = Q/I + t0 over its current, with the figures in the following table from the ring block benches at tt (``signoff sim signoff/ring_p.toml ring_p_block --corner tt`` and the same for ring_n, extracted), which step the current from 20 to 25 nA.
 
 .. list-table::
    :header-rows: 1
@@ -201,14 +211,86 @@ and the 35 C trim is an offset on it. Each ring's period follows T = Q/I + t0 ov
 
 Because t0 differs between the rings, R falls by about 0.4% when both currents rise by 25%.
 
-.. figure:: plots/ratio_vs_temperature.png
+.. figure:: plots/ratio_at_corners.png
 
-   Figure 1. T_P/T_N at tt, TRIM = 16, normal steering state (extracted rings and mirror).
+   Figure 1. T_P/T_N at tt, slow and fast with the nominal line, and each corner's bow about its own line (linearity bench, extracted rings and mirror).
+
+.. figure:: plots/trim_transfer.png
+
+   Figure 2. IREFP/IREFN against the trim code at tt for the 30 mismatch samples of the mirror bench, at the eight codes that it reads.
+
+.. figure:: plots/startup.png
+
+   Figure 3. Start-up after a 10 µs supply ramp at the three corners: the generator's copy-branch current and ring P's clock (start-up bench).
+
+6 Corner crossings
+==================
+
+Each block's shortest bench ran once at the crossings of the specification's ranges that sign-off does not run, outside CI (``make crossings``, nominal sample, extracted rings and mirror). The results are given in the following table.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - What it showed
+   * - ss at 0 C and 1.62 V
+     - Bias starts in 465 µs and the rings in 309 µs. Trim step 0.229%, range −3.69 to +3.42%.
+   * - ff at 70 C and 1.62 V
+     - Bias starts in 363 µs and the rings in 80 µs. Trim step 0.230%, range −3.70 to +3.46%.
+   * - MIM capacitor high and low against tt transistors
+     - Bias starts in 370 and 372 µs and the rings in 94 and 90 µs. Trim step 0.229%, range −3.69 to +3.43% at both.
+   * - sf and fs, 0 to 70 C at 1.8 V
+     - Slope of R within 3.4% of tt and bow under 0.5 C. A 35 C offset trim on the nominal line leaves ±1.20 C at the range ends at sf and ±0.98 C at fs, and a gain trim about twice as much. The error model gives +1.00/−1.72 C at sf and +0.05/−0.85 C at fs for the nominal sample.
+
+The crossings ran with the rings as they stood before the fire-detector change (livetherm design notes, sections 1.1 and 4).
+
+7 Power
+=======
+
+The power bench runs the core with the controller's RTL through d_cosim, then the synthesised controller netlist alone as transistors on ideal clocks at the core's ring periods over the start-up search and one LENGTH 4 conversion. Power is averaged over the conversion window. The breakdown at tt, 27 C and 1.8 V is given in the following table.
+
+POWER_TABLE
+
+8 Error budget
+==============
+
+The error model (``python/livetherm/model.py``) takes its parameters from block runs at the same corner and sample, runs the start-up search and the LENGTH 14 conversion exactly as the controller does, and converts with the nominal line after the 35 C trim. Its budget lines at the nominal sample, each at the corner's own simulated sensitivity, are given in the following table. Systematic lines add linearly and the jitter line is a 3σ estimate from .noise of the ring currents, not from a transient.
+
+BUDGET_TABLE
+
+9 Figures of merit
+==================
+
+The energy of one conversion and the figures of merit are compared with the three sensors behind the technique in the following table. Resolution is the rms of quantisation and of the jitter estimate from .noise at LENGTH 14. The relative inaccuracy is the error span over the temperature range. The resolution figure of merit is energy·resolution², and the accuracy figure of merit is energy·(relative inaccuracy)².
+
+FOM_TABLE
+
+The peers are "A CMOS-Thyristor Based Temperature Sensor with +0.37 °C/−0.32 °C Inaccuracy" (J. Li et al., Electronics, 2020, Table 1, post-layout simulation with a first-order fit), "A BJT-Based CMOS Temperature Sensor with Duty-Cycle-Modulated Output and ±0.5 °C (3σ) Inaccuracy from −40 °C to 125 °C" (Z. Huang et al., IEEE TCAS-II, 2021, Table I, measured) and "An Energy-Efficient Capacitively Biased Diode-Based Temperature Sensor in 55-nm CMOS" (Z. Tang et al., IEEE Solid-State Circuits Letters, 2021, Table I, measured).
+
+10 Layout
+=========
 
 .. figure:: plots/ring_p_layout.png
 
-   Figure 2. Layout of ring_p.
+   Figure 4. Layout of ring_p.
+
+.. figure:: plots/ring_n_layout.png
+
+   Figure 5. Layout of ring_n.
 
 .. figure:: plots/mirror_layout.png
 
-   Figure 3. Layout of the mirror bank, with the leg arrays at the left and the metal3 net tracks to the right of them.
+   Figure 6. Layout of the mirror bank, with the leg arrays at the left and the metal3 net tracks to the right of them.
+
+11 Known limits
+===============
+
+The following limits of this release are known.
+
+- Inaccuracy after the 35 C trim is met at tt and missed at slow and fast in the model. The slope at ss differs from the nominal line's, and the curvature and supply dependence at ff add up past 2.5 C (livetherm design notes, section 3.5).
+- Supply sensitivity is −3.9 C/V at tt and −5.0 C/V at fast against ±2 C/V (design notes, section 3.1).
+- The swap row, A/B against x² from the mirror's DC currents, is missed at slow and fast by up to 0.29% (design notes, section 3.4). The swap-averaged conversion cancels the first-order effect of x, so this bears on the search's end point and not on the conversion.
+- The model's ring P period is 0.3% longer than the transistor core's, so the agreement row is missed and the model's figures carry that uncertainty (design notes, section 3.6).
+- The power bench takes the controller from the Yosys netlist, and the routed netlist of the flow is not yet simulated.
+- At LENGTH 4 to 7 the search's windows resolve less than a trim step and the wait is 4 ring P periods. These lengths serve the benches only.
+- The host must assert RST_N after every supply dip, because a falling RST_N is what re-arms the generator's start-up.
