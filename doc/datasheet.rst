@@ -174,9 +174,239 @@ The ring P, ring N and mirror cells are drawn in Magic by the Tcl scripts named 
 5.1 Rows of the specification
 -----------------------------
 
-Every row of the specification is given in the following table at the three sign-off corners, from the clean-clone CI run (``bash .ci/run``, which runs ``signoff run signoff/livetherm.toml``) named in section 5.2. Where a row has mismatch samples, a range covers the samples, and a 3σ row gives the mean less and plus three standard deviations. The corners are tt (1.8 V, 27 C), slow (ss, 1.62 V, 0 C, high R and C) and fast (ff, 1.98 V, 70 C, low R and C). The sensor, supply and agreement benches set their own temperatures. Rows that are missed stand in ``signoff/pending`` with their attempts in the livetherm design notes, section 3.
+Every row of the specification is given in the following table at the three sign-off corners, from the clean-clone CI run on commit 63e28d0 (``bash .ci/run``, which runs ``signoff run signoff/livetherm.toml``). That run ended in SIGNOFF FAIL on the power_count row, which is listed in ``signoff/pending`` since. Where a row has mismatch samples, a range covers the samples, and a 3σ row gives the mean less and plus three standard deviations. The corners are tt (1.8 V, 27 C), slow (ss, 1.62 V, 0 C, high R and C) and fast (ff, 1.98 V, 70 C, low R and C). The sensor, supply and agreement benches set their own temperatures. Rows that are missed stand in ``signoff/pending`` with their attempts in the livetherm design notes, section 3.
 
-RESULTS_TABLE
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - tt
+     - slow
+     - fast
+     - Source
+   * - inaccuracy_high
+     - ≥ -2.5 and ≤ 2.5 C
+     - 0.0944 to 0.888
+     - 0.714 to 2.43
+     - -0.444 to 1.88
+     - model from block runs (extracted rings and mirror)
+   * - inaccuracy_low
+     - ≥ -2.5 and ≤ 2.5 C
+     - -2.36 to -0.489
+     - -3.3 to -1.31
+     - -3.74 to -1.38
+     - model from block runs (extracted rings and mirror)
+   * - cal_error
+     - ≥ -0.2 and ≤ 0.2 %
+     - -0.133 to 0.108
+     - -0.152 to 0.0957
+     - -0.128 to 0.123
+     - model from block runs (extracted rings and mirror)
+   * - model_agreement
+     - ≥ -0.1 and ≤ 0.1 %
+     - 0.322
+     - 0.449
+     - 0.361
+     - extracted core against the model
+   * - mirror_spread
+     - ≥ -3 and ≤ 3 %
+     - -1.94 to 1.64
+     - -2.16 to 1.65
+     - -1.83 to 1.49
+     - extracted rings and mirror, bias and buffer schematics
+   * - trim_step
+     - ≥ 0.2 and ≤ 0.25 %
+     - 0.224 to 0.233
+     - 0.224 to 0.232
+     - 0.226 to 0.234
+     - extracted rings and mirror, bias and buffer schematics
+   * - trim_range_low
+     - ≤ -3.2 %
+     - -3.8 to -3.56
+     - -3.8 to -3.56
+     - -3.8 to -3.57
+     - extracted rings and mirror, bias and buffer schematics
+   * - trim_range_high
+     - ≥ 3.2 %
+     - 3.37 to 3.52
+     - 3.36 to 3.52
+     - 3.4 to 3.55
+     - extracted rings and mirror, bias and buffer schematics
+   * - nonlinearity
+     - ≤ 1.2 C
+     - 0.575
+     - 1.1
+     - 0.439
+     - extracted rings and mirror, bias and buffer schematics
+   * - supply_sensitivity
+     - ≥ -2 and ≤ 2 C/V
+     - -3.87
+     - -1.22
+     - -5.03
+     - extracted rings and mirror, bias and buffer schematics
+   * - startup_bias
+     - ≤ 1000 us
+     - 371
+     - 466
+     - 339
+     - extracted rings and mirror, bias and buffer schematics
+   * - startup_rings
+     - ≤ 1000 us
+     - 68.1
+     - 212
+     - 24.8
+     - extracted rings and mirror, bias and buffer schematics
+   * - function_tt
+     - ≤ 1 LSB
+     - 0.0858 to 0.523
+     -
+     -
+     - extracted rings and mirror, bias and buffer schematics
+   * - function
+     - ≤ 1 LSB
+     - 0.0858 to 0.523
+     - 0.154 to 0.836
+     - 0.0947 to 0.728
+     - extracted rings and mirror, bias and buffer schematics
+   * - power
+     - ≤ 1.5 uW
+     - 0.335
+     -
+     -
+     - extracted rings and mirror, bias and buffer schematics
+   * - logic_bench
+     - ≤ 0
+     - 0
+     -
+     -
+     - RTL and gate netlist (Icarus)
+   * - logic_checks
+     - ≥ 1
+     - 606
+     -
+     -
+     - RTL and gate netlist (Icarus)
+   * - logic_reset
+     - ≤ 0
+     - 0
+     -
+     -
+     - RTL and gate netlist (Icarus)
+   * - flow_setup
+     - ≥ 0 ns
+     - 15.7
+     -
+     -
+     - routed controller (OpenROAD)
+   * - flow_hold
+     - ≥ 0 ns
+     - 0.206
+     -
+     -
+     - routed controller (OpenROAD)
+   * - flow_drc
+     - ≤ 0
+     - 0
+     -
+     -
+     - routed controller (OpenROAD)
+   * - steering_step
+     - ≥ 4 %
+     - 7.82
+     -
+     -
+     - extracted rings and mirror, bias and buffer schematics
+   * - steering_edges
+     - ≤ 0
+     - 0
+     -
+     -
+     - extracted rings and mirror, bias and buffer schematics
+   * - steering_spread
+     - ≤ 1 %
+     - 0.516
+     -
+     -
+     - extracted rings and mirror, bias and buffer schematics
+   * - leakage
+     - ≥ -0.02 and ≤ 0.02 %
+     -
+     -
+     - 0.0041
+     - extracted rings and mirror, bias and buffer schematics
+   * - sensor_drift
+     - ≤ 0.05 %
+     - 0.00602 to 0.0164
+     - 0.00889 to 0.0244
+     - 0.00254 to 0.0124
+     - extracted rings and mirror, bias and buffer schematics
+   * - sensor_edges
+     - ≤ 0
+     - 0
+     - 0
+     - 0
+     - extracted rings and mirror, bias and buffer schematics
+   * - linearity_edges
+     - ≤ 0
+     - 0
+     - 0
+     - 0
+     - extracted rings and mirror, bias and buffer schematics
+   * - supply_edges
+     - ≤ 0
+     - 0
+     - 0
+     - 0
+     - extracted rings and mirror, bias and buffer schematics
+   * - agreement_edges
+     - ≤ 0
+     - 0
+     - 0
+     - 0
+     - extracted core against the model
+   * - swap_edges
+     - ≤ 0
+     - 0
+     - 0
+     - 0
+     - extracted rings and mirror, bias and buffer schematics
+   * - startup_edges
+     - ≤ 0
+     - 0
+     - 0
+     - 0
+     - extracted rings and mirror, bias and buffer schematics
+   * - brownout_rings
+     - ≤ 1000 us
+     - 217
+     - 609
+     - 69.1
+     - extracted rings and mirror, bias and buffer schematics
+   * - brownout_edges
+     - ≤ 0
+     - 0
+     - 0
+     - 0
+     - extracted rings and mirror, bias and buffer schematics
+   * - swap
+     - ≥ -0.1 and ≤ 0.1 %
+     - 0.0758
+     - 0.288
+     - 0.168
+     - extracted rings and mirror, bias and buffer schematics
+   * - power_count
+     - ≤ 1 LSB
+     - 8.07
+     -
+     -
+     - extracted rings and mirror, bias and buffer schematics
+   * - power_edges
+     - ≤ 0
+     - 0
+     -
+     -
+     - extracted rings and mirror, bias and buffer schematics
 
 5.2 Ratio and ring figures
 --------------------------
@@ -249,21 +479,121 @@ The crossings ran with the rings as they stood before the fire-detector change (
 
 The power bench runs the core with the controller's RTL through d_cosim, then the synthesised controller netlist alone as transistors on ideal clocks at the core's ring periods over the start-up search and one LENGTH 4 conversion. Power is averaged over the conversion window. The breakdown at tt, 27 C and 1.8 V is given in the following table.
 
-POWER_TABLE
+.. list-table::
+   :header-rows: 1
+
+   * - Part
+     - Power (µW)
+     - Source
+   * - Core (bias, mirror, rings, buffers)
+     - 0.317
+     - core run with the controller's RTL, extracted rings and mirror
+   * - Controller
+     - 0.017
+     - synthesised netlist as transistors on ideal clocks at the core's ring periods
+   * - Total
+     - 0.335
+     - specification at most 1.5 µW
+
+The figures are from the power bench in the clean-clone CI run on commit 63e28d0. In that run the controller netlist's CODE was 36 against 27.93 from its clocks, so the bench's own count check (row power_count) is missed and listed in ``signoff/pending``. The controller's share does not depend on its count, but the miss means that its netlist run is not yet shown to behave as the RTL does (livetherm design notes, section 3.3).
 
 8 Error budget
 ==============
 
 The error model (``python/livetherm/model.py``) takes its parameters from block runs at the same corner and sample, runs the start-up search and the LENGTH 14 conversion exactly as the controller does, and converts with the nominal line after the 35 C trim. Its budget lines at the nominal sample, each at the corner's own simulated sensitivity, are given in the following table. Systematic lines add linearly and the jitter line is a 3σ estimate from .noise of the ring currents, not from a transient.
 
-BUDGET_TABLE
+.. list-table::
+   :header-rows: 1
+
+   * - Line (C)
+     - tt
+     - slow
+     - fast
+   * - Sensitivity S of this corner (%/K)
+     - −0.0745
+     - −0.0790
+     - −0.0710
+   * - Curvature against the fixed line
+     - 0.73
+     - 0.33
+     - 1.15
+   * - Slope against the nominal line's slope
+     - 0.85
+     - 2.13
+     - 0.08
+   * - Supply, 1.62 to 1.98 V at 35 C
+     - 0.41
+     - 0.23
+     - 0.77
+   * - Calibration residual
+     - 0.00
+     - 0.03
+     - 0.00
+   * - Quantisation, one count at LENGTH 14
+     - 0.05
+     - 0.05
+     - 0.05
+   * - Jitter, 3σ, estimate from .noise
+     - 0.13
+     - 0.12
+     - 0.14
+   * - Total
+     - 2.17
+     - 2.88
+     - 2.18
+
+The lines are from mismatch sample 1 of the model bench in the CI run. The total at slow and fast is above 2.5 C, and the rows of section 5.1 give the 3σ figures over 20 samples. The ratio noise, an estimate from .noise of the ring currents, is about 520 ppm rms over one ring P period and 33 ppm rms over one conversion at LENGTH 14.
 
 9 Figures of merit
 ==================
 
 The energy of one conversion and the figures of merit are compared with the three sensors behind the technique in the following table. Resolution is the rms of quantisation and of the jitter estimate from .noise at LENGTH 14. The relative inaccuracy is the error span over the temperature range. The resolution figure of merit is energy·resolution², and the accuracy figure of merit is energy·(relative inaccuracy)².
 
-FOM_TABLE
+.. list-table::
+   :header-rows: 1
+
+   * - Sensor
+     - Power
+     - Conversion time
+     - Energy
+     - Resolution (C rms)
+     - Inaccuracy (C), range
+     - Resolution FoM (pJ·K²)
+     - Accuracy FoM (nJ·%²)
+   * - livetherm, LENGTH 14, tt (model and simulation)
+     - 0.335 µW
+     - 1.78 s
+     - 0.60 µJ
+     - 0.046
+     - +0.89/−2.36 (3σ at tt), 0 to 70 C
+     - 1260
+     - 12 800
+   * - CMOS-thyristor sensor (post-layout simulation)
+     - 156 nW
+     - 3.9 s
+     - 0.61 µJ
+     - 0.09
+     - +0.37/−0.32, 0 to 80 C
+     - 4900
+     - 450
+   * - BJT duty-cycle sensor (measured)
+     - 39.7 µW
+     - 1.3 ms
+     - 51.6 nJ
+     - 0.06
+     - ±0.54 (3σ), −40 to 125 C
+     - 186
+     - 21.8
+   * - Capacitively biased diode sensor (measured)
+     - 2.2 µW
+     - 6.4 ms
+     - 14.1 nJ
+     - 0.015
+     - ±0.6 (3σ), −55 to 125 C
+     - 3.2
+     - 6.3
+
+livetherm's power is that of the power bench (core and controller), its conversion time is 16384 ring P periods of 108.6 µs at tt and 27 C, and its resolution combines one count of quantisation (0.014 C rms) with the jitter estimate from .noise (0.044 C rms). Its inaccuracy is the model's at tt, so its accuracy figure of merit is an estimate, and at slow and fast it is worse.
 
 The peers are "A CMOS-Thyristor Based Temperature Sensor with +0.37 °C/−0.32 °C Inaccuracy" (J. Li et al., Electronics, 2020, Table 1, post-layout simulation with a first-order fit), "A BJT-Based CMOS Temperature Sensor with Duty-Cycle-Modulated Output and ±0.5 °C (3σ) Inaccuracy from −40 °C to 125 °C" (Z. Huang et al., IEEE TCAS-II, 2021, Table I, measured) and "An Energy-Efficient Capacitively Biased Diode-Based Temperature Sensor in 55-nm CMOS" (Z. Tang et al., IEEE Solid-State Circuits Letters, 2021, Table I, measured).
 
@@ -291,6 +621,6 @@ The following limits of this release are known.
 - Supply sensitivity is −3.9 C/V at tt and −5.0 C/V at fast against ±2 C/V (design notes, section 3.1).
 - The swap row, A/B against x² from the mirror's DC currents, is missed at slow and fast by up to 0.29% (design notes, section 3.4). The swap-averaged conversion cancels the first-order effect of x, so this bears on the search's end point and not on the conversion.
 - The model's ring P period is 0.3% longer than the transistor core's, so the agreement row is missed and the model's figures carry that uncertainty (design notes, section 3.6).
-- The power bench takes the controller from the Yosys netlist, and the routed netlist of the flow is not yet simulated.
+- The power bench takes the controller from the Yosys netlist, and the routed netlist of the flow is not yet simulated. In its netlist run the controller counted 36 where its clocks give 27.93, while the RTL on the same clocks counts 28 (design notes, section 3.3).
 - At LENGTH 4 to 7 the search's windows resolve less than a trim step and the wait is 4 ring P periods. These lengths serve the benches only.
 - The host must assert RST_N after every supply dip, because a falling RST_N is what re-arms the generator's start-up.

@@ -267,6 +267,8 @@ Attempt 2 (this release) made the bench settle the core before reset rises at 0.
 
 Attempt 3 splits the run in two circuits inside one ngspice process. The first is the sensor bench's core with the controller's RTL through d_cosim, which gives the core's supply power over the count window and the two ring periods there. The second is the controller netlist alone on its own supply, driven by 0.3 ns pulse clocks at those periods over one LENGTH 4 conversion, at reltol 1e-4 with KLU and bypass, which gives its power and its CODE against the count its clock periods imply. ngspice evaluates parameters in order once a deck holds an ``.if``, and the kit header uses capacitor parameters before it defines them, so the second circuit is written from the run deck by ``sed`` and loaded with ``source``. Values pasted from vectors into commands keep six significant digits, so each edge search ends a quarter period after the SWAP edge it looks for. `signoff sim signoff/livetherm.toml power --corner tt` then read 0.328 µW (core 0.316 µW, controller 0.012 µW), CODE 28 against 27.94 (0.065 LSB) and no false edge, in 8.6 minutes of CPU.
 
+With the start-up search in the controller (572 cells against 184 before), the controller netlist must step through the wait and the search, 40 ring P periods at LENGTH 4, before its conversion. In a clean-clone CI run that was then stopped, the netlist part with both clocks at the ring periods had run 20 minutes without finishing. Probe runs of the netlist alone from that deck, at reltol 1e-4, at reltol 1e-3 and with 3 ns clock edges, each took over 12 CPU minutes for the first 1.2 ms. Clocks eight times faster through the search did not help either (the netlist part of a working run had not finished after 32 minutes), because the netlist's cost goes with its clock edges rather than with simulated time. Ring N's clock is therefore held low through the wait and the search, which ring P's edges alone step through, and starts in the search's last turnaround. The controller then reaches its conversion with TRIM at 31, which bears only on its own output loads. The bench's limit was raised from 40 to 75 minutes. In the clean-clone CI run on commit 63e28d0 the bench then finished in 31 minutes (core 6, netlist 25) and read 0.335 µW (core 0.317 µW, controller 0.017 µW), but the netlist's CODE was 36 against 27.93 from its clocks' edge times, so the power_count row is missed. The same clocks on the RTL in Icarus give CODE 28. The window itself is placed right (SWAP falls after ring P edges 39 and 55, DONE rises after edge 57), and why the netlist counts eight more has not been traced. The row stays open with this attempt.
+
 3.4 Swap
 --------
 
@@ -537,5 +539,7 @@ The first circuit's sign-off took about 425 CPU minutes, with three runs cut off
      - 4
 
 The linearity run at fast (about 13 minutes) and at tt (11 minutes) miss the target of 10 minutes a run. Their time comes from the reltol of 1e-5 that the ring periods need (section 2) and from the 1.45 ms that each of the eight temperatures spends settling from 0 V.
+
+With the start-up search, the error model, the agreement, logic and flow benches and two more planted faults, the spec runs of the clean-clone CI run on commit 63e28d0 took about 17,050 s of CPU (284 minutes) and 3182 s of wall time, against 9528 s before. Each run's time, read from its folder as above, was: mirror 11 to 26 s a sample; model 32 to 43 s a sample (60 runs, 3532 s in all); linearity 679, 578 and 798 s at tt, slow and fast; sensor 652 to 686, 609 to 667 and 748 to 764 s a temperature; power 1858 s (core 366 s, controller netlist 1491 s); steering 634 s; swap 320, 271 and 472 s; agreement 293, 261 and 340 s; supply 158, 144 and 176 s; start-up 79, 58 and 123 s; brown-out 68, 34 and 89 s; flow 168 s; logic 8 s. The search makes each sensor run about twice as long, because the first conversion follows 40 ring P periods of wait and search at LENGTH 4. The sign-off is now well over the 200 CPU minutes and the 30-minute aim, and the power run alone takes 31 minutes of wall time. The planted mirror fault reruns the 60 model runs on top.
 
 Fewer temperatures were tried on the same netlist by feeding subsets of the CI run's eight settled runs to ``benches/linearity_figures.py`` (each temperature starts from 0 V on its own, so a subset equals a shorter run of the same deck). None agrees with the eight-temperature figure within 0.05 C, because the residual is not a smooth bow. At tt the eight temperatures give 0.575 C, against 0.461 C for 0, 20, 50 and 70 C, 0.432 C for 0, 30, 40 and 70 C, 0.440 C for five temperatures 20 C apart and 0.419 C for 0, 10, 30, 50 and 70 C. At slow the same sets give 1.102, 0.945, 0.792, 0.883 and 0.850 C, and at fast 0.439, 0.423, 0.349, 0.334 and 0.393 C. The bench therefore keeps its eight temperatures.

@@ -16,32 +16,53 @@ livetherm is a clock-free temperature sensor IP for SKY130, made for the laser-d
 
 ## Results
 
-The figures below come from the clean-clone CI run of this release (`bash .ci/run`, which runs `signoff run signoff/livetherm.toml`). The supply figures are given through the nominal line of that run, which `python/livetherm/line.py` now holds. Every bench simulates the extracted netlists of ring_p, ring_n and the mirror (capacitance only) with the bias and buffer schematics, so each figure is marked "extracted". The corners are tt (1.8 V, 27 C), slow (ss, 1.62 V, 0 C, high R and C) and fast (ff, 1.98 V, 70 C, low R and C), and the sensor and supply benches set their own temperatures. Rows not met, and parts not built yet, stand in `signoff/pending` and are marked there.
+The figures below come from the clean-clone CI run on commit 63e28d0 (`bash .ci/run`, which runs `signoff run signoff/livetherm.toml`). That run ended in SIGNOFF FAIL, because the power bench's count check (power_count, 8.07 LSB) was missed and was not yet listed. It is listed in `signoff/pending` since, and no CI run has been made on the commits after it, which change only that list and documents. Every transistor bench simulates the extracted netlists of ring_p, ring_n and the mirror (capacitance only) with the bias and buffer schematics. The model rows come from the error model built from block runs of the same corner and sample, the logic rows from the RTL and the gate netlist in Icarus, and the flow rows from the routed controller. The corners are tt (1.8 V, 27 C), slow (ss, 1.62 V, 0 C, high R and C) and fast (ff, 1.98 V, 70 C, low R and C). The sensor, supply and agreement benches set their own temperatures, a range covers temperatures or mismatch samples, and a 3σ row gives the mean less and plus three standard deviations. Rows that are missed stand in `signoff/pending` with their best figures. The table is printed by `doc/results_table.py` from the run's `values.csv`.
 
-| Row | Limit | tt | slow | fast |
-|---|---|---|---|---|
-| function_tt, function (0, 35, 70 C) | at most 1 LSB | 0.92 LSB | 0.43 LSB | 0.39 LSB |
-| sensor_drift (project) | at most 0.05% | 0.008% | 0.002% | 0.004% |
-| mirror_spread (3σ of 30 samples) | ±3% | −1.94 to +1.64% | −2.16 to +1.65% | −1.83 to +1.49% |
-| trim_step | 0.2 to 0.25% | 0.224 to 0.233% | 0.224 to 0.232% | 0.226 to 0.234% |
-| trim_range_low | at most −3.2% | −3.80 to −3.56% | −3.80 to −3.56% | −3.80 to −3.57% |
-| trim_range_high | at least +3.2% | +3.37 to +3.52% | +3.36 to +3.52% | +3.40 to +3.55% |
-| nonlinearity | at most 1.2 C | 0.58 C | 1.10 C | 0.44 C |
-| supply_sensitivity (35 C) | ±2 C/V | −3.87 C/V (missed) | −1.22 C/V | −5.03 C/V (missed) |
-| startup_bias | at most 1000 µs | 371 µs | 466 µs | 339 µs |
-| startup_rings | at most 1000 µs | 68 µs | 212 µs | 25 µs |
-| brownout_rings (project) | at most 1000 µs | 217 µs | 609 µs | 69 µs |
-| swap (project) | ±0.1% | +0.076% | +0.288% (missed) | +0.168% (missed) |
-| leakage (project) | ±0.02% | | | +0.0041% |
-| steering_step (project) | at least +4% | +7.78% | | |
-| steering_spread (project) | at most 1% | 0.47% | | |
-| edge faults of every ring bench (project) | 0 | 0 | 0 | 0 |
-| power (core + controller) | at most 1.5 µW | 0.328 µW (0.316 + 0.012) | | |
-| power_count (project) | at most 1 LSB | 0.06 LSB | | |
+| Row | Limit | tt | slow | fast | Source |
+|---|---|---|---|---|---|
+| inaccuracy_high | ≥ -2.5 and ≤ 2.5 C | 0.0944 to 0.888 | 0.714 to 2.43 | -0.444 to 1.88 | model from block runs (extracted rings and mirror) |
+| inaccuracy_low | ≥ -2.5 and ≤ 2.5 C | -2.36 to -0.489 | -3.3 to -1.31 | -3.74 to -1.38 | model from block runs (extracted rings and mirror) |
+| cal_error | ≥ -0.2 and ≤ 0.2 % | -0.133 to 0.108 | -0.152 to 0.0957 | -0.128 to 0.123 | model from block runs (extracted rings and mirror) |
+| model_agreement | ≥ -0.1 and ≤ 0.1 % | 0.322 | 0.449 | 0.361 | extracted core against the model |
+| mirror_spread | ≥ -3 and ≤ 3 % | -1.94 to 1.64 | -2.16 to 1.65 | -1.83 to 1.49 | extracted rings and mirror, bias and buffer schematics |
+| trim_step | ≥ 0.2 and ≤ 0.25 % | 0.224 to 0.233 | 0.224 to 0.232 | 0.226 to 0.234 | extracted rings and mirror, bias and buffer schematics |
+| trim_range_low | ≤ -3.2 % | -3.8 to -3.56 | -3.8 to -3.56 | -3.8 to -3.57 | extracted rings and mirror, bias and buffer schematics |
+| trim_range_high | ≥ 3.2 % | 3.37 to 3.52 | 3.36 to 3.52 | 3.4 to 3.55 | extracted rings and mirror, bias and buffer schematics |
+| nonlinearity | ≤ 1.2 C | 0.575 | 1.1 | 0.439 | extracted rings and mirror, bias and buffer schematics |
+| supply_sensitivity | ≥ -2 and ≤ 2 C/V | -3.87 | -1.22 | -5.03 | extracted rings and mirror, bias and buffer schematics |
+| startup_bias | ≤ 1000 us | 371 | 466 | 339 | extracted rings and mirror, bias and buffer schematics |
+| startup_rings | ≤ 1000 us | 68.1 | 212 | 24.8 | extracted rings and mirror, bias and buffer schematics |
+| function_tt | ≤ 1 LSB | 0.0858 to 0.523 |  |  | extracted rings and mirror, bias and buffer schematics |
+| function | ≤ 1 LSB | 0.0858 to 0.523 | 0.154 to 0.836 | 0.0947 to 0.728 | extracted rings and mirror, bias and buffer schematics |
+| power | ≤ 1.5 uW | 0.335 |  |  | extracted rings and mirror, bias and buffer schematics |
+| logic_bench | ≤ 0 | 0 |  |  | RTL and gate netlist (Icarus) |
+| logic_checks | ≥ 1 | 606 |  |  | RTL and gate netlist (Icarus) |
+| logic_reset | ≤ 0 | 0 |  |  | RTL and gate netlist (Icarus) |
+| flow_setup | ≥ 0 ns | 15.7 |  |  | routed controller (OpenROAD) |
+| flow_hold | ≥ 0 ns | 0.206 |  |  | routed controller (OpenROAD) |
+| flow_drc | ≤ 0 | 0 |  |  | routed controller (OpenROAD) |
+| steering_step | ≥ 4 % | 7.82 |  |  | extracted rings and mirror, bias and buffer schematics |
+| steering_edges | ≤ 0 | 0 |  |  | extracted rings and mirror, bias and buffer schematics |
+| steering_spread | ≤ 1 % | 0.516 |  |  | extracted rings and mirror, bias and buffer schematics |
+| leakage | ≥ -0.02 and ≤ 0.02 % |  |  | 0.0041 | extracted rings and mirror, bias and buffer schematics |
+| sensor_drift | ≤ 0.05 % | 0.00602 to 0.0164 | 0.00889 to 0.0244 | 0.00254 to 0.0124 | extracted rings and mirror, bias and buffer schematics |
+| sensor_edges | ≤ 0 | 0 | 0 | 0 | extracted rings and mirror, bias and buffer schematics |
+| linearity_edges | ≤ 0 | 0 | 0 | 0 | extracted rings and mirror, bias and buffer schematics |
+| supply_edges | ≤ 0 | 0 | 0 | 0 | extracted rings and mirror, bias and buffer schematics |
+| agreement_edges | ≤ 0 | 0 | 0 | 0 | extracted core against the model |
+| swap_edges | ≤ 0 | 0 | 0 | 0 | extracted rings and mirror, bias and buffer schematics |
+| startup_edges | ≤ 0 | 0 | 0 | 0 | extracted rings and mirror, bias and buffer schematics |
+| brownout_rings | ≤ 1000 us | 217 | 609 | 69.1 | extracted rings and mirror, bias and buffer schematics |
+| brownout_edges | ≤ 0 | 0 | 0 | 0 | extracted rings and mirror, bias and buffer schematics |
+| swap | ≥ -0.1 and ≤ 0.1 % | 0.0758 | 0.288 | 0.168 | extracted rings and mirror, bias and buffer schematics |
+| power_count | ≤ 1 LSB | 8.07 |  |  | extracted rings and mirror, bias and buffer schematics |
+| power_edges | ≤ 0 | 0 |  |  | extracted rings and mirror, bias and buffer schematics |
 
 The mirror bench also prints the largest and smallest single trim step of each sample. Over the 30 samples they span 0.240 to 0.447% and 0.122 to 0.220% at tt, 0.246 to 0.460% and 0.125 to 0.221% at slow, and 0.240 to 0.414% and 0.119 to 0.224% at fast, and every sample is monotonic.
 
-The power bench runs in two parts within one ngspice run. The core runs with the controller's RTL through d_cosim, as in the sensor bench, and gives the core's supply power over the count window and the two ring periods. The synthesised controller netlist then runs alone as transistors, clocked by ideal clocks at those periods over one LENGTH 4 conversion, and gives its own power and its CODE. With the whole sensor in one transistor-level run, ngspice upsets the netlist's flip-flops wherever a ring edge cuts the time step, and one conversion takes about 35 minutes of CPU (design notes, section 3.3). The sensor and steering benches run the controller's RTL through ngspice's d_cosim behind transistor-level sky130_fd_sc_hd buffers.
+The power bench runs in two parts within one ngspice run. The core runs with the controller's RTL through d_cosim, behind a testbench wrapper that cuts the start-up search to one pair, and gives the core's supply power over the count window and the two ring periods. The synthesised controller netlist then runs alone as transistors, clocked by ideal clocks at those periods through the whole start-up search and one LENGTH 4 conversion, and gives its own power and its CODE. Ring N's clock starts in the search's last turnaround, because the netlist's run time goes with its clock edges and only the conversion is read. With the whole sensor in one transistor-level run, ngspice upsets the netlist's flip-flops wherever a ring edge cuts the time step, and one conversion takes about 35 minutes of CPU (design notes, section 3.3). The sensor and steering benches run the controller's RTL through ngspice's d_cosim behind transistor-level sky130_fd_sc_hd buffers.
+
+The controller, routed by `flow/run.sh` through the stock OpenROAD flow on sky130hd (slow and fast corners, 5% derate), takes a core of 17841 µm² (133.86 µm × 133.28 µm) with 785 standard cells of 8549 µm², besides 1736 fill, decap, tap and diode cells. Yosys alone maps it to 572 cells with 124 flip-flops and 5 clock gates.
 
 The drawn cells have the outlines given below. Each is clean in DRC (KLayout and Magic) and matched in LVS by netgen in its own sign-off (`signoff run signoff/ring_p.toml`, `ring_n.toml` and `mirror.toml`).
 
