@@ -267,7 +267,7 @@ Attempt 2 (this release) made the bench settle the core before reset rises at 0.
 
 Attempt 3 splits the run in two circuits inside one ngspice process. The first is the sensor bench's core with the controller's RTL through d_cosim, which gives the core's supply power over the count window and the two ring periods there. The second is the controller netlist alone on its own supply, driven by 0.3 ns pulse clocks at those periods over one LENGTH 4 conversion, at reltol 1e-4 with KLU and bypass, which gives its power and its CODE against the count its clock periods imply. ngspice evaluates parameters in order once a deck holds an ``.if``, and the kit header uses capacitor parameters before it defines them, so the second circuit is written from the run deck by ``sed`` and loaded with ``source``. Values pasted from vectors into commands keep six significant digits, so each edge search ends a quarter period after the SWAP edge it looks for. `signoff sim signoff/livetherm.toml power --corner tt` then read 0.328 µW (core 0.316 µW, controller 0.012 µW), CODE 28 against 27.94 (0.065 LSB) and no false edge, in 8.6 minutes of CPU.
 
-With the start-up search in the controller (572 cells against 184 before), the controller netlist must step through the wait and the search, 40 ring P periods at LENGTH 4, before its conversion. In a clean-clone CI run that was then stopped, the netlist part with both clocks at the ring periods had run 20 minutes without finishing. Probe runs of the netlist alone from that deck, at reltol 1e-4, at reltol 1e-3 and with 3 ns clock edges, each took over 12 CPU minutes for the first 1.2 ms. Clocks eight times faster through the search did not help either (the netlist part of a working run had not finished after 32 minutes), because the netlist's cost goes with its clock edges rather than with simulated time. Ring N's clock is therefore held low through the wait and the search, which ring P's edges alone step through, and starts in the search's last turnaround. The controller then reaches its conversion with TRIM at 31, which bears only on its own output loads. The bench's limit was raised from 40 to 75 minutes. In the clean-clone CI run on commit 63e28d0 the bench then finished in 31 minutes (core 6, netlist 25) and read 0.335 µW (core 0.317 µW, controller 0.017 µW), but the netlist's CODE was 36 against 27.93 from its clocks' edge times, so the power_count row is missed. The same clocks on the RTL in Icarus give CODE 28. The window itself is placed right (SWAP falls after ring P edges 39 and 55, DONE rises after edge 57), and why the netlist counts eight more has not been traced. The row stays open with this attempt.
+With the start-up search in the controller (572 cells against 184 before), the controller netlist must step through the wait and the search, 40 ring P periods at LENGTH 4, before its conversion. In a clean-clone CI run that was then stopped, the netlist part with both clocks at the ring periods had run 20 minutes without finishing. Probe runs of the netlist alone from that deck, at reltol 1e-4, at reltol 1e-3 and with 3 ns clock edges, each took over 12 CPU minutes for the first 1.2 ms. Clocks eight times faster through the search did not help either (the netlist part of a working run had not finished after 32 minutes), because the netlist's cost goes with its clock edges rather than with simulated time. Ring N's clock is therefore held low through the wait and the search, which ring P's edges alone step through, and starts in the search's last turnaround. The controller then reaches its conversion with TRIM at 31, which bears only on its own output loads. The bench's limit was raised from 40 to 75 minutes. In the clean-clone CI run on commit 63e28d0 the bench then finished in 31 minutes (core 6, netlist 25) and read 0.335 µW (core 0.317 µW, controller 0.017 µW), but the netlist's CODE was 36 against 27.93 from its clocks' edge times, so the power_count row is missed. The same clocks on the RTL in Icarus give CODE 28. The window itself is placed right (SWAP falls after ring P edges 39 and 55, DONE rises after edge 57), and why the netlist counts eight more has not been traced. CODE changed once, from 0 to 36, at 6070 µs, a ring N period after the window closed, while ring N had made only 32 edges since its clock started, so the ring N counter did not start from the reset value that the window's opening boundary should give it. Attempt 2 of section 3.3 saw resting flip-flops of this netlist change state where a ring edge cut the time step, and the ring N domain now rests for 4 ms, so the next attempt must first check the counter's bits through the search. The row stays open with this attempt.
 
 3.4 Swap
 --------
