@@ -76,7 +76,7 @@ r0       DRV0  TRIM0  1k
 rswap    DRVS  SWAP   1k
 rchop    DRVC  CHOP   1k
 
-.save i(vsrc) i(vsink)
+.save i(vsrc) i(vsink) v(NBIAS) v(PBIAS) v(VDD)
 
 .control
 set num_threads=1
@@ -108,6 +108,13 @@ while n < 3
     echo "mirror start$&k $&celsius vdd 16 0 0 $&sink $&source"
     let k = k + 1
   end
+
+  * Bias voltages at the second start-up reading, for the path run
+  meas tran nbias find v(NBIAS) at=1999e-6
+  meas tran pbias find v(PBIAS) at=1999e-6
+  meas tran supply find v(VDD) at=1999e-6
+  let gate_source = supply - pbias
+  echo "bias $&celsius $&nbias $&gate_source"
 
   * Swapped states, CHOP low read twice
   compose reads values 2299e-6 2499e-6 2899e-6

@@ -500,7 +500,7 @@ The figures are from the power bench in the clean-clone CI run on commit 63e28d0
 8 Error budget
 ==============
 
-The error model (``python/livetherm/model.py``) takes its parameters from block runs at the same corner and sample, runs the start-up search and the LENGTH 14 conversion exactly as the controller does, and converts with the nominal line after the 35 C trim. Its budget lines at the nominal sample, each at the corner's own simulated sensitivity, are given in the following table. Systematic lines add linearly and the jitter line is a 3σ estimate from .noise of the ring currents, not from a transient.
+The error model (``python/livetherm/model.py``) takes its parameters from block runs at the same corner and sample: each ring's period law T = Q/I + t0 on its steady current, scaled at 0, 35 and 70 C by the ring's period on the mirror's own output path (livetherm design notes, section 3.6), and the mirror's currents at every code and steering state. It runs the start-up search and the LENGTH 14 conversion exactly as the controller does, and converts with the nominal line after the 35 C trim. Its budget lines at the nominal sample, each at the corner's own simulated sensitivity, are given in the following table. Systematic lines add linearly and the jitter line is a 3σ estimate from .noise of the ring currents, not from a transient.
 
 .. list-table::
    :header-rows: 1

@@ -2,6 +2,7 @@
 # test_model.py  known-answer tests of the error model
 # ============================================================================
 
+import dataclasses
 import pathlib
 
 import numpy as np
@@ -70,6 +71,21 @@ def test_ring_law_is_quadratic_through_its_temperatures_and_scales_with_supply()
     assert law.period(35.0, 1.71, 1e-9) == pytest.approx(1.1e-3 * 0.995, rel=1e-9)
     with pytest.raises(ModelError):
         law.period(35.0, 2.1, 1e-9)
+
+
+def test_path_factor_scales_the_law():
+    law = model.RingLaw((0.0, 35.0, 70.0), (2e-12,) * 3, (8e-6,) * 3, (1.62, 1.8, 1.98), (1.0, 1.0, 1.0))
+    on_law = law.period(35.0, 1.8, 20e-9)
+    assert on_law == pytest.approx(108e-6, rel=1e-12)
+    factor = model.path_factor(law, 35.0, 1.8, 20e-9, 0.997 * on_law)
+    assert factor == pytest.approx(0.997, rel=1e-12)
+    scaled = dataclasses.replace(law, path=(factor,) * 3)
+    assert scaled.period(0.0, 1.8, 10e-9) == pytest.approx(0.997 * 208e-6, rel=1e-12)
+    # The factor is quadratic through its temperatures like Q and t0
+    bowed = dataclasses.replace(law, path=(0.996, 0.997, 0.999))
+    assert bowed.period(17.5, 1.8, 20e-9) == pytest.approx((0.375 * 0.996 + 0.75 * 0.997 - 0.125 * 0.999) * 108e-6, rel=1e-12)
+    # A law that already holds a factor gives the same one again
+    assert model.path_factor(scaled, 35.0, 1.8, 20e-9, 0.997 * on_law) == pytest.approx(0.997, rel=1e-12)
 
 
 # ----------------------------------------------------------------------------
@@ -271,3 +287,99 @@ def test_failing_ngspice_run_raises(tmp_path):
     deck.write_text("broken deck\nv1 a 0 1\nr1 a 0 nonsense\n.control\nop\n.endc\n.end\n")
     with pytest.raises(BlockError):
         blocks.run(deck)
+
+
+# ----------------------------------------------------------------------------
+# Steady current and the path run
+# ----------------------------------------------------------------------------
+
+def two_level_current(low_share, low=20e-9, high=30e-9, period=100e-6):
+    """Time points of one period that holds `low` for low_share of it and `high` for the rest."""
+    edge = low_share * period
+    time = np.array([0.0, edge - 1e-9, edge + 1e-9, period])
+    current = np.array([low, low, high, high])
+    return time, current
+
+
+def test_steady_current_is_the_level_held_longest_in_both_orders():
+    time, current = two_level_current(0.7)
+    assert blocks.steady_current(time, current, 0.0, 100e-6) == pytest.approx(20e-9, rel=1e-6)
+    time, current = two_level_current(0.3)
+    assert blocks.steady_current(time, current, 0.0, 100e-6) == pytest.approx(30e-9, rel=1e-6)
+
+
+def test_steady_current_leaves_out_the_stage_spikes():
+    # 20 nA with a 200 nA spike over 2% of the period: the mean is 23.6 nA
+    time = np.array([0.0, 10e-6, 10.001e-6, 11.999e-6, 12e-6, 100e-6])
+    current = np.array([20e-9, 20e-9, 200e-9, 200e-9, 20e-9, 20e-9])
+    assert np.sum(0.5 * (current[1:] + current[:-1]) * np.diff(time)) / 100e-6 == pytest.approx(23.6e-9, rel=1e-3)
+    assert blocks.steady_current(time, current, 0.0, 100e-6) == pytest.approx(20e-9, rel=1e-6)
+
+
+def test_steady_current_of_an_empty_window_fails():
+    time, current = two_level_current(0.5)
+    with pytest.raises(BlockError):
+        blocks.steady_current(time, current, 50e-6, 50e-6)
+
+
+def test_bias_line_is_read_and_bad_ones_fail(tmp_path):
+    log = tmp_path / "model_mirror.log"
+    log.write_text("bias 0 0.36 0.87\nbias 35 0.3265 0.8114\nbias 70 0.28 0.75\n")
+    assert blocks.read_bias(log, 35.0) == pytest.approx((0.3265, 0.8114), rel=1e-9)
+    assert blocks.read_bias(log, 70.0) == pytest.approx((0.28, 0.75), rel=1e-9)
+    for text in ("bias 0 0.36 0.87\n", "bias 35 0.3265\n", "bias 35 0.3265 x\n", "bias 35 0.3265 2.5\n"):
+        log.write_text(text)
+        with pytest.raises(BlockError):
+            blocks.read_bias(log, 35.0)
+    with pytest.raises(BlockError):
+        blocks.read_bias(tmp_path / "no_such.log", 35.0)
+
+
+def write_path_run(path, period_p, period_n, end, last_p=None):
+    """Square waves on out_p and out_n with known periods, and ring currents with a spike at each rise.
+
+    last_p, where given, is the length of ring P's last period.
+    """
+    rises_p = list(np.arange(5e-6, end, period_p))
+    if last_p is not None:
+        rises_p[-1] = rises_p[-2] + last_p
+    rises_n = list(np.arange(7e-6, end, period_n))
+    time = np.unique(np.concatenate([np.linspace(0, end, 4001)] +
+                                    [np.array(rises) + offset for rises in (rises_p, rises_n)
+                                     for offset in (-1e-9, 1e-9, 0.5e-6)]))
+    def square(rises, period):
+        out = np.zeros_like(time)
+        for rise in rises:
+            out[(time >= rise) & (time < rise + period / 2)] = 1.8
+        return out
+    def spiked(rises, level):
+        current = np.full_like(time, level)
+        for rise in rises:
+            current[(time > rise) & (time < rise + 0.6e-6)] = 10 * level
+        return current
+    table = np.column_stack([time, square(rises_p, period_p), square(rises_n, period_n),
+                             spiked(rises_p, 20e-9), spiked(rises_n, 21e-9)])
+    lines = ["time out_p out_n i(vmeas_p) i(vmeas_n)"] + [" ".join(f"{value:.9e}" for value in row) for row in table]
+    path.write_text("\n".join(lines) + "\n")
+
+
+def test_path_run_is_read(tmp_path):
+    run = tmp_path / "model_path.txt"
+    write_path_run(run, 100e-6, 60e-6, 700e-6)
+    points = blocks.read_path(run, 35.0, 1.8)
+    assert points["ring_p"].period == pytest.approx(100e-6, rel=1e-5)
+    assert points["ring_n"].period == pytest.approx(60e-6, rel=1e-5)
+    assert points["ring_p"].current == pytest.approx(20e-9, rel=1e-6)
+    assert points["ring_n"].current == pytest.approx(21e-9, rel=1e-6)
+
+
+def test_unsettled_or_short_path_run_fails(tmp_path):
+    run = tmp_path / "model_path.txt"
+    write_path_run(run, 100e-6, 60e-6, 700e-6, last_p=100.1e-6)
+    with pytest.raises(BlockError):
+        blocks.read_path(run, 35.0, 1.8)
+    write_path_run(run, 100e-6, 60e-6, 250e-6)
+    with pytest.raises(BlockError):
+        blocks.read_path(run, 35.0, 1.8)
+    with pytest.raises(BlockError):
+        blocks.read_path(tmp_path / "no_such.txt", 35.0, 1.8)

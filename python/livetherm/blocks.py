@@ -225,7 +225,7 @@ def ratio(currents):
 
 @dataclasses.dataclass
 class RingPoint:
-    """One settled ring period and the mean current over it."""
+    """One settled ring period and the steady current through it."""
     temp: float
     vdd: float
     current: float
@@ -250,21 +250,34 @@ def read_schedule(log):
     return [found[index] for index in range(len(TEMPERATURES))]
 
 
-def mean_current(time, current, start, end):
-    """Mean of a current between two times, by the trapezoid rule."""
+def steady_current(time, current, start, end):
+    """Time-weighted median of a current between two times.
+
+    A ring draws its source's steady current through each timing ramp and
+    short spikes at each stage start, as the port's capacitance recharges.
+    The median over a whole period is the steady value, which is what the
+    mirror run's DC reading gives; the mean would count the spikes too.
+    """
+    if not end > start:
+        raise BlockError("a current window must end after it starts")
     inside = (time > start) & (time < end)
     t = np.concatenate(([start], time[inside], [end]))
     i = np.concatenate(([np.interp(start, time, current)], current[inside], [np.interp(end, time, current)]))
-    return float(np.sum(0.5 * (i[1:] + i[:-1]) * np.diff(t)) / (end - start))
+    # Each interval between time points holds the mean of its two ends
+    values = 0.5 * (i[1:] + i[:-1])
+    weights = np.diff(t)
+    order = np.argsort(values)
+    cumulative = np.cumsum(weights[order])
+    return float(values[order][np.searchsorted(cumulative, 0.5 * cumulative[-1])])
 
 
 def whole_period(time, current, rises, after, skip, what):
-    """A whole period after a time, skipping `skip` whole periods, with its mean current."""
+    """A whole period after a time, skipping `skip` whole periods, with its steady current."""
     later = rises[rises > after]
     if later.size < skip + 2:
         raise BlockError(f"only {later.size} rises {what}")
     start, end = later[skip], later[skip + 1]
-    return end - start, mean_current(time, current, start, end)
+    return end - start, steady_current(time, current, start, end)
 
 
 def read_ring(path, ring, temp, vdd, step, stop, hold, supplies=()):
@@ -292,15 +305,85 @@ def read_ring(path, ring, temp, vdd, step, stop, hold, supplies=()):
     if before.size < SETTLED_RISE[ring] + 1:
         raise BlockError(f"{path}: only {before.size} rises before the current step")
     low_start, low_end = before[-2], before[-1]
-    points = [RingPoint(temp, vdd, mean_current(time, current, low_start, low_end), low_end - low_start)]
+    points = [RingPoint(temp, vdd, steady_current(time, current, low_start, low_end), low_end - low_start)]
 
-    period, mean = whole_period(time, current, rises[rises < stop], step, 0, f"in {path} after the current step")
-    points.append(RingPoint(temp, vdd, mean, period))
+    period, steady = whole_period(time, current, rises[rises < stop], step, 0, f"in {path} after the current step")
+    points.append(RingPoint(temp, vdd, steady, period))
     for k, supply in enumerate(supplies):
         window = rises[rises < stop + (k + 1) * hold]
-        period, mean = whole_period(time, current, window, stop + k * hold, 1, f"in {path} after the step to {supply} V")
-        points.append(RingPoint(temp, supply, mean, period))
+        period, steady = whole_period(time, current, window, stop + k * hold, 1, f"in {path} after the step to {supply} V")
+        points.append(RingPoint(temp, supply, steady, period))
     for point in points:
         if not (point.current > 0 and point.period > 0):
             raise BlockError(f"{path}: a period or current is not positive at {point.temp:g} C")
+    return points
+
+
+# ----------------------------------------------------------------------------
+# Rings on the mirror's output paths
+# ----------------------------------------------------------------------------
+
+# Whole periods each ring's path reading spans, ending on its last rise, and
+# how far the mean period of the span's first half may lie from its second
+# half's. Ring N's single periods scatter by about 1e-4 at reltol 1e-5, so
+# its span is longer.
+PATH_PERIODS = {"ring_p": 2, "ring_n": 4}
+PATH_SETTLED = 2e-4
+
+# Length of the path run in ring P periods as the law estimates them
+PATH_LENGTH = 7
+
+
+def read_bias(path, temp):
+    """NBIAS and the PMOS gate-source voltage VDD - PBIAS at one temperature of the mirror run."""
+    found = None
+    try:
+        lines = pathlib.Path(path).read_text(errors="replace").splitlines()
+    except OSError as error:
+        raise BlockError(f"cannot read {path}: {error}") from None
+    for line in lines:
+        fields = line.split()
+        if fields[:1] != ["bias"]:
+            continue
+        try:
+            if len(fields) != 4:
+                raise ValueError
+            here, nbias, gate_source = (float(field) for field in fields[1:])
+        except ValueError:
+            raise BlockError(f"{path}: garbled line {line.strip()!r}") from None
+        if here == temp:
+            found = (nbias, gate_source)
+    if found is None:
+        raise BlockError(f"{path}: no bias voltages at {temp:g} C")
+    if not all(0 < value < 1.98 for value in found):
+        raise BlockError(f"{path}: bias voltages {found} lie outside 0 to 1.98 V")
+    return found
+
+
+def read_path(path, temp, vdd):
+    """Settled period and steady current of each ring in one run of the path deck."""
+    names = {"ring_p": ("out_p", "i(vmeas_p)"), "ring_n": ("out_n", "i(vmeas_n)")}
+    try:
+        wave = waves.read_wrdata(path, ["time"] + [name for pair in names.values() for name in pair])
+    except waves.WaveError as error:
+        raise BlockError(str(error)) from None
+    time = wave["time"]
+    points = {}
+    for ring, (out, current) in names.items():
+        try:
+            rises = measure.crossings(time, wave[out], 0.5 * vdd, "rise")
+        except measure.MeasureError as error:
+            raise BlockError(f"{path}: {error}") from None
+        span = PATH_PERIODS[ring]
+        if rises.size < span + 2:
+            raise BlockError(f"{path}: {ring} made only {rises.size} rises")
+        start, end = rises[-span - 1], rises[-1]
+        middle = rises[-span // 2 - 1]
+        first, second = (middle - start) / (span // 2), (end - middle) / (span - span // 2)
+        if abs(second / first - 1) > PATH_SETTLED:
+            raise BlockError(f"{path}: {ring} periods {first * 1e6:.4f} and {second * 1e6:.4f} us have not settled")
+        steady = steady_current(time, wave[current], start, end)
+        if not steady > 0:
+            raise BlockError(f"{path}: {ring} current is not positive")
+        points[ring] = RingPoint(temp, vdd, steady, (end - start) / span)
     return points

@@ -58,18 +58,32 @@ def through_supplies(supplies, values, vdd):
 
 @dataclasses.dataclass
 class RingLaw:
-    """Q and t0 of one ring at each block-run temperature, and its supply factor at 35 C."""
+    """Q, t0 and path factor k of one ring at each block-run temperature, and its supply factor at 35 C."""
     temps: tuple
     charge: tuple
     delay: tuple
     supplies: tuple
     supply_factor: tuple
+    path: tuple = (1.0, 1.0, 1.0)
 
     def period(self, temp, vdd, current):
-        """T = (Q(T)/I + t0(T))·s(V), with Q and t0 quadratic in T."""
+        """T = (Q(T)/I + t0(T))·s(V)·k(T), with Q, t0 and k quadratic in T and I the steady current."""
         charge = through_temperatures(self.temps, self.charge, temp)
         delay = through_temperatures(self.temps, self.delay, temp)
-        return ring_period(charge, delay, current) * through_supplies(self.supplies, self.supply_factor, vdd)
+        path = through_temperatures(self.temps, self.path, temp)
+        return ring_period(charge, delay, current) * through_supplies(self.supplies, self.supply_factor, vdd) * path
+
+
+def path_factor(law, temp, vdd, current, period):
+    """k = T_path/T_law(I): a ring's period on the mirror's output path over its law's period at the mirror's current.
+
+    The law comes from the ring fed by a bench copy of the mirror's final
+    cascode. On the mirror itself the port's swing moves the final cascode's
+    source and gate nodes, which changes the charge each stage draws and
+    holds the ramp current a little under the mirror's DC value. I is that
+    DC value as the mirror run reads it at the same bias voltages.
+    """
+    return period / dataclasses.replace(law, path=(1.0,) * len(law.temps)).period(temp, vdd, current)
 
 
 def fit_ring(points, vdd):
@@ -385,7 +399,8 @@ def fit_blocks(folder, environ=None):
     """Run the block decks of this corner and sample in folder and fit the model.
 
     The mirror runs first, because the ring runs bracket the currents that
-    it delivers at each temperature.
+    it delivers at each temperature. The path run comes last, because its
+    length follows ring P's law.
     """
     folder = pathlib.Path(folder)
     settings = blocks.environment(environ)
@@ -433,4 +448,23 @@ def fit_blocks(folder, environ=None):
             extra = supplies if temp == TRIM_TEMPERATURE else ()
             points += blocks.read_ring(folder / f"model_{ring}_{index}.txt", ring, temp, vdd, step, stop, hold, extra)
         laws[ring] = fit_ring(points, vdd)
+
+    biases, stops = [], []
+    for temp in blocks.TEMPERATURES:
+        biases.append(blocks.read_bias(folder / "model_mirror.log", temp))
+        estimate = laws["ring_p"].period(temp, vdd, mirror.currents(temp, vdd, 16, 0, 0)[0])
+        stops.append(blocks.PATH_LENGTH * estimate)
+    tokens = {"TEMPS": " ".join(f"{temp:g}" for temp in blocks.TEMPERATURES),
+              "NBIASES": " ".join(f"{bias[0]:.9f}" for bias in biases),
+              "GATE_SOURCES": " ".join(f"{bias[1]:.9f}" for bias in biases),
+              "STOPS": " ".join(f"{stop:.6e}" for stop in stops)}
+    blocks.run(blocks.render("model_path.sp", folder, settings, tokens))
+    factors = {"ring_p": [], "ring_n": []}
+    for index, temp in enumerate(blocks.TEMPERATURES):
+        on_path = blocks.read_path(folder / f"model_path_{index}.txt", temp, vdd)
+        currents = mirror.currents(temp, vdd, 16, 0, 0)
+        for side, ring in enumerate(("ring_p", "ring_n")):
+            factors[ring].append(path_factor(laws[ring], temp, vdd, currents[side], on_path[ring].period))
+    for ring in ("ring_p", "ring_n"):
+        laws[ring] = dataclasses.replace(laws[ring], path=tuple(factors[ring]))
     return Fit(laws["ring_p"], laws["ring_n"], mirror, settings, (frequency, density, current))
