@@ -155,7 +155,7 @@ The first whole circuit was reviewed from its schematics, netlists, benches and 
      - R moves by about −1.5% for each doubling of the ring current, so the generator's own temperature law enters the slope.
      - major
      - The model takes each ring's period at two currents.
-     - The ring block benches print each ring's period at 20 and 25 nA and the fitted Q and t0 (design notes, section 5). The model fits Q and t0 at 0, 35 and 70 C. Model agreement row: missed at tt by +0.32% (ring P), listed in ``signoff/pending``.
+     - The ring block benches print each ring's period at 20 and 25 nA and the fitted Q and t0 (design notes, section 5). The model fits Q and t0 at 0, 35 and 70 C, and scales each ring's law by its period on the mirror's own output path. Row model_agreement (M7).
    * - C6
      - The first sensor window opened 300 µs after reset, while ring N's period was still 7% short.
      - major
@@ -224,5 +224,5 @@ The start-up search, the error model and the controller's flow were reviewed as 
    * - M7
      - The model's T_P is 0.30 to 0.32% longer than the core's at tt, while T_N agrees within 0.04%.
      - major
-     - Not found yet (design notes, section 3.6).
-     - Row model_agreement, listed in ``signoff/pending``.
+     - On the mirror, the port's swing moves the final cascode's shared source and gate nodes, whose charge returns at each stage start, and the ring runs' bench copy does not show it. The ring laws now take the steady current, and each is scaled at 0, 35 and 70 C by the ring's period in a run of both rings on the mirror (design notes, section 3.6).
+     - Row model_agreement: −0.016% at slow and −0.030% at fast in `signoff sim signoff/livetherm.toml agreement`, and −0.021% at tt from the same block runs fitted in a working folder.

@@ -326,9 +326,12 @@ def read_ring(path, ring, temp, vdd, step, stop, hold, supplies=()):
 # Whole periods each ring's path reading spans, ending on its last rise, and
 # how far the mean period of the span's first half may lie from its second
 # half's. Ring N's single periods scatter by about 1e-4 at reltol 1e-5, so
-# its span is longer.
+# its span is longer. Settled ring P periods scatter by up to 4e-4 at slow
+# with mismatch (20 samples). At tt the fourth and fifth periods still
+# differ by 3e-4, so the check catches a run that stops well short, and the
+# run's length keeps the reading past that point.
 PATH_PERIODS = {"ring_p": 2, "ring_n": 4}
-PATH_SETTLED = 2e-4
+PATH_SETTLED = 5e-4
 
 # Length of the path run in ring P periods as the law estimates them
 PATH_LENGTH = 7
