@@ -335,51 +335,43 @@ def test_bias_line_is_read_and_bad_ones_fail(tmp_path):
         blocks.read_bias(tmp_path / "no_such.log", 35.0)
 
 
-def write_path_run(path, period_p, period_n, end, last_p=None):
-    """Square waves on out_p and out_n with known periods, and ring currents with a spike at each rise.
+def write_path_run(path, period, end, last=None):
+    """A square wave on out with a known period, and a ring current of 20 nA with a spike at each rise.
 
-    last_p, where given, is the length of ring P's last period.
+    last, where given, is the length of the last period.
     """
-    rises_p = list(np.arange(5e-6, end, period_p))
-    if last_p is not None:
-        rises_p[-1] = rises_p[-2] + last_p
-    rises_n = list(np.arange(7e-6, end, period_n))
+    rises = list(np.arange(5e-6, end, period))
+    if last is not None:
+        rises[-1] = rises[-2] + last
     time = np.unique(np.concatenate([np.linspace(0, end, 4001)] +
-                                    [np.array(rises) + offset for rises in (rises_p, rises_n)
-                                     for offset in (-1e-9, 1e-9, 0.5e-6)]))
-    def square(rises, period):
-        out = np.zeros_like(time)
-        for rise in rises:
-            out[(time >= rise) & (time < rise + period / 2)] = 1.8
-        return out
-    def spiked(rises, level):
-        current = np.full_like(time, level)
-        for rise in rises:
-            current[(time > rise) & (time < rise + 0.6e-6)] = 10 * level
-        return current
-    table = np.column_stack([time, square(rises_p, period_p), square(rises_n, period_n),
-                             spiked(rises_p, 20e-9), spiked(rises_n, 21e-9)])
-    lines = ["time out_p out_n i(vmeas_p) i(vmeas_n)"] + [" ".join(f"{value:.9e}" for value in row) for row in table]
+                                    [np.array(rises) + offset for offset in (-1e-9, 1e-9, 0.5e-6)]))
+    out = np.zeros_like(time)
+    current = np.full_like(time, 20e-9)
+    for rise in rises:
+        out[(time >= rise) & (time < rise + period / 2)] = 1.8
+        current[(time > rise) & (time < rise + 0.6e-6)] = 200e-9
+    lines = ["time out i(vmeas)"] + [f"{t:.9e} {o:.6e} {i:.6e}" for t, o, i in zip(time, out, current)]
     path.write_text("\n".join(lines) + "\n")
 
 
 def test_path_run_is_read(tmp_path):
-    run = tmp_path / "model_path.txt"
-    write_path_run(run, 100e-6, 60e-6, 700e-6)
-    points = blocks.read_path(run, 35.0, 1.8)
-    assert points["ring_p"].period == pytest.approx(100e-6, rel=1e-5)
-    assert points["ring_n"].period == pytest.approx(60e-6, rel=1e-5)
-    assert points["ring_p"].current == pytest.approx(20e-9, rel=1e-6)
-    assert points["ring_n"].current == pytest.approx(21e-9, rel=1e-6)
+    run = tmp_path / "model_path_p_0.txt"
+    write_path_run(run, 100e-6, 700e-6)
+    point = blocks.read_path(run, "ring_p", 0.0, 1.8)
+    assert point.period == pytest.approx(100e-6, rel=1e-5)
+    assert point.current == pytest.approx(20e-9, rel=1e-6)
+    assert point.temp == 0.0
+    write_path_run(run, 60e-6, 700e-6)
+    assert blocks.read_path(run, "ring_n", 0.0, 1.8).period == pytest.approx(60e-6, rel=1e-5)
 
 
 def test_unsettled_or_short_path_run_fails(tmp_path):
-    run = tmp_path / "model_path.txt"
-    write_path_run(run, 100e-6, 60e-6, 700e-6, last_p=100.1e-6)
+    run = tmp_path / "model_path_p_1.txt"
+    write_path_run(run, 100e-6, 700e-6, last=100.05e-6)
     with pytest.raises(BlockError):
-        blocks.read_path(run, 35.0, 1.8)
-    write_path_run(run, 100e-6, 60e-6, 250e-6)
+        blocks.read_path(run, "ring_p", 35.0, 1.8)
+    write_path_run(run, 100e-6, 250e-6)
     with pytest.raises(BlockError):
-        blocks.read_path(run, 35.0, 1.8)
+        blocks.read_path(run, "ring_p", 35.0, 1.8)
     with pytest.raises(BlockError):
-        blocks.read_path(tmp_path / "no_such.txt", 35.0, 1.8)
+        blocks.read_path(tmp_path / "no_such.txt", "ring_p", 35.0, 1.8)

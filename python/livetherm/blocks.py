@@ -323,18 +323,15 @@ def read_ring(path, ring, temp, vdd, step, stop, hold, supplies=()):
 # Rings on the mirror's output paths
 # ----------------------------------------------------------------------------
 
-# Whole periods each ring's path reading spans, ending on its last rise, and
-# how far the mean period of the span's first half may lie from its second
-# half's. Ring N's single periods scatter by about 1e-4 at reltol 1e-5, so
-# its span is longer. Settled ring P periods scatter by up to 4e-4 at slow
-# with mismatch (20 samples). At tt the fourth and fifth periods still
-# differ by 3e-4, so the check catches a run that stops well short, and the
-# run's length keeps the reading past that point.
-PATH_PERIODS = {"ring_p": 2, "ring_n": 4}
-PATH_SETTLED = 5e-4
+# Whole periods the path reading spans, ending on the ring's last rise, and
+# how far the first of them may lie from the second. Ring P alone on the
+# mirror settles within 1e-5 a period at tt; the check catches a run that
+# stops well short of settling (3e-4 between the fourth and fifth periods).
+PATH_PERIODS = 2
+PATH_SETTLED = 2e-4
 
-# Length of the path run in ring P periods as the law estimates them
-PATH_LENGTH = 7
+# Length of each path run in the ring's own periods as its law estimates them
+PATH_LENGTH = {"ring_p": 7, "ring_n": 9}
 
 
 def read_bias(path, temp):
@@ -363,30 +360,24 @@ def read_bias(path, temp):
     return found
 
 
-def read_path(path, temp, vdd):
-    """Settled period and steady current of each ring in one run of the path deck."""
-    names = {"ring_p": ("out_p", "i(vmeas_p)"), "ring_n": ("out_n", "i(vmeas_n)")}
+def read_path(path, ring, temp, vdd):
+    """Settled period and steady current of one ring in one run of its path deck."""
     try:
-        wave = waves.read_wrdata(path, ["time"] + [name for pair in names.values() for name in pair])
+        wave = waves.read_wrdata(path, ["time", "out", "i(vmeas)"])
     except waves.WaveError as error:
         raise BlockError(str(error)) from None
     time = wave["time"]
-    points = {}
-    for ring, (out, current) in names.items():
-        try:
-            rises = measure.crossings(time, wave[out], 0.5 * vdd, "rise")
-        except measure.MeasureError as error:
-            raise BlockError(f"{path}: {error}") from None
-        span = PATH_PERIODS[ring]
-        if rises.size < span + 2:
-            raise BlockError(f"{path}: {ring} made only {rises.size} rises")
-        start, end = rises[-span - 1], rises[-1]
-        middle = rises[-span // 2 - 1]
-        first, second = (middle - start) / (span // 2), (end - middle) / (span - span // 2)
-        if abs(second / first - 1) > PATH_SETTLED:
-            raise BlockError(f"{path}: {ring} periods {first * 1e6:.4f} and {second * 1e6:.4f} us have not settled")
-        steady = steady_current(time, wave[current], start, end)
-        if not steady > 0:
-            raise BlockError(f"{path}: {ring} current is not positive")
-        points[ring] = RingPoint(temp, vdd, steady, (end - start) / span)
-    return points
+    try:
+        rises = measure.crossings(time, wave["out"], 0.5 * vdd, "rise")
+    except measure.MeasureError as error:
+        raise BlockError(f"{path}: {error}") from None
+    if rises.size < PATH_PERIODS + 2:
+        raise BlockError(f"{path}: {ring} made only {rises.size} rises")
+    periods = np.diff(rises[-PATH_PERIODS - 1:])
+    if abs(periods[-1] / periods[0] - 1) > PATH_SETTLED:
+        raise BlockError(f"{path}: {ring} periods {periods[0] * 1e6:.4f} and {periods[-1] * 1e6:.4f} us have not settled")
+    start, end = rises[-PATH_PERIODS - 1], rises[-1]
+    steady = steady_current(time, wave["i(vmeas)"], start, end)
+    if not steady > 0:
+        raise BlockError(f"{path}: {ring} current is not positive")
+    return RingPoint(temp, vdd, steady, (end - start) / PATH_PERIODS)

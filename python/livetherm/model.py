@@ -399,8 +399,8 @@ def fit_blocks(folder, environ=None):
     """Run the block decks of this corner and sample in folder and fit the model.
 
     The mirror runs first, because the ring runs bracket the currents that
-    it delivers at each temperature. The path run comes last, because its
-    length follows ring P's law.
+    it delivers at each temperature. The path runs come last, because their
+    lengths follow the rings' laws.
     """
     folder = pathlib.Path(folder)
     settings = blocks.environment(environ)
@@ -449,22 +449,29 @@ def fit_blocks(folder, environ=None):
             points += blocks.read_ring(folder / f"model_{ring}_{index}.txt", ring, temp, vdd, step, stop, hold, extra)
         laws[ring] = fit_ring(points, vdd)
 
-    biases, stops = [], []
-    for temp in blocks.TEMPERATURES:
-        biases.append(blocks.read_bias(folder / "model_mirror.log", temp))
-        estimate = laws["ring_p"].period(temp, vdd, mirror.currents(temp, vdd, 16, 0, 0)[0])
-        stops.append(blocks.PATH_LENGTH * estimate)
-    tokens = {"TEMPS": " ".join(f"{temp:g}" for temp in blocks.TEMPERATURES),
-              "NBIASES": " ".join(f"{bias[0]:.9f}" for bias in biases),
-              "GATE_SOURCES": " ".join(f"{bias[1]:.9f}" for bias in biases),
-              "STOPS": " ".join(f"{stop:.6e}" for stop in stops)}
-    blocks.run(blocks.render("model_path.sp", folder, settings, tokens))
-    factors = {"ring_p": [], "ring_n": []}
-    for index, temp in enumerate(blocks.TEMPERATURES):
-        on_path = blocks.read_path(folder / f"model_path_{index}.txt", temp, vdd)
-        currents = mirror.currents(temp, vdd, 16, 0, 0)
-        for side, ring in enumerate(("ring_p", "ring_n")):
-            factors[ring].append(path_factor(laws[ring], temp, vdd, currents[side], on_path[ring].period))
-    for ring in ("ring_p", "ring_n"):
-        laws[ring] = dataclasses.replace(laws[ring], path=tuple(factors[ring]))
+    biases = [blocks.read_bias(folder / "model_mirror.log", temp) for temp in blocks.TEMPERATURES]
+    started = []
+    for side, ring in enumerate(("ring_p", "ring_n")):
+        stops = [blocks.PATH_LENGTH[ring] * laws[ring].period(temp, vdd, mirror.currents(temp, vdd, 16, 0, 0)[side])
+                 for temp in blocks.TEMPERATURES]
+        tokens = {"TEMPS": " ".join(f"{temp:g}" for temp in blocks.TEMPERATURES),
+                  "NBIASES": " ".join(f"{bias[0]:.9f}" for bias in biases),
+                  "GATE_SOURCES": " ".join(f"{bias[1]:.9f}" for bias in biases),
+                  "STOPS": " ".join(f"{stop:.6e}" for stop in stops)}
+        started.append(blocks.start(blocks.render(f"model_path_{ring[-1]}.sp", folder, settings, tokens)))
+    failures = []
+    for process in started:
+        try:
+            blocks.finish(*process)
+        except blocks.BlockError as error:
+            failures.append(str(error))
+    if failures:
+        raise blocks.BlockError("; ".join(failures))
+    for side, ring in enumerate(("ring_p", "ring_n")):
+        factors = []
+        for index, temp in enumerate(blocks.TEMPERATURES):
+            on_path = blocks.read_path(folder / f"model_path_{ring[-1]}_{index}.txt", ring, temp, vdd)
+            current = mirror.currents(temp, vdd, 16, 0, 0)[side]
+            factors.append(path_factor(laws[ring], temp, vdd, current, on_path.period))
+        laws[ring] = dataclasses.replace(laws[ring], path=tuple(factors))
     return Fit(laws["ring_p"], laws["ring_n"], mirror, settings, (frequency, density, current))
