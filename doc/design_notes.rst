@@ -184,10 +184,13 @@ Each failure met while the first circuit was built is listed below with its caus
      - ac 1 on the input, default gmin with itl1 5000, and the mirror fed from its reference diodes on ideal currents.
    * - The model's ring P period was 0.3% long against the core at every corner (model agreement missed).
      - The ring runs feed each ring from a bench copy of the final cascode, and took its mean current. On the mirror, the port's swing moves the final cascode's shared source and gate nodes, whose charge returns at each stage start (section 3.6).
-     - Steady current (time-weighted median) in the ring laws, and a path factor per ring and temperature from a run of both rings on the mirror.
+     - Steady current (time-weighted median) in the ring laws, and a path factor per ring and temperature from a run of the ring on the mirror.
    * - The first path run read a different mirror from the mirror run's under mismatch (0.3% apart at seed 7).
      - ngspice draws each device's mismatch in netlist order, and the mirror run has the generator before the mirror.
      - An unpowered generator stands first in the path run too.
+   * - With both rings on the mirror in one path run, the model's inaccuracy figures spread (σ up to 0.84 C at fast).
+     - Each ring's single periods scattered by 1e-4 to 4e-4 as the other ring's edges fell at different points of its ramp, and the path factor read two periods at each temperature.
+     - One path run a ring, the other output into a copy of its ring's switches.
 
 1.5 Layout
 ----------
@@ -332,7 +335,7 @@ The planted fault ``tests/faults/mirror_lp_unit_missing.patch`` leaves one of th
 
 The agreement bench (``benches/agreement_bench.py``) runs the extracted core at 0, 35 and 70 C, TRIM = 16 and the normal state, each temperature settled from 0 V to 1.45 ms and read from 0.9 ms, and compares T_P/T_N with the model's prediction from its own block runs. Attempt 1 (`signoff sim signoff/livetherm.toml agreement --corner tt`) read +0.32% against ±0.1% (core 1.7737, 1.7289 and 1.6857, model 1.7794, 1.7341 and 1.6901). Split by ring, the model's T_N agrees with the core's within 0.04% at every temperature, and its T_P is 0.30 to 0.32% long. The mirror block run delivers 17.6, 20.6 and 23.4 nA to ring P, so the mean current that ring P draws from the mirror in the core is about 0.3% above the DC current of the block run. Where the difference arises between the mirror's output path and ring P has not been traced. The next attempt must take ring P's period law on the mirror's own output path.
 
-Attempt 2 traced it. A copy of the core at tt and 35 C with a zero-volt source in each mirror output (1.45 ms from 0 V, read from 0.9 ms) showed that ring P draws a steady 20.58 nA through each timing ramp, the mirror block run's DC current within 0.05%, with a spike of up to 250 nA at each stage start that lifts the mean to 20.69 nA. At the end of each ramp the port falls from 1.07 to 0.72 V, the final cascode MFP leaves saturation, and its source node FINAL_P and its gate node NCAS_FINAL, which also carries MCN and MFPD, move by 27 and 10 mV. The charge they return when the next stage starts is drawn from the new timing node. The bench copy of MFP in the ring block run has a gate node of its own and no other legs on its source, so its spikes are smaller (mean 0.13% over the steady current against 0.5%). Ring P alone on the extracted mirror, with NBIAS and PBIAS held at the core's voltages, ran at 103.19 µs against 103.11 µs in the core, where the law gave 103.42 µs. The model now reads each ring's current as its steady value over a period (a time-weighted median, which the mirror run's DC reading matches) and scales each ring's law by a path factor k = T_path/T_law(I), where T_path is the ring's period in a run of both rings on the mirror (``benches/model_path.sp``, gates at the mirror run's bias voltages) and I is the mirror run's current. ngspice draws mismatch in netlist order, so an unpowered generator stands before the mirror in that run, and the mirror then draws the mirror run's mismatch (at seed 7 the two runs' currents agreed within 1e-6, and without it they were 0.3% apart). With k taken at 35 C only, `signoff sim signoff/livetherm.toml agreement` read −0.050% at tt (model 1.7739, 1.7287 and 1.6848), +0.165% at slow (1.7357 against 1.7328 at 0 C) and +0.040% at fast. At slow the error moved from +0.006% at 35 C to +0.165% at 0 C, so the factor taken at 35 C does not hold over temperature there.
+Attempt 2 traced it. A copy of the core at tt and 35 C with a zero-volt source in each mirror output (1.45 ms from 0 V, read from 0.9 ms) showed that ring P draws a steady 20.58 nA through each timing ramp, the mirror block run's DC current within 0.05%, with a spike of up to 250 nA at each stage start that lifts the mean to 20.69 nA. At the end of each ramp the port falls from 1.07 to 0.72 V, the final cascode MFP leaves saturation, and its source node FINAL_P and its gate node NCAS_FINAL, which also carries MCN and MFPD, move by 27 and 10 mV. The charge they return when the next stage starts is drawn from the new timing node. The bench copy of MFP in the ring block run has a gate node of its own and no other legs on its source, so its spikes are smaller (mean 0.13% over the steady current against 0.5%). Ring P alone on the extracted mirror, with NBIAS and PBIAS held at the core's voltages, ran at 103.19 µs against 103.11 µs in the core, where the law gave 103.42 µs. The model now reads each ring's current as its steady value over a period (a time-weighted median, which the mirror run's DC reading matches) and scales each ring's law by a path factor k = T_path/T_law(I), where T_path is the ring's period in a run of both rings on the mirror (a first path deck, since split into one a ring as below; gates at the mirror run's bias voltages) and I is the mirror run's current. ngspice draws mismatch in netlist order, so an unpowered generator stands before the mirror in that run, and the mirror then draws the mirror run's mismatch (at seed 7 the two runs' currents agreed within 1e-6, and without it they were 0.3% apart). With k taken at 35 C only, `signoff sim signoff/livetherm.toml agreement` read −0.050% at tt (model 1.7739, 1.7287 and 1.6848), +0.165% at slow (1.7357 against 1.7328 at 0 C) and +0.040% at fast. At slow the error moved from +0.006% at 35 C to +0.165% at 0 C, so the factor taken at 35 C does not hold over temperature there.
 
 Attempt 3 runs the path deck at 0, 35 and 70 C, and k is quadratic through them like Q and t0. The model fitted by ``fit_blocks`` in a working folder, on the tt header and netlists of the agreement bench, then gave 1.77355, 1.72868 and 1.68534 against the core's 1.7737, 1.7289 and 1.6857 from the tt agreement run, within −0.021%, and `signoff sim signoff/livetherm.toml agreement --corner slow` and `--corner fast` read −0.016% (model 1.7327, 1.6904 and 1.6449 against the core's 1.7328, 1.6903 and 1.6452) and −0.030% (1.8107, 1.7676 and 1.7257 against 1.8112, 1.7678 and 1.7261). In that form both rings ran on the mirror together, and each ring's single periods scattered by 1e-4 to 4e-4 as the other ring's edges fell at different points of its ramp. Read over two periods, that scatter gave each sample's k a random error at each temperature of a few 1e-4, or about 0.3 C, and the model's inaccuracy figures spread accordingly (`signoff sim signoff/livetherm.toml model --corner fast`: σ of 0.84 and 0.64 C, 3σ +4.11 and −4.92 C). Each ring now runs alone on the mirror (``benches/model_path_p.sp``, ``benches/model_path_n.sp``), the other output into a copy of its ring's switches as in the mirror run, and ring P alone settles within 1e-5 a period. The same working-folder fit at tt then gave 1.77352, 1.72862 and 1.68534, within −0.021% of the core. The two path runs cost about 125 s of CPU a sample, so one model run takes about 160 s at tt against 38 s before, over the 60 s a sample that the model was given.
 
