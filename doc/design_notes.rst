@@ -278,6 +278,8 @@ Attempt 3 splits the run in two circuits inside one ngspice process. The first i
 
 With the start-up search in the controller (572 cells against 184 before), the controller netlist must step through the wait and the search, 40 ring P periods at LENGTH 4, before its conversion. In a clean-clone CI run that was then stopped, the netlist part with both clocks at the ring periods had run 20 minutes without finishing. Probe runs of the netlist alone from that deck, at reltol 1e-4, at reltol 1e-3 and with 3 ns clock edges, each took over 12 CPU minutes for the first 1.2 ms. Clocks eight times faster through the search did not help either (the netlist part of a working run had not finished after 32 minutes), because the netlist's cost goes with its clock edges rather than with simulated time. Ring N's clock is therefore held low through the wait and the search, which ring P's edges alone step through, and starts in the search's last turnaround. The controller then reaches its conversion with TRIM at 31, which bears only on its own output loads. The bench's limit was raised from 40 to 75 minutes. In the clean-clone CI run on commit 63e28d0 the bench then finished in 31 minutes (core 6, netlist 25) and read 0.335 µW (core 0.317 µW, controller 0.017 µW), but the netlist's CODE was 36 against 27.93 from its clocks' edge times, so the power_count row is missed. The same clocks on the RTL in Icarus give CODE 28. The window itself is placed right (SWAP falls after ring P edges 39 and 55, DONE rises after edge 57), and why the netlist counts eight more has not been traced. CODE changed once, from 0 to 36, at 6070 µs, a ring N period after the window closed, while ring N had made only 32 edges since its clock started, so the ring N counter did not start from the reset value that the window's opening boundary should give it. Attempt 2 of section 3.3 saw resting flip-flops of this netlist change state where a ring edge cut the time step, and the ring N domain now rests for 4 ms, so the next attempt must first check the counter's bits through the search. The row stays open with this attempt.
 
+Attempt 2 re-ran the netlist part of that CI run's deck alone, with the counter's bits saved and the bench's settings (reltol 1e-4, gear, KLU, bypass). Ring N's counter stepped by one at every ring N edge except one, at 5283 µs, where it went from 15 to 24: bit 3 kept its 1. At that edge ngspice took a single step of 640 ps from before the clock's 0.3 ns ramp to after it, so no time point fell inside the ramp. 11 of the run's 69 ring N edges and 5 of its 115 ring P edges were crossed in one step in that way, and the miscount came at one of them. With bypass off the run stepped over the same edges and miscounted at the same one. The netlist driven by ring N's clock alone counted all 41 of its edges at the bench's settings, with 3 of them stepped over, and again with 50 ps edges. The gate netlist on the same clocks in Icarus counts 28, and the count flip-flops take CLK_N straight from the pin, with no clock gate between; the flow's timing of the routed netlist at slow and fast gives a worst hold slack of 0.206 ns. The miss therefore comes from ngspice stepping over clock edges, not from a race in the circuit. Clocks through an RC filter (10 kΩ and 20 fF) left no edge stepped over, but in that run SWAP and the phase flip-flop never changed in 7.2 ms, so the ring P domain did not run its sequence, and why was not traced within this work. The row stays open with this attempt; the next one must find why the filtered clock stops the ring P domain, and then drive the bench's clocks so that every edge is resolved.
+
 3.4 Swap
 --------
 
@@ -327,6 +329,8 @@ The error model (``python/livetherm/model.py``, run by ``benches/model_bench.py`
 At tt the budget lines of the nominal sample, at the simulated sensitivity of −0.0734%/K, are 0.71 C of curvature against the fixed line, 0.26 C of slope, 0.44 C of supply, 0.05 C of quantisation and 0.13 C of jitter (3σ, an estimate from .noise of the ring currents), 1.60 C in all. At fast the curvature (1.03 C), the supply (0.82 C, the ring periods move with VDD by about 2.3 C/V) and the slope (0.81 C) lead, and the low row is missed even with no mismatch. At slow the relative slope is −0.0782%/K against −0.0732%/K for the nominal line, which an offset trim leaves as 1.7 C at the range ends. The rows stay open at slow and fast. The next attempt must cut the supply dependence at fast (section 3.1), the curvature, and the slope spread between process corners.
 
 One model run takes 33 to 57 s of CPU (ring P 13 to 15 s, ring N about 12 s, the mirror about 7 s, the noise run about 2.5 s). `make sweep` (300 samples at tt, sf, fs, ss and ff at 1.8 V) was run on 5 samples at tt only (3σ +0.82 and −2.55 C, 277 s of CPU), because the 300-sample sweep takes about four CPU hours a corner.
+
+Once each ring's law was scaled by its period on the mirror's output path (section 3.6), which brought the model within 0.03% of the core at every corner, the figures moved. `signoff sim signoff/livetherm.toml model --corner slow` and `--corner fast` (20 samples each) read +3.49 and −1.01 C at slow and +4.31 and −4.98 C at fast (3σ about the mean), with σ of 0.63 and 0.19 C at slow and 0.84 and 0.63 C at fast, against +2.43, −3.30, +1.88 and −3.74 C from the earlier model in the CI run. The mean moved up by about 1.5 C at slow, so the high row is now missed there and the low row met, and the spread at fast about doubled. The path runs carry the mirror's own mismatch in its output path and a second draw of each ring; which of the two widens the spread has not been separated. cal_error read −0.152 to +0.110% and −0.128 to +0.151%. tt was not run with this model outside the CI run. Both inaccuracy rows stay open with these figures, as attempt 1 of a design change is still to be made.
 
 The planted fault ``tests/faults/mirror_lp_unit_missing.patch`` leaves one of the 27 units of LP's base device out of schematic and layout alike. IREFP then falls by about 3.7%, past the trim's upward range, the search ends at code 31, and the model at tt reads cal_error_pct −0.473% against +0.047% without it. The inaccuracy figures do not move, because the swap-averaged conversion cancels the leg ratio.
 
