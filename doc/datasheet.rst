@@ -620,7 +620,7 @@ The following limits of this release are known.
 - Inaccuracy after the 35 C trim is met at tt and missed at slow and fast in the model. The slope at ss differs from the nominal line's, and the curvature and supply dependence at ff add up past 2.5 C (livetherm design notes, section 3.5).
 - Supply sensitivity is −3.9 C/V at tt and −5.0 C/V at fast against ±2 C/V (design notes, section 3.1).
 - The swap row, A/B against x² from the mirror's DC currents, is missed at slow and fast by up to 0.29% (design notes, section 3.4). The swap-averaged conversion cancels the first-order effect of x, so this bears on the search's end point and not on the conversion.
-- One model run takes about 140 s of CPU a sample at tt, most of it in the runs of both rings on the mirror that set each ring's path factor (design notes, section 3.6).
+- One model run takes about 160 s of CPU a sample at tt, most of it in the runs of each ring on the mirror that set its path factor (design notes, section 3.6).
 - The power bench takes the controller from the Yosys netlist, and the routed netlist of the flow is not yet simulated. In its netlist run the controller counted 36 where its clocks give 27.93, while the RTL on the same clocks counts 28 (design notes, section 3.3).
 - At LENGTH 4 to 7 the search's windows resolve less than a trim step and the wait is 4 ring P periods. These lengths serve the benches only.
 - The host must assert RST_N after every supply dip, because a falling RST_N is what re-arms the generator's start-up.

@@ -328,7 +328,7 @@ The error model (``python/livetherm/model.py``, run by ``benches/model_bench.py`
 
 At tt the budget lines of the nominal sample, at the simulated sensitivity of −0.0734%/K, are 0.71 C of curvature against the fixed line, 0.26 C of slope, 0.44 C of supply, 0.05 C of quantisation and 0.13 C of jitter (3σ, an estimate from .noise of the ring currents), 1.60 C in all. At fast the curvature (1.03 C), the supply (0.82 C, the ring periods move with VDD by about 2.3 C/V) and the slope (0.81 C) lead, and the low row is missed even with no mismatch. At slow the relative slope is −0.0782%/K against −0.0732%/K for the nominal line, which an offset trim leaves as 1.7 C at the range ends. The rows stay open at slow and fast. The next attempt must cut the supply dependence at fast (section 3.1), the curvature, and the slope spread between process corners.
 
-One model run takes 33 to 57 s of CPU (ring P 13 to 15 s, ring N about 12 s, the mirror about 7 s, the noise run about 2.5 s). `make sweep` (300 samples at tt, sf, fs, ss and ff at 1.8 V) was run on 5 samples at tt only (3σ +0.82 and −2.55 C, 277 s of CPU), because the 300-sample sweep takes about four CPU hours a corner.
+One model run of attempt 1 took 33 to 57 s of CPU (ring P 13 to 15 s, ring N about 12 s, the mirror about 7 s, the noise run about 2.5 s); the path runs of section 3.6 add about 125 s at tt. `make sweep` (300 samples at tt, sf, fs, ss and ff at 1.8 V) was run on 5 samples at tt only (3σ +0.82 and −2.55 C, 277 s of CPU), because the 300-sample sweep takes about four CPU hours a corner.
 
 Once each ring's law was scaled by its period on the mirror's output path (section 3.6), which brought the model within 0.03% of the core at every corner, the figures moved. `signoff sim signoff/livetherm.toml model --corner slow` and `--corner fast` (20 samples each) read +3.49 and −1.01 C at slow and +4.31 and −4.98 C at fast (3σ about the mean), with σ of 0.63 and 0.19 C at slow and 0.84 and 0.63 C at fast, against +2.43, −3.30, +1.88 and −3.74 C from the earlier model in the CI run. The mean moved up by about 1.5 C at slow, so the high row is now missed there and the low row met, and the spread at fast about doubled. The path runs carry the mirror's own mismatch in its output path and a second draw of each ring; which of the two widens the spread has not been separated. cal_error read −0.152 to +0.110% and −0.128 to +0.151%. tt was not run with this model outside the CI run. Both inaccuracy rows stay open with these figures, as attempt 1 of a design change is still to be made.
 
