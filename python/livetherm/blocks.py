@@ -116,6 +116,26 @@ def run(deck):
     return finish(*start(deck))
 
 
+def finish_all(started):
+    """Wait for every started run, then fail with all of their errors at once."""
+    failures = []
+    for process in started:
+        try:
+            finish(*process)
+        except BlockError as error:
+            failures.append(str(error))
+    if failures:
+        raise BlockError("; ".join(failures))
+
+
+def log_lines(path):
+    """Lines of a run's log or printout."""
+    try:
+        return pathlib.Path(path).read_text(errors="replace").splitlines()
+    except OSError as error:
+        raise BlockError(f"cannot read {path}: {error}") from None
+
+
 # ----------------------------------------------------------------------------
 # Mirror
 # ----------------------------------------------------------------------------
@@ -146,12 +166,7 @@ def read_mirror(path, vdd, supplies):
     """Currents printed by the mirror deck, one `mirror` line a reading."""
     names = {"vdd": vdd, "supply_0": supplies[0], "supply_1": supplies[1]}
     early, start, states, codes = {}, {}, {}, {}
-    try:
-        lines = pathlib.Path(path).read_text(errors="replace").splitlines()
-    except OSError as error:
-        raise BlockError(f"cannot read {path}: {error}") from None
-
-    for line in lines:
+    for line in log_lines(path):
         fields = line.split()
         if not fields or fields[0] != "mirror":
             continue
@@ -235,7 +250,7 @@ class RingPoint:
 def read_schedule(log):
     """Step, stop and supply-hold times of each ring run, as its deck printed them."""
     found = {}
-    for line in pathlib.Path(log).read_text(errors="replace").splitlines():
+    for line in log_lines(log):
         fields = line.split()
         if fields[:1] != ["schedule"]:
             continue
@@ -337,11 +352,7 @@ PATH_LENGTH = {"ring_p": 7, "ring_n": 9}
 def read_bias(path, temp):
     """NBIAS and the PMOS gate-source voltage VDD - PBIAS at one temperature of the mirror run."""
     found = None
-    try:
-        lines = pathlib.Path(path).read_text(errors="replace").splitlines()
-    except OSError as error:
-        raise BlockError(f"cannot read {path}: {error}") from None
-    for line in lines:
+    for line in log_lines(path):
         fields = line.split()
         if fields[:1] != ["bias"]:
             continue

@@ -430,14 +430,7 @@ def fit_blocks(folder, environ=None):
                   "POSITION": blocks.SETTLED_POSITION[ring],
                   "VDD": vdd, "SUPPLY_A": supplies[0], "SUPPLY_B": supplies[1]}
         started.append(blocks.start(blocks.render(f"model_{ring}.sp", folder, settings, tokens)))
-    failures = []
-    for process in started:
-        try:
-            blocks.finish(*process)
-        except blocks.BlockError as error:
-            failures.append(str(error))
-    if failures:
-        raise blocks.BlockError("; ".join(failures))
+    blocks.finish_all(started)
 
     laws = {}
     for ring in ("ring_p", "ring_n"):
@@ -459,14 +452,7 @@ def fit_blocks(folder, environ=None):
                   "GATE_SOURCES": " ".join(f"{bias[1]:.9f}" for bias in biases),
                   "STOPS": " ".join(f"{stop:.6e}" for stop in stops)}
         started.append(blocks.start(blocks.render(f"model_path_{ring[-1]}.sp", folder, settings, tokens)))
-    failures = []
-    for process in started:
-        try:
-            blocks.finish(*process)
-        except blocks.BlockError as error:
-            failures.append(str(error))
-    if failures:
-        raise blocks.BlockError("; ".join(failures))
+    blocks.finish_all(started)
     for side, ring in enumerate(("ring_p", "ring_n")):
         factors = []
         for index, temp in enumerate(blocks.TEMPERATURES):
