@@ -16,7 +16,7 @@ livetherm is a clock-free temperature sensor IP for SKY130, made for the laser-d
 
 ## Results
 
-The figures below come from the clean-clone CI run on commit 63e28d0 (`bash .ci/run`, which runs `signoff run signoff/livetherm.toml`). That run ended in SIGNOFF FAIL, because the power bench's count check (power_count, 8.07 LSB) was missed and was not yet listed. It is listed in `signoff/pending` since, and no CI run has been made on the commits after it, which change only that list and documents. Every transistor bench simulates the extracted netlists of ring_p, ring_n and the mirror (capacitance only) with the bias and buffer schematics. The model rows come from the error model built from block runs of the same corner and sample, the logic rows from the RTL and the gate netlist in Icarus, and the flow rows from the routed controller. The corners are tt (1.8 V, 27 C), slow (ss, 1.62 V, 0 C, high R and C) and fast (ff, 1.98 V, 70 C, low R and C). The sensor, supply and agreement benches set their own temperatures, a range covers temperatures or mismatch samples, and a 3σ row gives the mean less and plus three standard deviations. Rows that are missed stand in `signoff/pending` with their best figures. The table is printed by `doc/results_table.py` from the run's `values.csv`.
+The figures below come from the clean-clone CI run on commit 63e28d0 (`bash .ci/run`, which runs `signoff run signoff/livetherm.toml`). That run ended in SIGNOFF FAIL, because the power bench's count check (power_count, 8.07 LSB) was missed and was not yet listed. It is listed in `signoff/pending` since. The commits after it change the error model (each ring's period law is now scaled by its period on the mirror's own output path), which moves the model and agreement rows: working runs with it read model agreement within 0.03% at every corner, and inaccuracy 3σ of +3.49 and −1.01 C at slow and +4.31 and −4.98 C at fast (livetherm design notes, sections 3.5 and 3.6). The model rows of the table below are those of the earlier model. Every transistor bench simulates the extracted netlists of ring_p, ring_n and the mirror (capacitance only) with the bias and buffer schematics. The model rows come from the error model built from block runs of the same corner and sample, the logic rows from the RTL and the gate netlist in Icarus, and the flow rows from the routed controller. The corners are tt (1.8 V, 27 C), slow (ss, 1.62 V, 0 C, high R and C) and fast (ff, 1.98 V, 70 C, low R and C). The sensor, supply and agreement benches set their own temperatures, a range covers temperatures or mismatch samples, and a 3σ row gives the mean less and plus three standard deviations. Rows that are missed stand in `signoff/pending` with their best figures. The table is printed by `doc/results_table.py` from the run's `values.csv`.
 
 | Row | Limit | tt | slow | fast | Source |
 |---|---|---|---|---|---|
