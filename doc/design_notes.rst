@@ -278,7 +278,7 @@ Attempt 3 splits the run in two circuits inside one ngspice process. The first i
 
 With the start-up search in the controller (572 cells against 184 before), the controller netlist must step through the wait and the search, 40 ring P periods at LENGTH 4, before its conversion. In a clean-clone CI run that was then stopped, the netlist part with both clocks at the ring periods had run 20 minutes without finishing. Probe runs of the netlist alone from that deck, at reltol 1e-4, at reltol 1e-3 and with 3 ns clock edges, each took over 12 CPU minutes for the first 1.2 ms. Clocks eight times faster through the search did not help either (the netlist part of a working run had not finished after 32 minutes), because the netlist's cost goes with its clock edges rather than with simulated time. Ring N's clock is therefore held low through the wait and the search, which ring P's edges alone step through, and starts in the search's last turnaround. The controller then reaches its conversion with TRIM at 31, which bears only on its own output loads. The bench's limit was raised from 40 to 75 minutes. In the clean-clone CI run on commit 63e28d0 the bench then finished in 31 minutes (core 6, netlist 25) and read 0.335 µW (core 0.317 µW, controller 0.017 µW), but the netlist's CODE was 36 against 27.93 from its clocks' edge times, so the power_count row is missed. The same clocks on the RTL in Icarus give CODE 28. The window itself is placed right (SWAP falls after ring P edges 39 and 55, DONE rises after edge 57), and why the netlist counts eight more has not been traced. CODE changed once, from 0 to 36, at 6070 µs, a ring N period after the window closed, while ring N had made only 32 edges since its clock started, so the ring N counter did not start from the reset value that the window's opening boundary should give it. Attempt 2 of section 3.3 saw resting flip-flops of this netlist change state where a ring edge cut the time step, and the ring N domain now rests for 4 ms, so the next attempt must first check the counter's bits through the search. The row stays open with this attempt.
 
-Attempt 2 re-ran the netlist part of that CI run's deck alone, with the counter's bits saved and the bench's settings (reltol 1e-4, gear, KLU, bypass). Ring N's counter stepped by one at every ring N edge except one, at 5283 µs, where it went from 15 to 24: bit 3 kept its 1. At that edge ngspice took a single step of 640 ps from before the clock's 0.3 ns ramp to after it, so no time point fell inside the ramp. 11 of the run's 69 ring N edges and 5 of its 115 ring P edges were crossed in one step in that way, and the miscount came at one of them. With bypass off the run stepped over the same edges and miscounted at the same one. The netlist driven by ring N's clock alone counted all 41 of its edges at the bench's settings, with 3 of them stepped over, and again with 50 ps edges. The gate netlist on the same clocks in Icarus counts 28, and the count flip-flops take CLK_N straight from the pin, with no clock gate between; the flow's timing of the routed netlist at slow and fast gives a worst hold slack of 0.206 ns. The miss therefore comes from ngspice stepping over clock edges, not from a race in the circuit. Clocks through an RC filter (10 kΩ and 20 fF) left no edge stepped over, but in that run SWAP and the phase flip-flop never changed in 7.2 ms, so the ring P domain did not run its sequence, and why was not traced within this work. The row stays open with this attempt; the next one must find why the filtered clock stops the ring P domain, and then drive the bench's clocks so that every edge is resolved.
+Attempt 2 re-ran the netlist part of that CI run's deck alone, with the counter's bits saved and the bench's settings (reltol 1e-4, gear, KLU, bypass). Ring N's counter stepped by one at every ring N edge except one, at 5283 µs, where it went from 15 to 24: bit 3 kept its 1. At that edge ngspice took a single step of 640 ps from before the clock's 0.3 ns ramp to after it, so no time point fell inside the ramp. 11 of the run's 69 ring N edges and 5 of its 115 ring P edges were crossed in one step in that way, and the miscount came at one of them. With bypass off the run stepped over the same edges and miscounted at the same one. The netlist driven by ring N's clock alone counted all 41 of its edges at the bench's settings, with 3 of them stepped over, and again with 50 ps edges. The gate netlist on the same clocks in Icarus counts 28, and the count flip-flops take CLK_N straight from the pin, with no clock gate between; the flow's timing of the routed netlist at slow and fast gives a worst hold slack of 0.206 ns. A first reading laid the miss to those stepped-over edges, but a further run rules that out. With each clock driven through 2 kΩ and 20 fF, every one of the 69 ring N and 115 ring P edges was resolved, and the counter still went from 15 to 24 at the same edge, and from 25 to 27 at another. With 10 kΩ, SWAP and the phase flip-flop never changed in 7.2 ms. The counter's failure therefore lies in the transistor netlist as simulated with both clock domains running. It could be a race in the circuit or a fault of its conversion to SPICE; which one has not been found. The row stays open with this attempt. The next attempt must save the count flip-flops' D inputs and internal nodes around the 15 to 16 step in the 2 kΩ run.
 
 3.4 Swap
 --------
