@@ -16,7 +16,7 @@ livetherm is a clock-free temperature sensor IP for SKY130, made for the laser-d
 
 ## Results
 
-The figures below come from the clean-clone CI run on commit 445b7b5 (`bash .ci/run`, which runs `signoff run signoff/livetherm.toml`). Its spec check ended OPEN with 32 of 37 items passed; the five failing rows (inaccuracy_high, inaccuracy_low, supply_sensitivity, swap and power_count) are listed in `signoff/pending` with their figures. The commits after it change only documents. Every transistor bench simulates the extracted netlists of ring_p, ring_n and the mirror (capacitance only) with the bias and buffer schematics. The model rows come from the error model built from block runs of the same corner and sample, the logic rows from the RTL and the gate netlist in Icarus, and the flow rows from the routed controller. The corners are tt (1.8 V, 27 C), slow (ss, 1.62 V, 0 C, high R and C) and fast (ff, 1.98 V, 70 C, low R and C). The sensor, supply and agreement benches set their own temperatures, a range covers temperatures or mismatch samples, and a 3σ row gives the mean less and plus three standard deviations. Rows that are missed stand in `signoff/pending` with their best figures. The table is printed by `doc/results_table.py` from the run's `values.csv`.
+The figures below come from the clean-clone CI run on commit 445b7b5 (`bash .ci/run`, which runs `signoff run signoff/livetherm.toml`). Its spec check ended OPEN with 32 of 37 items passed; the five failing rows (inaccuracy_high, inaccuracy_low, supply_sensitivity, swap and power_count) are listed in `signoff/pending` with their figures. The commits after it change only documents and the reasons in `signoff/pending`. Every transistor bench simulates the extracted netlists of ring_p, ring_n and the mirror (capacitance only) with the bias and buffer schematics. The model rows come from the error model built from block runs of the same corner and sample, the logic rows from the RTL and the gate netlist in Icarus, and the flow rows from the routed controller. The corners are tt (1.8 V, 27 C), slow (ss, 1.62 V, 0 C, high R and C) and fast (ff, 1.98 V, 70 C, low R and C). The sensor, supply and agreement benches set their own temperatures, a range covers temperatures or mismatch samples, and a 3σ row gives the mean less and plus three standard deviations. Rows that are missed stand in `signoff/pending` with their best figures. The table is printed by `doc/results_table.py` from the run's `values.csv`.
 
 | Row | Limit | tt | slow | fast | Source |
 |---|---|---|---|---|---|
