@@ -559,6 +559,6 @@ The linearity run at fast (about 13 minutes) and at tt (11 minutes) miss the tar
 
 With the start-up search, the error model, the agreement, logic and flow benches and two more planted faults, the spec runs of the clean-clone CI run on commit 63e28d0 took about 17,050 s of CPU (284 minutes) and 3182 s of wall time. The whole `signoff run signoff/livetherm.toml` took 3955 s of wall time and 19,975 s of CPU (333 minutes, against 159 before), the four planted faults 773 s of wall time, and every planted fault was caught. The run ended in SIGNOFF FAIL on power_count, so the ring_p, ring_n and mirror configurations, which come after it, did not run. Each run's time, read from its folder as above, was: mirror 11 to 26 s a sample; model 32 to 43 s a sample (60 runs, 3532 s in all); linearity 679, 578 and 798 s at tt, slow and fast; sensor 652 to 686, 609 to 667 and 748 to 764 s a temperature; power 1858 s (core 366 s, controller netlist 1491 s); steering 634 s; swap 320, 271 and 472 s; agreement 293, 261 and 340 s; supply 158, 144 and 176 s; start-up 79, 58 and 123 s; brown-out 68, 34 and 89 s; flow 168 s; logic 8 s. The search makes each sensor run about twice as long, because the first conversion follows 40 ring P periods of wait and search at LENGTH 4. The sign-off is now well over the 200 CPU minutes and the 30-minute aim, and the power run alone takes 31 minutes of wall time. The planted mirror fault reruns the 60 model runs on top.
 
-With the model's path runs (section 3.6), each model run takes about 160 s of CPU at tt instead of 38 s. In the clean-clone CI run on commit 445b7b5 the spec runs took 5396 s of wall time, against 3182 s on 63e28d0. The model rows' 60 runs and the planted mirror fault's 60 more account for most of the increase. The issue's aims of a 30-minute CI and 200 CPU minutes for the whole sign-off are further from met.
+With the model's path runs (section 3.6), each model run takes about 160 s of CPU at tt instead of 38 s. In the clean-clone CI run on commit 445b7b5 the spec runs took 5396 s of wall time, against 3182 s on 63e28d0. The model rows' 60 runs account for most of the increase, and the planted mirror fault runs them again in the fault phase. The issue's aims of a 30-minute CI and 200 CPU minutes for the whole sign-off are further from met.
 
 Fewer temperatures were tried on the same netlist by feeding subsets of the CI run's eight settled runs to ``benches/linearity_figures.py`` (each temperature starts from 0 V on its own, so a subset equals a shorter run of the same deck). None agrees with the eight-temperature figure within 0.05 C, because the residual is not a smooth bow. At tt the eight temperatures give 0.575 C, against 0.461 C for 0, 20, 50 and 70 C, 0.432 C for 0, 30, 40 and 70 C, 0.440 C for five temperatures 20 C apart and 0.419 C for 0, 10, 30, 50 and 70 C. At slow the same sets give 1.102, 0.945, 0.792, 0.883 and 0.850 C, and at fast 0.439, 0.423, 0.349, 0.334 and 0.393 C. The bench therefore keeps its eight temperatures.
