@@ -341,7 +341,7 @@ The agreement bench (``benches/agreement_bench.py``) runs the extracted core at 
 
 Attempt 2 traced it. A copy of the core at tt and 35 C with a zero-volt source in each mirror output (1.45 ms from 0 V, read from 0.9 ms) showed that ring P draws a steady 20.58 nA through each timing ramp, the mirror block run's DC current within 0.05%, with a spike of up to 250 nA at each stage start that lifts the mean to 20.69 nA. At the end of each ramp the port falls from 1.07 to 0.72 V, the final cascode MFP leaves saturation, and its source node FINAL_P and its gate node NCAS_FINAL, which also carries MCN and MFPD, move by 27 and 10 mV. The charge they return when the next stage starts is drawn from the new timing node. The bench copy of MFP in the ring block run has a gate node of its own and no other legs on its source, so its spikes are smaller (mean 0.13% over the steady current against 0.5%). Ring P alone on the extracted mirror, with NBIAS and PBIAS held at the core's voltages, ran at 103.19 µs against 103.11 µs in the core, where the law gave 103.42 µs. The model now reads each ring's current as its steady value over a period (a time-weighted median, which the mirror run's DC reading matches) and scales each ring's law by a path factor k = T_path/T_law(I), where T_path is the ring's period in a run of both rings on the mirror (a first path deck, since split into one a ring as below; gates at the mirror run's bias voltages) and I is the mirror run's current. ngspice draws mismatch in netlist order, so an unpowered generator stands before the mirror in that run, and the mirror then draws the mirror run's mismatch (at seed 7 the two runs' currents agreed within 1e-6, and without it they were 0.3% apart). With k taken at 35 C only, `signoff sim signoff/livetherm.toml agreement` read −0.050% at tt (model 1.7739, 1.7287 and 1.6848), +0.165% at slow (1.7357 against 1.7328 at 0 C) and +0.040% at fast. At slow the error moved from +0.006% at 35 C to +0.165% at 0 C, so the factor taken at 35 C does not hold over temperature there.
 
-Attempt 3 runs the path deck at 0, 35 and 70 C, and k is quadratic through them like Q and t0. The model fitted by ``fit_blocks`` in a working folder, on the tt header and netlists of the agreement bench, then gave 1.77355, 1.72868 and 1.68534 against the core's 1.7737, 1.7289 and 1.6857 from the tt agreement run, within −0.021%, and `signoff sim signoff/livetherm.toml agreement --corner slow` and `--corner fast` read −0.016% (model 1.7327, 1.6904 and 1.6449 against the core's 1.7328, 1.6903 and 1.6452) and −0.030% (1.8107, 1.7676 and 1.7257 against 1.8112, 1.7678 and 1.7261). In that form both rings ran on the mirror together, and each ring's single periods scattered by 1e-4 to 4e-4 as the other ring's edges fell at different points of its ramp. Read over two periods, that scatter gave each sample's k a random error at each temperature of a few 1e-4, or about 0.3 C, and the model's inaccuracy figures spread accordingly (`signoff sim signoff/livetherm.toml model --corner fast`: σ of 0.84 and 0.64 C, 3σ +4.11 and −4.92 C). Each ring now runs alone on the mirror (``benches/model_path_p.sp``, ``benches/model_path_n.sp``), the other output into a copy of its ring's switches as in the mirror run, and ring P alone settles within 1e-5 a period. The same working-folder fit at tt then gave 1.77352, 1.72862 and 1.68534, within −0.021% of the core. The two path runs cost about 125 s of CPU a sample, so one model run takes about 160 s at tt against 38 s before, over the 60 s a sample that the model was given.
+Attempt 3 runs the path deck at 0, 35 and 70 C, and k is quadratic through them like Q and t0. The model fitted by ``fit_blocks`` in a working folder, on the tt header and netlists of the agreement bench, then gave 1.77355, 1.72868 and 1.68534 against the core's 1.7737, 1.7289 and 1.6857 from the tt agreement run, within −0.021%, and `signoff sim signoff/livetherm.toml agreement --corner slow` and `--corner fast` read −0.016% (model 1.7327, 1.6904 and 1.6449 against the core's 1.7328, 1.6903 and 1.6452) and −0.030% (1.8107, 1.7676 and 1.7257 against 1.8112, 1.7678 and 1.7261). In that form both rings ran on the mirror together, and each ring's single periods scattered by 1e-4 to 4e-4 as the other ring's edges fell at different points of its ramp. Read over two periods, that scatter gave each sample's k a random error at each temperature of a few 1e-4, or about 0.3 C, and the model's inaccuracy figures spread accordingly (`signoff sim signoff/livetherm.toml model --corner fast`: σ of 0.84 and 0.64 C, 3σ +4.11 and −4.92 C). Each ring now runs alone on the mirror (``benches/model_path.sp``, first as one deck a ring), the other output into a copy of its ring's switches as in the mirror run, and ring P alone settles within 1e-5 a period. The same working-folder fit at tt then gave 1.77352, 1.72862 and 1.68534, within −0.021% of the core. The two path runs cost about 125 s of CPU a sample, so one model run takes about 160 s at tt against 38 s before, over the 60 s a sample that the model was given. The path deck now runs one ring at one temperature, so the six path runs of a sample go side by side, and it solves with KLU, which reads the same periods (within 1e-6 at tt) in about 20% less time than the default solver; KLU gave the ring runs nothing (13.1 against 13.4 s). `signoff sim signoff/livetherm.toml model --corner tt --samples 2 -j 2` took 132.8 and 130.8 s of CPU a sample against 174.5 and 185.0 s with the two three-temperature path decks, and every path factor agreed within 3e-6. This is still over the 60 s a sample.
 
 4 Corner crossings
 ==================
@@ -559,6 +559,6 @@ The linearity run at fast (about 13 minutes) and at tt (11 minutes) miss the tar
 
 With the start-up search, the error model, the agreement, logic and flow benches and two more planted faults, the spec runs of the clean-clone CI run on commit 63e28d0 took about 17,050 s of CPU (284 minutes) and 3182 s of wall time. The whole `signoff run signoff/livetherm.toml` took 3955 s of wall time and 19,975 s of CPU (333 minutes, against 159 before), the four planted faults 773 s of wall time, and every planted fault was caught. The run ended in SIGNOFF FAIL on power_count, so the ring_p, ring_n and mirror configurations, which come after it, did not run. Each run's time, read from its folder as above, was: mirror 11 to 26 s a sample; model 32 to 43 s a sample (60 runs, 3532 s in all); linearity 679, 578 and 798 s at tt, slow and fast; sensor 652 to 686, 609 to 667 and 748 to 764 s a temperature; power 1858 s (core 366 s, controller netlist 1491 s); steering 634 s; swap 320, 271 and 472 s; agreement 293, 261 and 340 s; supply 158, 144 and 176 s; start-up 79, 58 and 123 s; brown-out 68, 34 and 89 s; flow 168 s; logic 8 s. The search makes each sensor run about twice as long, because the first conversion follows 40 ring P periods of wait and search at LENGTH 4. The sign-off is now well over the 200 CPU minutes and the 30-minute aim, and the power run alone takes 31 minutes of wall time. The planted mirror fault reruns the 60 model runs on top.
 
-With the model's path runs (section 3.6), each model run takes about 160 s of CPU at tt instead of 38 s. In the clean-clone CI run on commit 445b7b5 the spec runs took 5396 s of wall time, against 3182 s on 63e28d0. The model rows' 60 runs account for most of the increase, and the planted mirror fault runs them again in the fault phase. The issue's aims of a 30-minute CI and 200 CPU minutes for the whole sign-off are further from met.
+With the model's path runs (section 3.6), each model run takes about 160 s of CPU at tt instead of 38 s. In the clean-clone CI run on commit 445b7b5 the spec runs took 5396 s of wall time, against 3182 s on 63e28d0. The model rows' 60 runs account for most of the increase, and the planted mirror fault runs them again in the fault phase. The aims of a 30-minute CI and 200 CPU minutes for the whole sign-off are further from met.
 
 Fewer temperatures were tried on the same netlist by feeding subsets of the CI run's eight settled runs to ``benches/linearity_figures.py`` (each temperature starts from 0 V on its own, so a subset equals a shorter run of the same deck). None agrees with the eight-temperature figure within 0.05 C, because the residual is not a smooth bow. At tt the eight temperatures give 0.575 C, against 0.461 C for 0, 20, 50 and 70 C, 0.432 C for 0, 30, 40 and 70 C, 0.440 C for five temperatures 20 C apart and 0.419 C for 0, 10, 30, 50 and 70 C. At slow the same sets give 1.102, 0.945, 0.792, 0.883 and 0.850 C, and at fast 0.439, 0.423, 0.349, 0.334 and 0.393 C. The bench therefore keeps its eight temperatures.

@@ -75,16 +75,16 @@ def other_supplies(vdd):
     return others
 
 
-def render(template, folder, settings, tokens):
-    """Write a run copy of a block deck with its tokens filled in."""
+def render(template, folder, settings, tokens, name=None):
+    """Write a run copy of a block deck, named name or as the template, with its tokens filled in."""
     text = (BENCHES / template).read_text()
     fill = {"HEADER": settings["header"], "NETLIST": settings["netlist"], "ROOT": ROOT, **tokens}
-    for name, value in fill.items():
-        text = text.replace(f"@{name}@", str(value))
+    for token, value in fill.items():
+        text = text.replace(f"@{token}@", str(value))
     left = TOKEN.findall(text)
     if left:
         raise BlockError(f"{template}: token {left[0]} was left unfilled")
-    deck = pathlib.Path(folder) / template
+    deck = pathlib.Path(folder) / (name or template)
     deck.write_text(text)
     return deck
 

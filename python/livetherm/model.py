@@ -442,16 +442,16 @@ def fit_blocks(folder, environ=None):
             points += blocks.read_ring(folder / f"model_{ring}_{index}.txt", ring, temp, vdd, step, stop, hold, extra)
         laws[ring] = fit_ring(points, vdd)
 
-    biases = [blocks.read_bias(folder / "model_mirror.log", temp) for temp in blocks.TEMPERATURES]
+    # One path deck for each ring and temperature, all side by side
     started = []
     for side, ring in enumerate(("ring_p", "ring_n")):
-        stops = [blocks.PATH_LENGTH[ring] * laws[ring].period(temp, vdd, mirror.currents(temp, vdd, 16, 0, 0)[side])
-                 for temp in blocks.TEMPERATURES]
-        tokens = {"TEMPS": " ".join(f"{temp:g}" for temp in blocks.TEMPERATURES),
-                  "NBIASES": " ".join(f"{bias[0]:.9f}" for bias in biases),
-                  "GATE_SOURCES": " ".join(f"{bias[1]:.9f}" for bias in biases),
-                  "STOPS": " ".join(f"{stop:.6e}" for stop in stops)}
-        started.append(blocks.start(blocks.render(f"model_path_{ring[-1]}.sp", folder, settings, tokens)))
+        for index, temp in enumerate(blocks.TEMPERATURES):
+            nbias, source = blocks.read_bias(folder / "model_mirror.log", temp)
+            stop = blocks.PATH_LENGTH[ring] * laws[ring].period(temp, vdd, mirror.currents(temp, vdd, 16, 0, 0)[side])
+            tokens = {"P": "*" * side, "N": "*" * (1 - side), "TEMP": f"{temp:g}", "NBIAS": f"{nbias:.9f}", "GATE_SOURCE": f"{source:.9f}",
+                      "STOP": f"{stop:.6e}", "OUTPUT": f"model_path_{ring[-1]}_{index}.txt"}
+            name = f"model_path_{ring[-1]}_{index}.sp"
+            started.append(blocks.start(blocks.render("model_path.sp", folder, settings, tokens, name)))
     blocks.finish_all(started)
     for side, ring in enumerate(("ring_p", "ring_n")):
         factors = []

@@ -1,90 +1,0 @@
-* livetherm model block run: ring N on the mirror's output path
-* ============================================================================
-* model_path_n.sp  ring N periods on the mirror, code 16, normal state
-* ============================================================================
-* The ring runs feed each ring from a bench copy of the mirror's final
-* cascode. In the mirror, the port's swing at the end of each timing ramp
-* pulls the final cascode's source and gate nodes, which carry the other
-* legs' devices, and the charge they return at the next stage start shortens
-* the ring P period by about 0.3% at tt against the bench copy. This run
-* puts ring N on the mirror itself, with its gates held at the bias
-* voltages of the mirror run at each block-run temperature, so the model can
-* scale the ring's law by its period here over the law's period at the
-* mirror run's current. The other output runs into a copy of its ring's
-* switches, as in the mirror run: with both rings on the mirror, each
-* ring's single periods scattered by 1e-4 to 4e-4 as the other ring's edges
-* fell at different points of its ramp.
-
-.include @HEADER@
-.include @NETLIST@
-.include @ROOT@/benches/ring_ports.spice
-
-vdd      VDD      0      {vdd}
-
-* Gate voltages, set for each run from the mirror run; PBIAS follows VDD as
-* the generator's does
-vnbias   NBIAS    0      0.3
-vpbias   VDD      PBIAS  0.8
-
-* Code 16, normal state
-rtrim4   TRIM4    VDD    1k
-rtrim3   TRIM3    0      1k
-rtrim2   TRIM2    0      1k
-rtrim1   TRIM1    0      1k
-rtrim0   TRIM0    0      1k
-rswap    SWAP     0      1k
-rchop    CHOP     0      1k
-
-* ngspice draws each device's mismatch in the order of the netlist, so an
-* unpowered generator stands first, as in the mirror run, and the mirror
-* here draws the mirror run's mismatch. With it, a test at seed 7 read the
-* mirror run's two currents within 1e-6; without it, 0.3% apart. The ring
-* draws its own, so the path factor also holds the difference between this
-* run's ring and the ring run's.
-xbias    DEAD_N   DEAD_P 0 0 0 bias
-xmir     NBIAS PBIAS TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 SWAP CHOP SINK_P SOURCE_N VDD 0 mirror
-
-* Current into the ring, read as its steady value over whole periods
-vmeas    SOURCE_N ISRC_N   0
-
-* ----------------------------------------------------------------------------
-* Ring N and the buffer's input stage, as in the ring run; ring P's port
-* ----------------------------------------------------------------------------
-xring_n  ISRC_N   OUT    VDD 0 ring_n
-xmb1p    MID      OUT    VDD VDD sky130_fd_pr__pfet_01v8 L=0.35 W=1    nf=1 ad=0.29   as=0.29   pd=2.58 ps=2.58
-xmb1n    MID      OUT    0   0   sky130_fd_pr__nfet_01v8 L=0.35 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xport_p  SINK_P   T_P    VDD 0 ring_p_port
-vsink    T_P      0      {vdd-0.35}
-
-.control
-set num_threads=1
-set wr_singlescale
-set wr_vecnames
-* Ring tolerances, as in the ring runs. The mirror's cascode nodes start
-* from 0 V and settle over about four ring P periods, so each run lasts
-* nine of the ring's periods as its law estimates them, and the reader
-* checks that the periods it takes have settled.
-option method=gear reltol=1e-5 abstol=1e-15 gmin=1e-15
-save out i(vmeas)
-
-* One run a temperature, at the mirror run's bias voltages there
-compose temps    values @TEMPS@
-compose nbiases  values @NBIASES@
-compose sources  values @GATE_SOURCES@
-compose stops    values @STOPS@
-let n = 0
-while n < length(temps)
-  let celsius = temps[n]
-  let nbias = nbiases[n]
-  let source = sources[n]
-  let stop = stops[n]
-  option temp=$&celsius
-  alter vnbias dc = $&nbias
-  alter vpbias dc = $&source
-  tran 0.1u $&stop 0 uic
-  wrdata model_path_n_{$&n}.txt out i(vmeas)
-  destroy all
-  let n = n + 1
-end
-.endc
-.end
