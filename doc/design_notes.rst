@@ -332,7 +332,7 @@ One model run of attempt 1 took 33 to 57 s of CPU (ring P 13 to 15 s, ring N abo
 
 Once each ring's law was scaled by its period on the mirror's output path (section 3.6), which brought the model within 0.03% of the core at every corner, the figures moved. `signoff sim signoff/livetherm.toml model --corner slow` and `--corner fast` (20 samples each) read +3.49 and −1.01 C at slow and +4.31 and −4.98 C at fast (3σ about the mean), with σ of 0.63 and 0.19 C at slow and 0.84 and 0.63 C at fast, against +2.43, −3.30, +1.88 and −3.74 C from the earlier model in the CI run. The mean moved up by about 1.5 C at slow, so the high row is now missed there and the low row met, and the spread at fast about doubled. The path runs carry the mirror's own mismatch in its output path and a second draw of each ring; which of the two widens the spread has not been separated. cal_error read −0.152 to +0.110% and −0.128 to +0.151%. tt was not run with this model outside the CI run. Both inaccuracy rows stay open with these figures, as attempt 1 of a design change is still to be made.
 
-The planted fault ``tests/faults/mirror_lp_unit_missing.patch`` leaves one of the 27 units of LP's base device out of schematic and layout alike. IREFP then falls by about 3.7%, past the trim's upward range, the search ends at code 31, and the model at tt reads cal_error_pct −0.473% against +0.047% without it. The inaccuracy figures do not move, because the swap-averaged conversion cancels the leg ratio.
+The planted fault ``tests/faults/mirror_lp_unit_missing.patch`` leaves one of the 27 units of LP's base device out of schematic and layout alike. IREFP then falls by about 3.7%, past the trim's upward range, the search ends at code 31, and the model at tt reads cal_error_pct −0.473% against +0.047% without it. The inaccuracy figures do not move, because the swap-averaged conversion cancels the leg ratio. The fault check runs the project's row cal_error_nominal, the same figure and limits on the die without mismatch at each corner, so it takes three model runs where the locked cal_error row would take 60; `signoff sim signoff/livetherm.toml model --corner tt --samples 0` read +0.047% on that row without the fault.
 
 3.6 Model agreement
 -------------------

@@ -220,7 +220,7 @@ The start-up search, the error model and the controller's flow were reviewed as 
      - A circuit slip in one block that the swap-averaged conversion hides (one unit of LP left out) moves no inaccuracy figure.
      - major
      - The model runs the search on the mirror's simulated codes, so cal_error reads the leg ratio that the search cannot reach.
-     - Row cal_error, and the planted fault ``tests/faults/mirror_lp_unit_missing.patch``.
+     - Rows cal_error and cal_error_nominal (the die without mismatch at each corner), and the planted fault ``tests/faults/mirror_lp_unit_missing.patch``, which the fault check runs on cal_error_nominal.
    * - M7
      - The model's T_P is 0.30 to 0.32% longer than the core's at tt, while T_N agrees within 0.04%.
      - major
