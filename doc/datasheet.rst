@@ -174,7 +174,7 @@ The ring P, ring N and mirror cells are drawn in Magic by the Tcl scripts named 
 5.1 Rows of the specification
 -----------------------------
 
-Every row of the specification is given in the following table at the three sign-off corners, from the clean-clone CI run on commit 445b7b5 (``bash .ci/run``, which runs ``signoff run signoff/livetherm.toml``). Its spec check ended OPEN with 32 of 37 items passed, and the five rows it missed are listed in ``signoff/pending``. Where a row has mismatch samples, a range covers the samples, and a 3σ row gives the mean less and plus three standard deviations. The corners are tt (1.8 V, 27 C), slow (ss, 1.62 V, 0 C, high R and C) and fast (ff, 1.98 V, 70 C, low R and C). The sensor, supply and agreement benches set their own temperatures. Rows that are missed stand in ``signoff/pending`` with their attempts in the livetherm design notes, section 3.
+Every row of the specification is given in the following table at the three sign-off corners, from the clean-clone CI run on commit 7c6b195 (``bash .ci/run``, which runs ``signoff run signoff/livetherm.toml``). Its spec check ended OPEN with 33 of 38 items passed, and the five rows it missed are listed in ``signoff/pending``. Where a row has mismatch samples, a range covers the samples, and a 3σ row gives the mean less and plus three standard deviations. The corners are tt (1.8 V, 27 C), slow (ss, 1.62 V, 0 C, high R and C) and fast (ff, 1.98 V, 70 C, low R and C). The sensor, supply and agreement benches set their own temperatures. Rows that are missed stand in ``signoff/pending`` with their attempts in the livetherm design notes, section 3.
 
 .. list-table::
    :header-rows: 1
@@ -187,27 +187,27 @@ Every row of the specification is given in the following table at the three sign
      - Source
    * - inaccuracy_high
      - ≥ -2.5 and ≤ 2.5 C
-     - 0.214 to 0.872
+     - 0.207 to 0.866
      - -0.271 to 3.49
-     - -0.74 to 4.31
+     - -0.729 to 4.3
      - model from block runs (extracted rings and mirror)
    * - inaccuracy_low
      - ≥ -2.5 and ≤ 2.5 C
-     - -2.24 to -0.801
+     - -2.24 to -0.812
      - -1.01 to 0.14
-     - -4.98 to -1.19
+     - -5 to -1.17
      - model from block runs (extracted rings and mirror)
    * - cal_error
      - ≥ -0.2 and ≤ 0.2 %
-     - -0.144 to 0.122
+     - -0.133 to 0.122
      - -0.152 to 0.11
      - -0.128 to 0.151
      - model from block runs (extracted rings and mirror)
    * - model_agreement
      - ≥ -0.1 and ≤ 0.1 %
-     - -0.0197
-     - -0.0179
-     - -0.0372
+     - -0.0196
+     - -0.0177
+     - -0.0376
      - extracted core against the model
    * - mirror_spread
      - ≥ -3 and ≤ 3 %
@@ -335,6 +335,12 @@ Every row of the specification is given in the following table at the three sign
      -
      - 0.0041
      - extracted rings and mirror, bias and buffer schematics
+   * - cal_error_nominal
+     - ≥ -0.2 and ≤ 0.2 %
+     - 0.0472
+     - -0.0577
+     - 0.0457
+     - model from block runs (extracted rings and mirror)
    * - sensor_drift
      - ≤ 0.05 %
      - 0.00602 to 0.0164
@@ -495,7 +501,7 @@ The power bench runs the core with the controller's RTL through d_cosim, then th
      - 0.335
      - specification at most 1.5 µW
 
-The figures are from the power bench in the clean-clone CI runs on commits 63e28d0 and 445b7b5, which read the same. In those runs the controller netlist's CODE was 36 against 27.93 from its clocks, so the bench's own count check (row power_count) is missed and listed in ``signoff/pending``. The controller's share does not depend on its count, but the miss means that its netlist run is not yet shown to behave as the RTL does (livetherm design notes, section 3.3).
+The figures are from the power bench in the clean-clone CI runs on commits 63e28d0, 445b7b5 and 7c6b195, which read the same. In those runs the controller netlist's CODE was 36 against 27.93 from its clocks, so the bench's own count check (row power_count) is missed and listed in ``signoff/pending``. The controller's share does not depend on its count, but the miss means that its netlist run is not yet shown to behave as the RTL does (livetherm design notes, section 3.3).
 
 8 Error budget
 ==============
@@ -617,10 +623,10 @@ The peers are "A CMOS-Thyristor Based Temperature Sensor with +0.37 °C/−0.32 
 
 The following limits of this release are known.
 
-- Inaccuracy after the 35 C trim is met at tt (3σ +0.87 and −2.24 C) and missed at slow (+3.49 C) and fast (+4.31 and −4.98 C) in the model of the CI run on commit 445b7b5. The slope at ss differs from the nominal line's, and the curvature and supply dependence at ff add up past 2.5 C (livetherm design notes, section 3.5).
+- Inaccuracy after the 35 C trim is met at tt (3σ +0.87 and −2.24 C) and missed at slow (+3.49 C) and fast (+4.30 and −5.00 C) in the model of the CI run on commit 7c6b195. The slope at ss differs from the nominal line's, and the curvature and supply dependence at ff add up past 2.5 C (livetherm design notes, section 3.5).
 - Supply sensitivity is −3.9 C/V at tt and −5.0 C/V at fast against ±2 C/V (design notes, section 3.1).
 - The swap row, A/B against x² from the mirror's DC currents, is missed at slow and fast by up to 0.29% (design notes, section 3.4). The swap-averaged conversion cancels the first-order effect of x, so this bears on the search's end point and not on the conversion.
-- One model run takes about 160 s of CPU a sample at tt, most of it in the runs of each ring on the mirror that set its path factor (design notes, section 3.6).
+- One model run takes 117 to 156 s of CPU a sample (CI run on 7c6b195), most of it in the runs of each ring on the mirror that set its path factor, against the 60 s a sample aimed at (design notes, sections 3.6 and 6).
 - The power bench takes the controller from the Yosys netlist, and the routed netlist of the flow is not yet simulated. In its netlist run the controller counted 36 where its clocks give 27.93, while the RTL on the same clocks counts 28 (design notes, section 3.3).
 - At LENGTH 4 to 7 the search's windows resolve less than a trim step and the wait is 4 ring P periods. These lengths serve the benches only.
 - The host must assert RST_N after every supply dip, because a falling RST_N is what re-arms the generator's start-up.

@@ -191,6 +191,12 @@ Each failure met while the first circuit was built is listed below with its caus
    * - With both rings on the mirror in one path run, the model's inaccuracy figures spread (σ up to 0.84 C at fast).
      - Each ring's single periods scattered by 1e-4 to 4e-4 as the other ring's edges fell at different points of its ramp, and the path factor read two periods at each temperature.
      - One path run a ring, the other output into a copy of its ring's switches.
+   * - The first one-temperature path deck stopped every path run with "Undefined parameter [crdlm5]".
+     - The deck chose its ring with ``.if``, and ngspice evaluates parameters in order once a deck holds an ``.if``, while the kit header uses capacitor parameters before it defines them (as in section 3.3, attempt 3).
+     - The model comments out the other ring's lines through two tokens, P and N, that are empty or ``*``.
+   * - The model's first run with named path decks wrote its noise and mirror decks under the names of their tokens (CURRENT, SUPPLY_B) and then failed to find the ring runs' logs.
+     - In ``blocks.render`` the loop over the tokens reused the name of the argument that names the deck.
+     - The loop takes its own name, and a test renders the path deck for each ring and checks that the other ring's lines are commented out.
 
 1.5 Layout
 ----------
@@ -331,6 +337,8 @@ At tt the budget lines of the nominal sample, at the simulated sensitivity of �
 One model run of attempt 1 took 33 to 57 s of CPU (ring P 13 to 15 s, ring N about 12 s, the mirror about 7 s, the noise run about 2.5 s); the path runs of section 3.6 add about 125 s at tt. `make sweep` (300 samples at tt, sf, fs, ss and ff at 1.8 V) was run on 5 samples at tt only (3σ +0.82 and −2.55 C, 277 s of CPU), because the 300-sample sweep takes about four CPU hours a corner.
 
 Once each ring's law was scaled by its period on the mirror's output path (section 3.6), which brought the model within 0.03% of the core at every corner, the figures moved. `signoff sim signoff/livetherm.toml model --corner slow` and `--corner fast` (20 samples each) read +3.49 and −1.01 C at slow and +4.31 and −4.98 C at fast (3σ about the mean), with σ of 0.63 and 0.19 C at slow and 0.84 and 0.63 C at fast, against +2.43, −3.30, +1.88 and −3.74 C from the earlier model in the CI run. The mean moved up by about 1.5 C at slow, so the high row is now missed there and the low row met, and the spread at fast about doubled. The path runs carry the mirror's own mismatch in its output path and a second draw of each ring; which of the two widens the spread has not been separated. cal_error read −0.152 to +0.110% and −0.128 to +0.151%. tt was not run with this model outside the CI run. Both inaccuracy rows stay open with these figures, as attempt 1 of a design change is still to be made.
+
+The clean-clone CI run on commit 7c6b195, with the path decks split by ring and temperature, read +0.87 and −2.24 C at tt, +3.49 and −1.01 C at slow and +4.30 and −5.00 C at fast (3σ about the mean over 20 samples), cal_error −0.152 to +0.151% over every sample and corner, and cal_error_nominal +0.047, −0.058 and +0.046% at tt, slow and fast. These agree with the working runs above within 0.02 C; the one count of LENGTH 14 quantisation that a path factor's 1e-6 change can flip moves a sample's figure by up to 0.03 C. The inaccuracy rows stay missed at slow and fast with attempt 1.
 
 The planted fault ``tests/faults/mirror_lp_unit_missing.patch`` leaves one of the 27 units of LP's base device out of schematic and layout alike. IREFP then falls by about 3.7%, past the trim's upward range, the search ends at code 31, and the model at tt reads cal_error_pct −0.473% against +0.047% without it. The inaccuracy figures do not move, because the swap-averaged conversion cancels the leg ratio. The fault check runs the project's row cal_error_nominal, the same figure and limits on the die without mismatch at each corner, so it takes three model runs where the locked cal_error row would take 60; `signoff sim signoff/livetherm.toml model --corner tt --samples 0` read +0.047% on that row without the fault.
 
@@ -560,5 +568,7 @@ The linearity run at fast (about 13 minutes) and at tt (11 minutes) miss the tar
 With the start-up search, the error model, the agreement, logic and flow benches and two more planted faults, the spec runs of the clean-clone CI run on commit 63e28d0 took about 17,050 s of CPU (284 minutes) and 3182 s of wall time. The whole `signoff run signoff/livetherm.toml` took 3955 s of wall time and 19,975 s of CPU (333 minutes, against 159 before), the four planted faults 773 s of wall time, and every planted fault was caught. The run ended in SIGNOFF FAIL on power_count, so the ring_p, ring_n and mirror configurations, which come after it, did not run. Each run's time, read from its folder as above, was: mirror 11 to 26 s a sample; model 32 to 43 s a sample (60 runs, 3532 s in all); linearity 679, 578 and 798 s at tt, slow and fast; sensor 652 to 686, 609 to 667 and 748 to 764 s a temperature; power 1858 s (core 366 s, controller netlist 1491 s); steering 634 s; swap 320, 271 and 472 s; agreement 293, 261 and 340 s; supply 158, 144 and 176 s; start-up 79, 58 and 123 s; brown-out 68, 34 and 89 s; flow 168 s; logic 8 s. The search makes each sensor run about twice as long, because the first conversion follows 40 ring P periods of wait and search at LENGTH 4. The sign-off is now well over the 200 CPU minutes and the 30-minute aim, and the power run alone takes 31 minutes of wall time. The planted mirror fault reruns the 60 model runs on top.
 
 With the model's path runs (section 3.6), each model run takes about 160 s of CPU at tt instead of 38 s. In the clean-clone CI run on commit 445b7b5 the spec runs took 5396 s of wall time, against 3182 s on 63e28d0. The model rows' 60 runs account for most of the increase, and the planted mirror fault runs them again in the fault phase. The aims of a 30-minute CI and 200 CPU minutes for the whole sign-off are further from met.
+
+The clean-clone CI run on 445b7b5 did not finish within the 120 minutes that a CI run may take: its spec runs took 5396 s, and the planted mirror fault, checked on the locked cal_error row, was rerunning the 60 model runs on two cores when it was cut off. Two changes followed. The path deck runs one ring at one temperature, so the six path runs of a sample go side by side, and solves with KLU (section 3.6); and the mirror fault is checked on the project's row cal_error_nominal, one model run a corner on the die without mismatch (section 3.5). In the clean-clone CI run on commit 7c6b195 (empty HOME) the spec runs then took 3418 s of wall time, the four planted faults 476 s (mirror fault 96 s, swap-and-chop fault 475 s, start-up fault 20 s, logic fault 9 s), the whole `signoff run signoff/livetherm.toml` 3894 s of wall time and 22,154 s of CPU (369 minutes), the ring_p, ring_n and mirror configurations under 30 s each, and the whole CI run 66 minutes 25 seconds, with 372 CPU minutes in this script's children. The model's 60 runs took 117 to 156 s of CPU each (the model bench's own figure) and 18 minutes of wall time at the head of the spec runs. Each other run's time, read from its folder as above, was: mirror 11 to 57 s a sample; linearity 625, 531 and 740 s at tt, slow and fast; sensor 584 to 603, 594 and 652 to 667 s a temperature at tt, slow and fast; power 1401 s (core 362 s, controller netlist 1037 s); steering 529 s; swap 255, 201 and 341 s; agreement 354, 319 and 390 s; supply 154, 143 and 169 s; start-up 79, 59 and 114 s; brown-out 45, 26 and 70 s. The power run started 34 minutes into the spec runs, after the sensor runs that the rows before it need, and ran alone for its last 12 minutes. The CI run is within its 120 minutes and over the 30-minute aim, and the sign-off is at 369 CPU minutes against the aim of 200; the model rows (about 140 minutes of CPU), the sensor runs (91), the power run (23) and the linearity runs (32) take most of it.
 
 Fewer temperatures were tried on the same netlist by feeding subsets of the CI run's eight settled runs to ``benches/linearity_figures.py`` (each temperature starts from 0 V on its own, so a subset equals a shorter run of the same deck). None agrees with the eight-temperature figure within 0.05 C, because the residual is not a smooth bow. At tt the eight temperatures give 0.575 C, against 0.461 C for 0, 20, 50 and 70 C, 0.432 C for 0, 30, 40 and 70 C, 0.440 C for five temperatures 20 C apart and 0.419 C for 0, 10, 30, 50 and 70 C. At slow the same sets give 1.102, 0.945, 0.792, 0.883 and 0.850 C, and at fast 0.439, 0.423, 0.349, 0.334 and 0.393 C. The bench therefore keeps its eight temperatures.

@@ -150,7 +150,7 @@ The first whole circuit was reviewed from its schematics, netlists, benches and 
      - The clean-clone CI took 83 minutes, and three bench runs stopped at their 30-minute limit, so their rows were never judged.
      - serious
      - One settling start per deck with the states stepped inside the run, abstol 1e-15, and parallel units merged into single kit instances with mult = m = N.
-     - CI wall time and the table of the ten slowest runs that ``.ci/run`` prints.
+     - CI wall time and the table of the ten slowest runs that ``.ci/run`` prints. The clean-clone CI run on 7c6b195 took 66 minutes with no run stopped at its limit; the 30-minute and 200-CPU-minute aims are not met (369 CPU minutes for the sign-off, design notes, section 6).
    * - C5
      - R moves by about −1.5% for each doubling of the ring current, so the generator's own temperature law enters the slope.
      - major

@@ -275,6 +275,23 @@ def test_unfilled_deck_token_fails(tmp_path):
         blocks.render("model_mirror.sp", tmp_path, settings, {"SUPPLY_A": 1.62})
 
 
+def test_path_deck_keeps_only_its_ring(tmp_path):
+    settings = {"header": tmp_path / "header.spice", "netlist": tmp_path / "cells.spice"}
+    common = {"TEMP": "35", "NBIAS": "0.3", "GATE_SOURCE": "0.8", "STOP": "7e-4"}
+    for side, ring, other in ((0, "ring_p", "ring_n"), (1, "ring_n", "ring_p")):
+        tokens = {"P": "*" * side, "N": "*" * (1 - side), "OUTPUT": f"out_{side}.txt", **common}
+        deck = blocks.render("model_path.sp", tmp_path, settings, tokens, f"path_{side}.sp")
+        assert deck.name == f"path_{side}.sp"
+        lines = deck.read_text().splitlines()
+        live = [line for line in lines if line.split()[-1:] == [ring] and line.startswith("x")]
+        dead = [line for line in lines if line.split()[-1:] == [other] and line.startswith("*x")]
+        assert len(live) == 1 and len(dead) == 1
+        assert sum(line.startswith("vmeas") for line in lines) == 1
+        assert f"wrdata out_{side}.txt out i(vmeas)" in lines
+    with pytest.raises(BlockError):
+        blocks.render("model_path.sp", tmp_path, settings, common, "path_bad.sp")
+
+
 def test_missing_corner_setting_fails():
     with pytest.raises(BlockError):
         blocks.environment({"SIGNOFF_HEADER": "h", "SIGNOFF_NETLIST": "n", "SIGNOFF_TEMP": "27"})

@@ -16,14 +16,14 @@ livetherm is a clock-free temperature sensor IP for SKY130, made for the laser-d
 
 ## Results
 
-The figures below come from the clean-clone CI run on commit 445b7b5 (`bash .ci/run`, which runs `signoff run signoff/livetherm.toml`). Its spec check ended OPEN with 32 of 37 items passed; the five failing rows (inaccuracy_high, inaccuracy_low, supply_sensitivity, swap and power_count) are listed in `signoff/pending` with their figures. The commits after it change only documents and the reasons in `signoff/pending`. Every transistor bench simulates the extracted netlists of ring_p, ring_n and the mirror (capacitance only) with the bias and buffer schematics. The model rows come from the error model built from block runs of the same corner and sample, the logic rows from the RTL and the gate netlist in Icarus, and the flow rows from the routed controller. The corners are tt (1.8 V, 27 C), slow (ss, 1.62 V, 0 C, high R and C) and fast (ff, 1.98 V, 70 C, low R and C). The sensor, supply and agreement benches set their own temperatures, a range covers temperatures or mismatch samples, and a 3σ row gives the mean less and plus three standard deviations. Rows that are missed stand in `signoff/pending` with their best figures. The table is printed by `doc/results_table.py` from the run's `values.csv`.
+The figures below come from the clean-clone CI run on commit 7c6b195 (`bash .ci/run` with an empty HOME, which runs `signoff run` on each configuration in `signoff/`; 66 minutes 25 seconds in all). Its spec check ended OPEN with 33 of 38 items passed; the five failing rows (inaccuracy_high, inaccuracy_low, supply_sensitivity, swap and power_count) are listed in `signoff/pending` with their figures, and all four planted faults were caught. The commits after it change only documents, the reasons in `signoff/pending` and a test. Every transistor bench simulates the extracted netlists of ring_p, ring_n and the mirror (capacitance only) with the bias and buffer schematics. The model rows come from the error model built from block runs of the same corner and sample, the logic rows from the RTL and the gate netlist in Icarus, and the flow rows from the routed controller. The corners are tt (1.8 V, 27 C), slow (ss, 1.62 V, 0 C, high R and C) and fast (ff, 1.98 V, 70 C, low R and C). The sensor, supply and agreement benches set their own temperatures, a range covers temperatures or mismatch samples, and a 3σ row gives the mean less and plus three standard deviations. Rows that are missed stand in `signoff/pending` with their best figures. The table is printed by `doc/results_table.py` from the run's `values.csv`.
 
 | Row | Limit | tt | slow | fast | Source |
 |---|---|---|---|---|---|
-| inaccuracy_high | ≥ -2.5 and ≤ 2.5 C | 0.214 to 0.872 | -0.271 to 3.49 | -0.74 to 4.31 | model from block runs (extracted rings and mirror) |
-| inaccuracy_low | ≥ -2.5 and ≤ 2.5 C | -2.24 to -0.801 | -1.01 to 0.14 | -4.98 to -1.19 | model from block runs (extracted rings and mirror) |
-| cal_error | ≥ -0.2 and ≤ 0.2 % | -0.144 to 0.122 | -0.152 to 0.11 | -0.128 to 0.151 | model from block runs (extracted rings and mirror) |
-| model_agreement | ≥ -0.1 and ≤ 0.1 % | -0.0197 | -0.0179 | -0.0372 | extracted core against the model |
+| inaccuracy_high | ≥ -2.5 and ≤ 2.5 C | 0.207 to 0.866 | -0.271 to 3.49 | -0.729 to 4.3 | model from block runs (extracted rings and mirror) |
+| inaccuracy_low | ≥ -2.5 and ≤ 2.5 C | -2.24 to -0.812 | -1.01 to 0.14 | -5 to -1.17 | model from block runs (extracted rings and mirror) |
+| cal_error | ≥ -0.2 and ≤ 0.2 % | -0.133 to 0.122 | -0.152 to 0.11 | -0.128 to 0.151 | model from block runs (extracted rings and mirror) |
+| model_agreement | ≥ -0.1 and ≤ 0.1 % | -0.0196 | -0.0177 | -0.0376 | extracted core against the model |
 | mirror_spread | ≥ -3 and ≤ 3 % | -1.94 to 1.64 | -2.16 to 1.65 | -1.83 to 1.49 | extracted rings and mirror, bias and buffer schematics |
 | trim_step | ≥ 0.2 and ≤ 0.25 % | 0.224 to 0.233 | 0.224 to 0.232 | 0.226 to 0.234 | extracted rings and mirror, bias and buffer schematics |
 | trim_range_low | ≤ -3.2 % | -3.8 to -3.56 | -3.8 to -3.56 | -3.8 to -3.57 | extracted rings and mirror, bias and buffer schematics |
@@ -45,6 +45,7 @@ The figures below come from the clean-clone CI run on commit 445b7b5 (`bash .ci/
 | steering_edges | ≤ 0 | 0 |  |  | extracted rings and mirror, bias and buffer schematics |
 | steering_spread | ≤ 1 % | 0.516 |  |  | extracted rings and mirror, bias and buffer schematics |
 | leakage | ≥ -0.02 and ≤ 0.02 % |  |  | 0.0041 | extracted rings and mirror, bias and buffer schematics |
+| cal_error_nominal | ≥ -0.2 and ≤ 0.2 % | 0.0472 | -0.0577 | 0.0457 | model from block runs (extracted rings and mirror) |
 | sensor_drift | ≤ 0.05 % | 0.00602 to 0.0164 | 0.00889 to 0.0244 | 0.00254 to 0.0124 | extracted rings and mirror, bias and buffer schematics |
 | sensor_edges | ≤ 0 | 0 | 0 | 0 | extracted rings and mirror, bias and buffer schematics |
 | linearity_edges | ≤ 0 | 0 | 0 | 0 | extracted rings and mirror, bias and buffer schematics |
