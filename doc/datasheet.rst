@@ -627,6 +627,6 @@ The following limits of this release are known.
 - Supply sensitivity is −3.9 C/V at tt and −5.0 C/V at fast against ±2 C/V (design notes, section 3.1).
 - The swap row, A/B against x² from the mirror's DC currents, is missed at slow and fast by up to 0.29% (design notes, section 3.4). The swap-averaged conversion cancels the first-order effect of x, so this bears on the search's end point and not on the conversion.
 - One model run takes 117 to 156 s of CPU a sample (CI run on 7c6b195), most of it in the runs of each ring on the mirror that set its path factor, against the 60 s a sample aimed at (design notes, sections 3.6 and 6).
-- The power bench takes the controller from the Yosys netlist, and the routed netlist of the flow is not yet simulated. In its netlist run the controller counted 36 where its clocks give 27.93, while the RTL on the same clocks counts 28 (design notes, section 3.3).
+- The power bench takes the controller from the Yosys netlist, and the routed netlist of the flow is not yet simulated. In its netlist run the controller counted 36 where its clocks give 27.93, while the RTL on the same clocks counts 28. The miss comes where ngspice crosses a pulse clock's edge in one step; a run of the same netlist on PWL clocks with a breakpoint at each edge counted 28, but the bench itself still uses pulse clocks (design notes, section 3.3).
 - At LENGTH 4 to 7 the search's windows resolve less than a trim step and the wait is 4 ring P periods. These lengths serve the benches only.
 - The host must assert RST_N after every supply dip, because a falling RST_N is what re-arms the generator's start-up.

@@ -286,6 +286,8 @@ With the start-up search in the controller (572 cells against 184 before), the c
 
 Attempt 2 re-ran the netlist part of that CI run's deck alone, with the counter's bits saved and the bench's settings (reltol 1e-4, gear, KLU, bypass). Ring N's counter stepped by one at every ring N edge except one, at 5283 µs, where it went from 15 to 24: bit 3 kept its 1. At that edge ngspice took a single step of 640 ps from before the clock's 0.3 ns ramp to after it, so no time point fell inside the ramp. 11 of the run's 69 ring N edges and 5 of its 115 ring P edges were crossed in one step in that way, and the miscount came at one of them. With bypass off the run stepped over the same edges and miscounted at the same one. The netlist driven by ring N's clock alone counted all 41 of its edges at the bench's settings, with 3 of them stepped over, and again with 50 ps edges. The gate netlist on the same clocks in Icarus counts 28, and the count flip-flops take CLK_N straight from the pin, with no clock gate between; the flow's timing of the routed netlist at slow and fast gives a worst hold slack of 0.206 ns. A first reading laid the miss to those stepped-over edges, but a further run rules that out. With each clock driven through 2 kΩ and 20 fF, every one of the 69 ring N and 115 ring P edges was resolved, and the counter still went from 15 to 24 at the same edge, and from 25 to 27 at another. With 10 kΩ, SWAP and the phase flip-flop never changed in 7.2 ms. The counter's failure therefore lies in the transistor netlist as simulated with both clock domains running. It could be a race in the circuit or a fault of its conversion to SPICE; which one has not been found. The row stays open with this attempt. The next attempt must save the count flip-flops' D inputs and internal nodes around the 15 to 16 step in the 2 kΩ run.
 
+Attempt 3 re-ran the deck of attempt 2 at the bench's settings (reltol 1e-4, gear, KLU, bypass) with both clocks' edges slowed from 0.3 to 3 ns (26 minutes of CPU), to see whether slower edges make ngspice resolve every clock edge. It did not: all 115 ring P edges had time points inside their ramp, but 8 of the 35 ring N rises were still crossed in a single step of 3.5 to 7.8 ns, and the counter again went from 15 to 24 at the rise at 5283.25 µs, which was crossed in one step of 4.6 ns. The other seven stepped-over rises counted right. Reading the bits of attempt 2's run at the bench's 0.3 ns edges the same way, each bit changed only within 5 ns of a ring N rise, so no flip-flop changed state at rest in that run, and the miss came at a rise crossed in one 650 ps step. The saved data of the 2 kΩ run of attempt 2, in which every edge was reported resolved, was not kept, so that reading could not be checked again here. A third run of the same deck drove both clocks from PWL sources with a corner at each end of every 0.3 ns edge (the bench's edges and periods), so that each edge's corners are breakpoints of the time step (34 minutes of CPU). Every one of the 69 ring N and 115 ring P edges then had time points inside its ramp, the rise at 5283.24 µs was taken in 30 ps steps, and the counter stepped by one at every ring N rise, from 1 to 28 through the conversion window; the held code bits at the end of the run read as 28 does, against 27.93 from the clocks. The miscount is therefore an artefact of ngspice crossing a pulse source's clock edge in one step, and not a race in the circuit. The power bench still drives the netlist from pulse sources, so the row stays open with this attempt; the fix is to drive its clocks from PWL sources with a breakpoint at each edge, which has not yet been run in the bench.
+
 3.4 Swap
 --------
 
