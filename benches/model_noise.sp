@@ -21,7 +21,8 @@ vchop    CHOP     0  0
 * Reference diodes
 * The generator's output diodes on noiseless currents equal to this
 * corner's IREFN, since a DC solution of the self-biased generator can land
-* in its zero state. The generator's own noise reaches both legs alike.
+* in its zero state. The generator's own noise is left out. It does not
+* cancel between the legs, and it adds to the figure of this run.
 iref_n   VDD      NBIAS  dc @CURRENT@ ac 1
 iref_p   PBIAS    0      @CURRENT@
 xdn      NBIAS NBIAS 0 0 sky130_fd_pr__nfet_01v8 L=11 W=12 nf=1 mult=9 m=9

@@ -1,15 +1,16 @@
 * ============================================================================
-* supply.sp  ring period ratio at three supplies in one run
+* supply.sp  ring period ratio at three supplies, each from its own start
 * ============================================================================
 
 .include $ROOT/spice/livetherm_core.spice
 
-* Supply steps
-* One start-up at 1.8 V, then 1.62 and 1.98 V. Each change is a 200 us
-* ramp followed by 300 us of settling before its periods count, because a
-* fast step kicks the bias through its gate capacitance and T_P then takes
-* about 500 us to recover.
-vdd     vdd 0  pwl(0 1.8 1300u 1.8 1500u 1.62 2200u 1.62 2400u 1.98)
+* Supply
+* Each supply starts the core on its own and holds for 3.2 ms. A step of
+* the supply within a run kicks the generator through its gate capacitance,
+* and its slow settling then swamps the small ratio change. The post script
+* reads the last 0.75 ms of each run and the 0.75 ms before it, and prints
+* the change between the two figures beside the figure.
+vdd     vdd 0  dc 1.8
 
 * Controller outputs at their reset values (TRIM = 16, normal state)
 rtrim4  trim4 vdd  1k
@@ -33,8 +34,12 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 option method=gear reltol=1e-5 abstol=1e-15 gmin=1e-15
-tran 1u 3100u 0 uic
-wrdata supply.txt clk_p clk_n vdd
+foreach supply 1.62 1.8 1.98
+  alter vdd dc = $supply
+  tran 1u 3200u 0 uic
+  wrdata supply_{$supply}.txt clk_p clk_n vdd
+  destroy all
+end
 rusage totaltime
 .endc
 .end

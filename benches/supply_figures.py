@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
 # ============================================================================
-# supply_figures.py  ratio change with supply in C/V
+# supply_figures.py  ratio change with supply in C/V, and its settling
 # ============================================================================
 
 import pathlib
@@ -13,10 +13,17 @@ sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent / "python"
 from livetherm import line, measure, waves  # noqa: E402
 from livetherm.bench import Rings, emit, fail, run_folder  # noqa: E402
 
-# Supply and read window of each step, as the deck's source steps them
-STEPS = [(1.80, 900e-6, 1300e-6),
-         (1.62, 1800e-6, 2200e-6),
-         (1.98, 2700e-6, 3100e-6)]
+# The deck's supplies, one run each, and the file that each run writes
+SUPPLIES = (1.62, 1.80, 1.98)
+
+# Read windows of every run: the last one gives the figure, the one before
+# it shows how far the generator still moved.
+BEFORE = (1700e-6, 2450e-6)
+LAST   = (2450e-6, 3200e-6)
+
+
+def table(supply):
+    return run_folder() / f"supply_{supply:g}.txt"
 
 
 def main():
@@ -25,27 +32,29 @@ def main():
     level = 0.9
 
     try:
-        wave = waves.read_wrdata(run_folder() / "supply.txt", ["time", "vdd"])
-        rings = Rings(run_folder() / "supply.txt", level)
-        ratios, drifts = [], []
-        for supply, start, end in STEPS:
-            inside = (wave["time"] >= start) & (wave["time"] <= end)
-            if not inside.any() or np.max(np.abs(wave["vdd"][inside] - supply)) > 1e-3:
-                fail(f"the supply is not {supply} V between {start:g} and {end:g} s")
-            ratios.append(rings.ratio(start, end))
-            drifts.append(max(abs(value) for value in rings.drift(start, end)))
-        volts = [supply for supply, _, _ in STEPS]
-        sensitivity = measure.supply_sensitivity_c_per_v(volts, ratios, line.SLOPE_PER_K)
-        low_half = measure.supply_sensitivity_c_per_v(volts[:2], ratios[:2], line.SLOPE_PER_K)
-        high_half = measure.supply_sensitivity_c_per_v([volts[0], volts[2]], [ratios[0], ratios[2]],
-                                                       line.SLOPE_PER_K)
-        faults = rings.edge_faults(STEPS[0][1])
-    except (measure.MeasureError, waves.WaveError) as error:
+        last, before, drifts, faults = [], [], [], 0
+        for supply in SUPPLIES:
+            wave = waves.read_wrdata(table(supply), ["time", "vdd"])
+            inside = wave["time"] >= BEFORE[0]
+            if wave["time"][-1] < LAST[1] * (1 - 1e-6):
+                fail(f"the run at {supply:g} V ends at {wave['time'][-1]:g} s, before {LAST[1]:g} s")
+            if np.max(np.abs(wave["vdd"][inside] - supply)) > 1e-3:
+                fail(f"the supply of the run at {supply:g} V is not {supply:g} V in its read windows")
+            rings = Rings(table(supply), level)
+            last.append(rings.ratio(*LAST))
+            before.append(rings.ratio(*BEFORE))
+            drifts.append(max(abs(value) for value in rings.drift(*LAST)))
+            faults += rings.edge_faults(BEFORE[0])
+        sensitivity, change = measure.settled_supply_sensitivity(SUPPLIES, last, before, line.SLOPE_PER_K)
+        low_half = measure.supply_sensitivity_c_per_v(SUPPLIES[:2], last[:2], line.SLOPE_PER_K)
+        high_half = measure.supply_sensitivity_c_per_v(SUPPLIES[1:], last[1:], line.SLOPE_PER_K)
+    except (measure.MeasureError, waves.WaveError, OSError, ValueError) as error:
         fail(str(error))
 
-    for (supply, _, _), ratio in zip(STEPS, ratios):
+    for supply, ratio in zip(SUPPLIES, last):
         emit(f"ratio_{supply:.2f}".replace(".", "v"), ratio)
     emit("sensitivity_c_per_v", sensitivity)
+    emit("settle_c_per_v", change)
     emit("low_half_c_per_v", low_half)
     emit("high_half_c_per_v", high_half)
     emit("drift_pct", max(drifts))

@@ -548,7 +548,7 @@ The error model (``python/livetherm/model.py``) takes its parameters from block 
      - 2.88
      - 2.18
 
-The lines are from mismatch sample 1 of the model bench in the CI run. The total at slow and fast is above 2.5 C, and the rows of section 5.1 give the 3σ figures over 20 samples. The ratio noise, an estimate from .noise of the ring currents, is about 520 ppm rms over one ring P period and 33 ppm rms over one conversion at LENGTH 14.
+The lines are from mismatch sample 1 of the model bench in the CI run. The total at slow and fast is above 2.5 C, and the rows of section 5.1 give the 3σ figures over 20 samples. The ratio noise, an estimate from .noise of the ring currents, is about 520 ppm rms over one ring P period, with the generator's own noise left out, which does not cancel between the legs and adds to it, and 33 ppm rms over one conversion at LENGTH 14.
 
 9 Figures of merit
 ==================
@@ -624,7 +624,6 @@ The peers are "A CMOS-Thyristor Based Temperature Sensor with +0.37 °C/−0.32 
 The following limits of this release are known.
 
 - Inaccuracy after the 35 C trim is met at tt (3σ +0.87 and −2.24 C) and missed at slow (+3.49 C) and fast (+4.30 and −5.00 C) in the model of the CI run on commit 7c6b195. The slope at ss differs from the nominal line's, and the curvature and supply dependence at ff add up past 2.5 C (livetherm design notes, section 3.5).
-- Supply sensitivity is −3.9 C/V at tt and −5.0 C/V at fast against ±2 C/V (design notes, section 3.1).
 - The swap row, A/B against x² from the mirror's DC currents, is missed at slow and fast by up to 0.29% (design notes, section 3.4). The swap-averaged conversion cancels the first-order effect of x, so this bears on the search's end point and not on the conversion.
 - One model run takes 117 to 156 s of CPU a sample (CI run on 7c6b195), most of it in the runs of each ring on the mirror that set its path factor, against the 60 s a sample aimed at (design notes, sections 3.6 and 6).
 - The power bench takes the controller from the Yosys netlist, and the routed netlist of the flow is not yet simulated. In its netlist run the controller counted 36 where its clocks give 27.93, while the RTL on the same clocks counts 28. The miss comes where ngspice crosses a pulse clock's edge in one step; a run of the same netlist on PWL clocks with a breakpoint at each edge counted 28, but the bench itself still uses pulse clocks (design notes, section 3.3).

@@ -5,7 +5,7 @@ livetherm design review table
 1 Scope
 =======
 
-The plan of livetherm was reviewed before design by reading and arithmetic, from the specification and the plan alone. The findings were fixed in the plan, and no requirement was eased. Section 2 holds the first review (R1 to R11) and section 3 a second review of the same plan (S1 to S5), made when the first circuit was being built. Section 4 holds the review of the first circuit (C1 to C9) and section 5 that of the start-up search, the error model and the controller's flow (M1 to M7). Each entry gives the failing case, its severity, the fix or the reason for none, and the test or run that covers it. "Pending" names the part that will cover a case once it is built, and each pending part stands in ``signoff/pending``.
+The plan of livetherm was reviewed before design by reading and arithmetic, from the specification and the plan alone. The findings were fixed in the plan, and no requirement was eased. Section 2 holds the first review (R1 to R11) and section 3 a second review of the same plan (S1 to S5), made when the first circuit was being built. Section 4 holds the review of the first circuit (C1 to C10) and section 5 that of the start-up search, the error model and the controller's flow (M1 to M7). Each entry gives the failing case, its severity, the fix or the reason for none, and the test or run that covers it. "Pending" names the part that will cover a case once it is built, and each pending part stands in ``signoff/pending``.
 
 2 First review
 ==============
@@ -176,6 +176,11 @@ The first whole circuit was reviewed from its schematics, netlists, benches and 
      - major
      - The model recomputes the budget at the simulated sensitivity of each corner.
      - The model prints its budget at each corner's own sensitivity. Model inaccuracy rows: met at tt, missed at slow and fast, listed in ``signoff/pending``.
+   * - C10
+     - The supply bench read each supply 300 µs after a step, before the generator settled (−3.9 and −5.0 C/V at tt and fast).
+     - major
+     - Each supply starts alone, read over its last 0.75 ms.
+     - Rows supply_sensitivity and supply_settling.
 
 5 Review of the search, the model and the flow
 ==============================================

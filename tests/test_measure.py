@@ -140,6 +140,20 @@ def test_supply_sensitivity_fails_without_a_span():
         measure.supply_sensitivity_c_per_v([1.62, 1.98], [2.0, 2.1], 0.0)
 
 
+def test_settled_supply_sensitivity_reads_the_last_windows_and_their_change():
+    vdds = [1.62, 1.8, 1.98]
+    last = [2.0, 2.0009, 2.0018]      # 2.5 C/V at 0.002 per kelvin
+    before = [2.0, 2.0018, 2.0036]    # 5.0 C/V
+    figure, change = measure.settled_supply_sensitivity(vdds, last, before, 0.002)
+    assert figure == pytest.approx(2.5)
+    assert change == pytest.approx(-2.5)
+    figure, change = measure.settled_supply_sensitivity(vdds, before, last, 0.002)
+    assert figure == pytest.approx(5.0)
+    assert change == pytest.approx(2.5)
+    with pytest.raises(MeasureError):
+        measure.settled_supply_sensitivity(vdds, last, before[:2], 0.002)
+
+
 # Settling
 
 def test_ratio_error_is_signed_and_in_percent():

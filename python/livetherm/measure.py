@@ -231,6 +231,13 @@ def supply_sensitivity_c_per_v(vdds, ratios, slope_per_k):
     return float((ratios[high] - ratios[low]) / (vdds[high] - vdds[low]) / slope_per_k)
 
 
+def settled_supply_sensitivity(vdds, last, before, slope_per_k):
+    """Supply sensitivity from the last read windows, and its change from the windows before."""
+    now = supply_sensitivity_c_per_v(vdds, last, slope_per_k)
+    earlier = supply_sensitivity_c_per_v(vdds, before, slope_per_k)
+    return now, now - earlier
+
+
 def ratio_error_pct(predicted, simulated):
     """Signed error of the predicted ratio of largest magnitude, in % of the simulated one."""
     predicted = np.asarray(predicted, dtype=float)
