@@ -174,7 +174,7 @@ The ring P, ring N and mirror cells are drawn in Magic by the Tcl scripts named 
 5.1 Rows of the specification
 -----------------------------
 
-Every row of the specification is given in the following table at the three sign-off corners, from the clean-clone CI run on commit 7c6b195 (``bash .ci/run``, which runs ``signoff run signoff/livetherm.toml``). Its spec check ended OPEN with 33 of 38 items passed, and the five rows it missed are listed in ``signoff/pending``. Where a row has mismatch samples, a range covers the samples, and a 3σ row gives the mean less and plus three standard deviations. The corners are tt (1.8 V, 27 C), slow (ss, 1.62 V, 0 C, high R and C) and fast (ff, 1.98 V, 70 C, low R and C). The sensor, supply and agreement benches set their own temperatures. Rows that are missed stand in ``signoff/pending`` with their attempts in the livetherm design notes, section 3.
+Every row of the specification is given in the following table at the three sign-off corners, from the clean-clone CI run on commit 7c6b195 (``bash .ci/run``, which runs ``signoff run signoff/livetherm.toml``). Its spec check ended OPEN with 33 of 38 items passed. The supply bench has since been changed, and its rows supply_sensitivity and supply_settling are from the clean-clone CI run on commit e98e517, entered by hand from that bench's output; that run was stopped before its end (stopped after 2 hours 29 minutes on a machine three to five times slower than that of the run on 7c6b195, with its sensor runs still going and its power run not started), so the other rows were not judged in it. The rows that these runs miss are listed in ``signoff/pending``. Where a row has mismatch samples, a range covers the samples, and a 3σ row gives the mean less and plus three standard deviations. The corners are tt (1.8 V, 27 C), slow (ss, 1.62 V, 0 C, high R and C) and fast (ff, 1.98 V, 70 C, low R and C). The sensor, supply and agreement benches set their own temperatures. Rows that are missed stand in ``signoff/pending`` with their attempts in the livetherm design notes, section 3.
 
 .. list-table::
    :header-rows: 1
@@ -241,9 +241,9 @@ Every row of the specification is given in the following table at the three sign
      - extracted rings and mirror, bias and buffer schematics
    * - supply_sensitivity
      - ≥ -2 and ≤ 2 C/V
-     - -3.87
-     - -1.22
-     - -5.03
+     - -1.28
+     - -1.98
+     - -0.653
      - extracted rings and mirror, bias and buffer schematics
    * - startup_bias
      - ≤ 1000 us
@@ -358,6 +358,12 @@ Every row of the specification is given in the following table at the three sign
      - 0
      - 0
      - 0
+     - extracted rings and mirror, bias and buffer schematics
+   * - supply_settling
+     - ≥ -0.25 and ≤ 0.25 C/V
+     - -0.0188
+     - -0.0561
+     - 0.252
      - extracted rings and mirror, bias and buffer schematics
    * - supply_edges
      - ≤ 0
@@ -623,6 +629,7 @@ The peers are "A CMOS-Thyristor Based Temperature Sensor with +0.37 °C/−0.32 
 
 The following limits of this release are known.
 
+- The project row supply_settling, the change of the supply figure between the last two 0.75 ms windows, reads +0.252 C/V at fast against ±0.25 C/V. That run shows no settling trend, and the figure of a single window scatters by about 0.1 C/V at the bench's tolerance (design notes, section 3.7). The supply row is met at slow by 0.02 C/V, within that scatter.
 - Inaccuracy after the 35 C trim is met at tt (3σ +0.87 and −2.24 C) and missed at slow (+3.49 C) and fast (+4.30 and −5.00 C) in the model of the CI run on commit 7c6b195. The slope at ss differs from the nominal line's, and the curvature and supply dependence at ff add up past 2.5 C (livetherm design notes, section 3.5).
 - The swap row, A/B against x² from the mirror's DC currents, is missed at slow and fast by up to 0.29% (design notes, section 3.4). The swap-averaged conversion cancels the first-order effect of x, so this bears on the search's end point and not on the conversion.
 - One model run takes 117 to 156 s of CPU a sample (CI run on 7c6b195), most of it in the runs of each ring on the mirror that set its path factor, against the 60 s a sample aimed at (design notes, sections 3.6 and 6).

@@ -199,7 +199,10 @@ Each failure met while the first circuit was built is listed below with its caus
      - The loop takes its own name, and a test renders the path deck for each ring and checks that the other ring's lines are commented out.
    * - The supply row read −3.87 and −5.03 C/V at tt and fast in the CI run on 7c6b195, against ±2 C/V.
      - The bench stepped the supply within one run and read each level from 300 µs after its 200 µs ramp. A step kicks the generator through its gate capacitance, and T_P was still settling: in that deck re-run at tt (−3.84 C/V), T_P rose from 102.61 to 103.04 µs across the 1.98 V read window.
-     - Each supply starts the core on its own and runs 3.2 ms. The figure comes from the last 0.75 ms of each run, and the project row supply_settling holds its change from the 0.75 ms before within ±0.25 C/V; the windows of one settled run scatter by about 0.1 C/V. The three runs of the deck at tt read −1.31 C/V, with a change of −0.07 C/V.
+     - Each supply starts the core on its own and runs 3.2 ms. The figure comes from the last 0.75 ms of each run, and the project row supply_settling holds its change from the 0.75 ms before within ±0.25 C/V. The clean-clone CI run on e98e517 then read −1.28, −1.98 and −0.65 C/V at tt, slow and fast (section 3.1).
+   * - In that run the supply_settling row read +0.252 C/V at fast, against ±0.25 C/V.
+     - The figure of one 0.75 ms window scatters by about 0.1 C/V at reltol 1e-5, and the change between two windows by more, while the run shows no settling trend (section 3.7).
+     - None yet. The row stays listed in ``signoff/pending`` with its figure.
 
 1.5 Layout
 ----------
@@ -271,7 +274,7 @@ Attempt 3 drew the rings and the mirror and split the step. With the extracted r
 
 Attempt 4 moved each fire detector's load gate from the raw node to the timing node (section 1.1). The CI run on 7c6b195 then read −3.87, −1.22 and −5.03 C/V at tt, slow and fast, but that bench stepped the supply within one run and read each level 300 µs after its step, before the generator had settled (section 1.4). A variant that held each ring within ±0.08%/V on its own block bench read −6.6 C/V in that stepped bench, where T_N moved by −0.44%/V against +0.006%/V on the bench's ideal current source; it was not kept, and it was not run again on the settled bench.
 
-The bench now starts the core at each supply on its own and reads the last 0.75 ms of a 3.2 ms run. With the circuit of attempt 4 unchanged, its three runs at tt (the deck of `signoff sim signoff/livetherm.toml supply --corner tt`, run side by side by hand after that command stopped at its 30-minute limit on a machine 2.5 times slower than the CI run's) read R = 1.72860, 1.72876 and 1.72919 at 1.62, 1.8 and 1.98 V, −1.31 C/V through the nominal line, with a change of −0.07 C/V from the window before. The row is met at tt.
+The bench now starts the core at each supply on its own and reads the last 0.75 ms of a 3.2 ms run. With the circuit of attempt 4 unchanged, the clean-clone CI run on e98e517 (extracted rings and mirror) read R = 1.72862, 1.72878 and 1.72920 at 1.62, 1.8 and 1.98 V at tt, −1.28 C/V through the nominal line; −1.98 C/V at slow (R = 1.69032, 1.69076 and 1.69122); and −0.65 C/V at fast (R = 1.76745, 1.76718 and 1.76774). The row is met at every corner, at slow by 0.02 C/V, which is less than the scatter of one window's figure (about 0.1 C/V, section 3.7): over the windows of that run from 0.95 ms on, the slow figure reads −1.84 to −1.98 C/V.
 
 3.2 Nonlinearity at the slow corner (met)
 -----------------------------------------
@@ -357,6 +360,11 @@ The agreement bench (``benches/agreement_bench.py``) runs the extracted core at 
 Attempt 2 traced it. A copy of the core at tt and 35 C with a zero-volt source in each mirror output (1.45 ms from 0 V, read from 0.9 ms) showed that ring P draws a steady 20.58 nA through each timing ramp, the mirror block run's DC current within 0.05%, with a spike of up to 250 nA at each stage start that lifts the mean to 20.69 nA. At the end of each ramp the port falls from 1.07 to 0.72 V, the final cascode MFP leaves saturation, and its source node FINAL_P and its gate node NCAS_FINAL, which also carries MCN and MFPD, move by 27 and 10 mV. The charge they return when the next stage starts is drawn from the new timing node. The bench copy of MFP in the ring block run has a gate node of its own and no other legs on its source, so its spikes are smaller (mean 0.13% over the steady current against 0.5%). Ring P alone on the extracted mirror, with NBIAS and PBIAS held at the core's voltages, ran at 103.19 µs against 103.11 µs in the core, where the law gave 103.42 µs. The model now reads each ring's current as its steady value over a period (a time-weighted median, which the mirror run's DC reading matches) and scales each ring's law by a path factor k = T_path/T_law(I), where T_path is the ring's period in a run of both rings on the mirror (a first path deck, since split into one a ring as below; gates at the mirror run's bias voltages) and I is the mirror run's current. ngspice draws mismatch in netlist order, so an unpowered generator stands before the mirror in that run, and the mirror then draws the mirror run's mismatch (at seed 7 the two runs' currents agreed within 1e-6, and without it they were 0.3% apart). With k taken at 35 C only, `signoff sim signoff/livetherm.toml agreement` read −0.050% at tt (model 1.7739, 1.7287 and 1.6848), +0.165% at slow (1.7357 against 1.7328 at 0 C) and +0.040% at fast. At slow the error moved from +0.006% at 35 C to +0.165% at 0 C, so the factor taken at 35 C does not hold over temperature there.
 
 Attempt 3 runs the path deck at 0, 35 and 70 C, and k is quadratic through them like Q and t0. The model fitted by ``fit_blocks`` in a working folder, on the tt header and netlists of the agreement bench, then gave 1.77355, 1.72868 and 1.68534 against the core's 1.7737, 1.7289 and 1.6857 from the tt agreement run, within −0.021%, and `signoff sim signoff/livetherm.toml agreement --corner slow` and `--corner fast` read −0.016% (model 1.7327, 1.6904 and 1.6449 against the core's 1.7328, 1.6903 and 1.6452) and −0.030% (1.8107, 1.7676 and 1.7257 against 1.8112, 1.7678 and 1.7261). In that form both rings ran on the mirror together, and each ring's single periods scattered by 1e-4 to 4e-4 as the other ring's edges fell at different points of its ramp. Read over two periods, that scatter gave each sample's k a random error at each temperature of a few 1e-4, or about 0.3 C, and the model's inaccuracy figures spread accordingly (`signoff sim signoff/livetherm.toml model --corner fast`: σ of 0.84 and 0.64 C, 3σ +4.11 and −4.92 C). Each ring now runs alone on the mirror (``benches/model_path.sp``, first as one deck a ring), the other output into a copy of its ring's switches as in the mirror run, and ring P alone settles within 1e-5 a period. The same working-folder fit at tt then gave 1.77352, 1.72862 and 1.68534, within −0.021% of the core. The two path runs cost about 125 s of CPU a sample, so one model run takes about 160 s at tt against 38 s before, over the 60 s a sample that the model was given. The path deck now runs one ring at one temperature, so the six path runs of a sample go side by side, and it solves with KLU, which reads the same periods (within 1e-6 at tt) in about 20% less time than the default solver; KLU gave the ring runs nothing (13.1 against 13.4 s). `signoff sim signoff/livetherm.toml model --corner tt --samples 2 -j 2` took 132.8 and 130.8 s of CPU a sample against 174.5 and 185.0 s with the two three-temperature path decks, and every path factor agreed within 3e-6. This is still over the 60 s a sample.
+
+3.7 Supply settling
+-------------------
+
+The project row supply_settling holds the change of the supply figure from the 0.75 ms window before the last to the last within ±0.25 C/V, an eighth of the supply row's limit. Attempt 1 is the bench of section 3.1. In the clean-clone CI run on e98e517 it read −0.019, −0.056 and +0.252 C/V at tt, slow and fast, so it is missed at fast. The figure read from the same run's 0.75 ms windows starting every 0.25 ms from 0.95 ms scatters with no trend: −1.20 to −1.42 C/V at tt, −1.84 to −1.98 C/V at slow and −0.49 to −0.90 C/V at fast. Each window's R scatters by about 3e-5, which is the scale of ngspice's reltol of 1e-5, so the change between two windows reads that scatter and not settling. Read over longer windows from the same run (1.1 to 1.2 ms, split at 2.0, 2.1 or 2.2 ms), the change at fast still moved from −0.11 to +0.23 C/V with the split, so longer windows alone do not give the row the resolution it needs. The row stays listed in ``signoff/pending`` with this attempt. The next attempt must give the settling figure less scatter, for example a tighter tolerance in the supply deck or a fit over all of a run's edges, and not choose windows by their result.
 
 4 Corner crossings
 ==================
@@ -579,3 +587,5 @@ With the model's path runs (section 3.6), each model run takes about 160 s of CP
 The clean-clone CI run on 445b7b5 did not finish within the 120 minutes that a CI run may take: its spec runs took 5396 s, and the planted mirror fault, checked on the locked cal_error row, was rerunning the 60 model runs on two cores when it was cut off. Two changes followed. The path deck runs one ring at one temperature, so the six path runs of a sample go side by side, and solves with KLU (section 3.6); and the mirror fault is checked on the project's row cal_error_nominal, one model run a corner on the die without mismatch (section 3.5). In the clean-clone CI run on commit 7c6b195 (empty HOME) the spec runs then took 3418 s of wall time, the four planted faults 476 s (mirror fault 96 s, swap-and-chop fault 475 s, start-up fault 20 s, logic fault 9 s), the whole `signoff run signoff/livetherm.toml` 3894 s of wall time and 22,154 s of CPU (369 minutes), the ring_p, ring_n and mirror configurations under 30 s each, and the whole CI run 66 minutes 25 seconds, with 372 CPU minutes in this script's children. The model's 60 runs took 117 to 156 s of CPU each (the model bench's own figure) and 18 minutes of wall time at the head of the spec runs. Each other run's time, read from its folder as above, was: mirror 11 to 57 s a sample; linearity 625, 531 and 740 s at tt, slow and fast; sensor 584 to 603, 594 and 652 to 667 s a temperature at tt, slow and fast; power 1401 s (core 362 s, controller netlist 1037 s); steering 529 s; swap 255, 201 and 341 s; agreement 354, 319 and 390 s; supply 154, 143 and 169 s; start-up 79, 59 and 114 s; brown-out 45, 26 and 70 s. The power run started 34 minutes into the spec runs, after the sensor runs that the rows before it need, and ran alone for its last 12 minutes. The CI run is within its 120 minutes and over the 30-minute aim, and the sign-off is at 369 CPU minutes against the aim of 200; the model rows (about 140 minutes of CPU), the sensor runs (91), the power run (23) and the linearity runs (32) take most of it.
 
 Fewer temperatures were tried on the same netlist by feeding subsets of the CI run's eight settled runs to ``benches/linearity_figures.py`` (each temperature starts from 0 V on its own, so a subset equals a shorter run of the same deck). None agrees with the eight-temperature figure within 0.05 C, because the residual is not a smooth bow. At tt the eight temperatures give 0.575 C, against 0.461 C for 0, 20, 50 and 70 C, 0.432 C for 0, 30, 40 and 70 C, 0.440 C for five temperatures 20 C apart and 0.419 C for 0, 10, 30, 50 and 70 C. At slow the same sets give 1.102, 0.945, 0.792, 0.883 and 0.850 C, and at fast 0.439, 0.423, 0.349, 0.334 and 0.393 C. The bench therefore keeps its eight temperatures.
+
+The supply bench now runs three starts of 3.2 ms in one deck where it ran one run of 3.1 ms, so at the speed of the run on 7c6b195 it would take about three times its 143 to 169 s. The clean-clone CI run on e98e517 ran on a machine on which the same ngspice work took three to five times as long: the model took 364 to 688 s of CPU a sample (117 to 156 s on 7c6b195), the supply runs 2713, 2245 and 2789 s at tt, slow and fast, the start-up runs 415, 306 and 612 s (79, 59 and 114 s on 7c6b195), and the earlier one-run supply deck, re-run at tt beside two other ngspice runs, 468 s against 154 s. That run had every bench time-out doubled (patience = 2). Even so, the linearity run at fast was cut off at its 60 minutes with 6 of its 8 temperatures done, so a clean-clone CI run on that machine cannot pass, and the setting was taken out again. The run was stopped after 2 hours 29 minutes, with the model, agreement, mirror, start-up, supply and linearity runs ended, the sensor runs going and the power run not started.

@@ -16,7 +16,7 @@ livetherm is a clock-free temperature sensor IP for SKY130, made for the laser-d
 
 ## Results
 
-The figures below come from the clean-clone CI run on commit 7c6b195 (`bash .ci/run` with an empty HOME, which runs `signoff run` on each configuration in `signoff/`; 66 minutes 25 seconds in all). Its spec check ended OPEN with 33 of 38 items passed; the five failing rows (inaccuracy_high, inaccuracy_low, supply_sensitivity, swap and power_count) are listed in `signoff/pending` with their figures, and all four planted faults were caught. The commits after it change only documents, the reasons in `signoff/pending` and a test. Every transistor bench simulates the extracted netlists of ring_p, ring_n and the mirror (capacitance only) with the bias and buffer schematics. The model rows come from the error model built from block runs of the same corner and sample, the logic rows from the RTL and the gate netlist in Icarus, and the flow rows from the routed controller. The corners are tt (1.8 V, 27 C), slow (ss, 1.62 V, 0 C, high R and C) and fast (ff, 1.98 V, 70 C, low R and C). The sensor, supply and agreement benches set their own temperatures, a range covers temperatures or mismatch samples, and a 3σ row gives the mean less and plus three standard deviations. Rows that are missed stand in `signoff/pending` with their best figures. The table is printed by `doc/results_table.py` from the run's `values.csv`.
+The figures below come from the clean-clone CI run on commit 7c6b195 (`bash .ci/run` with an empty HOME, which runs `signoff run` on each configuration in `signoff/`; 66 minutes 25 seconds in all). Its spec check ended OPEN with 33 of 38 items passed, and all four planted faults were caught. The supply bench has since been changed, and its two rows, supply_sensitivity and supply_settling, come from the clean-clone CI run on commit e98e517, entered by hand from that bench's output; that run was stopped before its end (stopped after 2 hours 29 minutes on a machine three to five times slower than that of the run on 7c6b195, with its sensor runs still going and its power run not started), so no values.csv of it exists. The rows that those runs miss (inaccuracy_high, inaccuracy_low, swap, power_count and supply_settling) are listed in `signoff/pending` with their figures. Every transistor bench simulates the extracted netlists of ring_p, ring_n and the mirror (capacitance only) with the bias and buffer schematics. The model rows come from the error model built from block runs of the same corner and sample, the logic rows from the RTL and the gate netlist in Icarus, and the flow rows from the routed controller. The corners are tt (1.8 V, 27 C), slow (ss, 1.62 V, 0 C, high R and C) and fast (ff, 1.98 V, 70 C, low R and C). The sensor, supply and agreement benches set their own temperatures, a range covers temperatures or mismatch samples, and a 3σ row gives the mean less and plus three standard deviations. Rows that are missed stand in `signoff/pending` with their best figures. The table is printed by `doc/results_table.py` from the run's `values.csv`.
 
 | Row | Limit | tt | slow | fast | Source |
 |---|---|---|---|---|---|
@@ -29,7 +29,7 @@ The figures below come from the clean-clone CI run on commit 7c6b195 (`bash .ci/
 | trim_range_low | ≤ -3.2 % | -3.8 to -3.56 | -3.8 to -3.56 | -3.8 to -3.57 | extracted rings and mirror, bias and buffer schematics |
 | trim_range_high | ≥ 3.2 % | 3.37 to 3.52 | 3.36 to 3.52 | 3.4 to 3.55 | extracted rings and mirror, bias and buffer schematics |
 | nonlinearity | ≤ 1.2 C | 0.575 | 1.1 | 0.439 | extracted rings and mirror, bias and buffer schematics |
-| supply_sensitivity | ≥ -2 and ≤ 2 C/V | -3.87 | -1.22 | -5.03 | extracted rings and mirror, bias and buffer schematics |
+| supply_sensitivity | ≥ -2 and ≤ 2 C/V | -1.28 | -1.98 | -0.653 | extracted rings and mirror, bias and buffer schematics |
 | startup_bias | ≤ 1000 us | 371 | 466 | 339 | extracted rings and mirror, bias and buffer schematics |
 | startup_rings | ≤ 1000 us | 68.1 | 212 | 24.8 | extracted rings and mirror, bias and buffer schematics |
 | function_tt | ≤ 1 LSB | 0.0858 to 0.523 |  |  | extracted rings and mirror, bias and buffer schematics |
@@ -49,6 +49,7 @@ The figures below come from the clean-clone CI run on commit 7c6b195 (`bash .ci/
 | sensor_drift | ≤ 0.05 % | 0.00602 to 0.0164 | 0.00889 to 0.0244 | 0.00254 to 0.0124 | extracted rings and mirror, bias and buffer schematics |
 | sensor_edges | ≤ 0 | 0 | 0 | 0 | extracted rings and mirror, bias and buffer schematics |
 | linearity_edges | ≤ 0 | 0 | 0 | 0 | extracted rings and mirror, bias and buffer schematics |
+| supply_settling | ≥ -0.25 and ≤ 0.25 C/V | -0.0188 | -0.0561 | 0.252 | extracted rings and mirror, bias and buffer schematics |
 | supply_edges | ≤ 0 | 0 | 0 | 0 | extracted rings and mirror, bias and buffer schematics |
 | agreement_edges | ≤ 0 | 0 | 0 | 0 | extracted core against the model |
 | swap_edges | ≤ 0 | 0 | 0 | 0 | extracted rings and mirror, bias and buffer schematics |
