@@ -629,7 +629,7 @@ The peers are "A CMOS-Thyristor Based Temperature Sensor with +0.37 °C/−0.32 
 
 The following limits of this release are known.
 
-- The project row supply_settling, the change of the supply figure between the last two 0.75 ms windows, reads +0.252 C/V at fast against ±0.25 C/V. That run shows no settling trend, and the figure of a single window scatters by about 0.1 C/V at the bench's tolerance (design notes, section 3.7). The supply row is met at slow by 0.02 C/V, within that scatter.
+- The project row supply_settling, the change of the supply figure between the last two 0.75 ms windows, reads +0.252 C/V at fast against ±0.25 C/V. That run shows no settling trend, and the figure of a single window scatters by 0.05 to 0.13 C/V from window to window, whose source has not been found (design notes, section 3.7). The supply row is met at slow by 0.02 C/V, within that scatter. The same deck at reltol 3e-6 in place of 1e-5 moved R by +0.25% at slow and −0.24% at fast, and the supply figure to −1.47 and −1.11 C/V there (design notes, section 2).
 - Inaccuracy after the 35 C trim is met at tt (3σ +0.87 and −2.24 C) and missed at slow (+3.49 C) and fast (+4.30 and −5.00 C) in the model of the CI run on commit 7c6b195. The slope at ss differs from the nominal line's, and the curvature and supply dependence at ff add up past 2.5 C (livetherm design notes, section 3.5).
 - The swap row, A/B against x² from the mirror's DC currents, is missed at slow and fast by up to 0.29% (design notes, section 3.4). The swap-averaged conversion cancels the first-order effect of x, so this bears on the search's end point and not on the conversion.
 - One model run takes 117 to 156 s of CPU a sample (CI run on 7c6b195), most of it in the runs of each ring on the mirror that set its path factor, against the 60 s a sample aimed at (design notes, sections 3.6 and 6).

@@ -201,7 +201,7 @@ Each failure met while the first circuit was built is listed below with its caus
      - The bench stepped the supply within one run and read each level from 300 µs after its 200 µs ramp. A step kicks the generator through its gate capacitance, and T_P was still settling: in that deck re-run at tt (−3.84 C/V), T_P rose from 102.61 to 103.04 µs across the 1.98 V read window.
      - Each supply starts the core on its own and runs 3.2 ms. The figure comes from the last 0.75 ms of each run, and the project row supply_settling holds its change from the 0.75 ms before within ±0.25 C/V. The clean-clone CI run on e98e517 then read −1.28, −1.98 and −0.65 C/V at tt, slow and fast (section 3.1).
    * - In that run the supply_settling row read +0.252 C/V at fast, against ±0.25 C/V.
-     - The figure of one 0.75 ms window scatters by about 0.1 C/V at reltol 1e-5, and the change between two windows by more, while the run shows no settling trend (section 3.7).
+     - The figure of one 0.75 ms window scatters by 0.05 to 0.13 C/V (1σ) from window to window, and the change between two windows by more, while the run shows no settling trend. A tighter tolerance did not reduce it (section 3.7).
      - None yet. The row stays listed in ``signoff/pending`` with its figure.
 
 1.5 Layout
@@ -255,6 +255,8 @@ The settings that the benches share are given in the following table, with the r
      - gear
      - reltol 1e-5, abstol 1e-15 A, gmin 1e-15
      - Currents of 20 nA to about 1e-5, so that a trim step of 0.23% is resolved to a few percent.
+
+At reltol 1e-5 the core's R is not converged to 1e-5 at every corner. The supply deck at 35 C, each supply run on its own at reltol 3e-6, read R lower by 0.01% at tt, higher by 0.25% at slow and lower by 0.24% at fast than the clean-clone CI run on e98e517 at 1e-5, and its supply figure moved by up to 0.5 C/V (section 3.7). A trim at 35 C removes a constant offset of R, but how the shift varies with temperature, and so what it does to the nonlinearity, slope and inaccuracy figures, has not been run.
 
 3 Rows still missed
 ===================
@@ -364,7 +366,9 @@ Attempt 3 runs the path deck at 0, 35 and 70 C, and k is quadratic through them 
 3.7 Supply settling
 -------------------
 
-The project row supply_settling holds the change of the supply figure from the 0.75 ms window before the last to the last within ±0.25 C/V, an eighth of the supply row's limit. Attempt 1 is the bench of section 3.1. In the clean-clone CI run on e98e517 it read −0.019, −0.056 and +0.252 C/V at tt, slow and fast, so it is missed at fast. The figure read from the same run's 0.75 ms windows starting every 0.25 ms from 0.95 ms scatters with no trend: −1.20 to −1.42 C/V at tt, −1.84 to −1.98 C/V at slow and −0.49 to −0.90 C/V at fast. Each window's R scatters by about 3e-5, which is the scale of ngspice's reltol of 1e-5, so the change between two windows reads that scatter and not settling. Read over longer windows from the same run (1.1 to 1.2 ms, split at 2.0, 2.1 or 2.2 ms), the change at fast still moved from −0.11 to +0.23 C/V with the split, so longer windows alone do not give the row the resolution it needs. The row stays listed in ``signoff/pending`` with this attempt. The next attempt must give the settling figure less scatter, for example a tighter tolerance in the supply deck or a fit over all of a run's edges, and not choose windows by their result.
+The project row supply_settling holds the change of the supply figure from the 0.75 ms window before the last to the last within ±0.25 C/V, an eighth of the supply row's limit. Attempt 1 is the bench of section 3.1. In the clean-clone CI run on e98e517 it read −0.019, −0.056 and +0.252 C/V at tt, slow and fast, so it is missed at fast. The figure read from the same run's 0.75 ms windows starting every 0.25 ms from 0.95 ms scatters with no trend: −1.20 to −1.42 C/V at tt, −1.84 to −1.98 C/V at slow and −0.49 to −0.90 C/V at fast. Each window's R scatters by about 3e-5, so the change between two windows reads that scatter and not settling. Read over longer windows from the same run (1.1 to 1.2 ms, split at 2.0, 2.1 or 2.2 ms), the change at fast still moved from −0.11 to +0.23 C/V with the split, so longer windows alone do not give the row the resolution it needs. A least-squares fit of each ring's period over all the edges of a window, in place of its end edges, left the scatter at 0.07, 0.05 and 0.10 C/V (1σ) at tt, slow and fast, against 0.08, 0.05 and 0.13 C/V.
+
+Attempt 2 ran the same deck at reltol 3e-6 in place of 1e-5, each supply in a run of its own. The scatter did not fall: from 0.95 ms on the window figures read −0.97 to −1.15 C/V at tt, −1.35 to −1.48 C/V at slow and −0.77 to −1.11 C/V at fast (1σ 0.06, 0.04 and 0.10 C/V), and the post script read a change of +0.008, −0.050 and −0.146 C/V. The scatter is therefore not ngspice's tolerance. Each ring's periods move with where the other ring's edges fall on its ramp (section 1.4, the model's path runs), which may be its cause; that has not been checked. The tighter tolerance moved R itself, by −0.01% at tt, +0.25% at slow (1.69456, 1.69496 and 1.69523 at 1.62, 1.8 and 1.98 V) and −0.24% at fast (1.76326, 1.76305 and 1.76376), and the supply figure from −1.28, −1.98 and −0.65 C/V to −1.08, −1.47 and −1.11 C/V (section 2). The bench was not changed. The row stays listed in ``signoff/pending`` with these two attempts. The next attempt must either find and remove the source of the scatter or read the settling over a longer run, and must not choose windows by their result.
 
 4 Corner crossings
 ==================
