@@ -84,8 +84,13 @@ def main():
     folder = run_folder()
     vdd = float(os.environ["SIGNOFF_VDD"])
 
+    # The model takes the corner's table of path factors, as in the sample
+    # runs, and this run's own path runs check the table.
     try:
-        fit = model.fit_blocks(folder)
+        measured = model.fit_blocks(folder, path_runs=True)
+        table = model.read_path_table(measured.settings["corner"])
+        fit = model.with_path_factors(measured, table)
+        table_error = model.path_factor_error_pct(table, {"ring_p": measured.ring_p.path, "ring_n": measured.ring_n.path})
         predicted = [model.ratio(fit, temp, vdd) for temp in TEMPS]
         simulated, faults = core_ratios(folder, vdd)
         error = measure.ratio_error_pct(predicted, simulated)
@@ -96,6 +101,7 @@ def main():
         emit(f"core_ratio_{temp}c", core)
         emit(f"model_ratio_{temp}c", prediction)
     emit("edge_faults", faults)
+    emit("path_table_error_pct", table_error)
     emit("ratio_error_pct", error)
 
 

@@ -29,6 +29,9 @@ def report(fit, found, budget):
             print(f"{ring} at {temp:g} C: Q {charge * 1e15:.1f} fC, t0 {delay * 1e6:.3f} us")
         for vdd, factor in zip(law.supplies, law.supply_factor):
             print(f"{ring} at 35 C and {vdd:g} V: period {100 * (factor - 1):+.4f}% against the corner supply")
+    for ring, law in (("ring P", fit.ring_p), ("ring N", fit.ring_n)):
+        factors = ", ".join(f"{factor:.6f}" for factor in law.path)
+        print(f"{ring} path factors at 0, 35 and 70 C, from the corner's table of the die without mismatch: {factors}")
     print(f"production trim at 35 C and 1.8 V: code {found.production_trim}, W_35 {found.word_35:.6f}")
     for (temp, vdd), trim in sorted(found.trims.items()):
         worst = [found.readings[(temp, vdd, read)] for read in model.READ_TEMPERATURES]

@@ -512,7 +512,7 @@ The figures are from the power bench in the clean-clone CI runs on commits 63e28
 8 Error budget
 ==============
 
-The error model (``python/livetherm/model.py``) takes its parameters from block runs at the same corner and sample: each ring's period law T = Q/I + t0 on its steady current, scaled at 0, 35 and 70 C by the ring's period on the mirror's own output path (livetherm design notes, section 3.6), and the mirror's currents at every code and steering state. It runs the start-up search and the LENGTH 14 conversion exactly as the controller does, and converts with the nominal line after the 35 C trim. Its budget lines at the nominal sample, each at the corner's own simulated sensitivity, are given in the following table. Systematic lines add linearly and the jitter line is a 3σ estimate from .noise of the ring currents, not from a transient.
+The error model (``python/livetherm/model.py``) takes its parameters from block runs at the same corner and sample: each ring's period law T = Q/I + t0 on its steady current, scaled at 0, 35 and 70 C by the ring's period on the mirror's own output path, taken on the die without mismatch at each corner (livetherm design notes, section 3.6), and the mirror's currents at every code and steering state. It runs the start-up search and the LENGTH 14 conversion exactly as the controller does, and converts with the nominal line after the 35 C trim. Its budget lines at the nominal sample, each at the corner's own simulated sensitivity, are given in the following table. Systematic lines add linearly and the jitter line is a 3σ estimate from .noise of the ring currents, not from a transient.
 
 .. list-table::
    :header-rows: 1
@@ -632,7 +632,7 @@ The following limits of this release are known.
 - The project row supply_settling, the change of the supply figure between the last two 0.75 ms windows, reads +0.252 C/V at fast against ±0.25 C/V. That run shows no settling trend, and the figure of a single window scatters by 0.05 to 0.13 C/V from window to window, whose source has not been found (design notes, section 3.7). The supply row is met at slow by 0.02 C/V, within that scatter. The same deck at reltol 3e-6 in place of 1e-5 moved R by +0.25% at slow and −0.24% at fast, and the supply figure to −1.47 and −1.11 C/V there (design notes, section 2).
 - Inaccuracy after the 35 C trim is met at tt (3σ +0.87 and −2.24 C) and missed at slow (+3.49 C) and fast (+4.30 and −5.00 C) in the model of the CI run on commit 7c6b195. The slope at ss differs from the nominal line's, and the curvature and supply dependence at ff add up past 2.5 C (livetherm design notes, section 3.5).
 - The swap row, A/B against x² from the mirror's DC currents, is missed at slow and fast by up to 0.29% (design notes, section 3.4). The swap-averaged conversion cancels the first-order effect of x, so this bears on the search's end point and not on the conversion.
-- One model run takes 117 to 156 s of CPU a sample (CI run on 7c6b195), most of it in the runs of each ring on the mirror that set its path factor, against the 60 s a sample aimed at (design notes, sections 3.6 and 6).
+- One model run took 60 to 78 s of CPU a sample in `signoff sim signoff/livetherm.toml model --corner fast`, on a machine that runs ngspice about half as fast as that of the CI run on 7c6b195, against the 60 s a sample aimed at (design notes, sections 3.6 and 6).
 - The power bench takes the controller from the Yosys netlist, and the routed netlist of the flow is not yet simulated. In its netlist run the controller counted 36 where its clocks give 27.93, while the RTL on the same clocks counts 28. The miss comes where ngspice crosses a pulse clock's edge in one step; a run of the same netlist on PWL clocks with a breakpoint at each edge counted 28, but the bench itself still uses pulse clocks (design notes, section 3.3).
 - At LENGTH 4 to 7 the search's windows resolve less than a trim step and the wait is 4 ring P periods. These lengths serve the benches only.
 - The host must assert RST_N after every supply dip, because a falling RST_N is what re-arms the generator's start-up.

@@ -197,6 +197,9 @@ Each failure met while the first circuit was built is listed below with its caus
    * - The model's first run with named path decks wrote its noise and mirror decks under the names of their tokens (CURRENT, SUPPLY_B) and then failed to find the ring runs' logs.
      - In ``blocks.render`` the loop over the tokens reused the name of the argument that names the deck.
      - The loop takes its own name, and a test renders the path deck for each ring and checks that the other ring's lines are commented out.
+   * - With each sample's path factors taken from the die without mismatch (section 3.6), samples 14 and 19 at fast read +6.4 and +7.3 C where the other 18 read +0.7 to +2.2 C.
+     - The ring run's reader took the first whole period after the current step, and in those samples ring N's first rise after the step fell inside the 5 µs current ramp, so the high-current period at 0 C read 0.4% long (66.954 against 66.696 µs at sample 19). Each sample's own path factors had scaled the law back at code 16 and hidden the error there, but not at other codes or states.
+     - The high-current period starts after the ramp has ended, and a test plants a period that starts inside the ramp. With the fix the two samples read +2.43 and +1.85 C.
    * - The supply row read −3.87 and −5.03 C/V at tt and fast in the CI run on 7c6b195, against ±2 C/V.
      - The bench stepped the supply within one run and read each level from 300 µs after its 200 µs ramp. A step kicks the generator through its gate capacitance, and T_P was still settling: in that deck re-run at tt (−3.84 C/V), T_P rose from 102.61 to 103.04 µs across the 1.98 V read window.
      - Each supply starts the core on its own and runs 3.2 ms. The figure comes from the last 0.75 ms of each run, and the project row supply_settling holds its change from the 0.75 ms before within ±0.25 C/V. The clean-clone CI run on e98e517 then read −1.28, −1.98 and −0.65 C/V at tt, slow and fast (section 3.1).
@@ -352,6 +355,8 @@ Once each ring's law was scaled by its period on the mirror's output path (secti
 
 The clean-clone CI run on commit 7c6b195, with the path decks split by ring and temperature, read +0.87 and −2.24 C at tt, +3.49 and −1.01 C at slow and +4.30 and −5.00 C at fast (3σ about the mean over 20 samples), cal_error −0.152 to +0.151% over every sample and corner, and cal_error_nominal +0.047, −0.058 and +0.046% at tt, slow and fast. These agree with the working runs above within 0.02 C; the one count of LENGTH 14 quantisation that a path factor's 1e-6 change can flip moves a sample's figure by up to 0.03 C. The inaccuracy rows stay missed at slow and fast with attempt 1.
 
+With the path factors of the die without mismatch (section 3.6) and the ring runs read after their current ramp (section 1.4), `signoff sim signoff/livetherm.toml model` at each corner (20 samples) read +0.83 and −2.02 C at tt, +1.98 and −0.58 C at slow and +3.01 and −4.05 C at fast (3σ about the mean), with σ of 0.11 and 0.20 C, 0.26 and 0.09 C and 0.52 and 0.40 C. The rows are now met at tt and slow and missed at fast, where the nominal sample alone reads +1.37 and −2.82 C. cal_error read −0.152 to +0.151% over the three corners, as before. These are the figures of the model, not of a sign-off run. The inaccuracy rows stay listed with attempt 1, since no design change has yet been made for them.
+
 The planted fault ``tests/faults/mirror_lp_unit_missing.patch`` leaves one of the 27 units of LP's base device out of schematic and layout alike. IREFP then falls by about 3.7%, past the trim's upward range, the search ends at code 31, and the model at tt reads cal_error_pct −0.473% against +0.047% without it. The inaccuracy figures do not move, because the swap-averaged conversion cancels the leg ratio. The fault check runs the project's row cal_error_nominal, the same figure and limits on the die without mismatch at each corner, so it takes three model runs where the locked cal_error row would take 60; `signoff sim signoff/livetherm.toml model --corner tt --samples 0` read +0.047% on that row without the fault.
 
 3.6 Model agreement
@@ -362,6 +367,8 @@ The agreement bench (``benches/agreement_bench.py``) runs the extracted core at 
 Attempt 2 traced it. A copy of the core at tt and 35 C with a zero-volt source in each mirror output (1.45 ms from 0 V, read from 0.9 ms) showed that ring P draws a steady 20.58 nA through each timing ramp, the mirror block run's DC current within 0.05%, with a spike of up to 250 nA at each stage start that lifts the mean to 20.69 nA. At the end of each ramp the port falls from 1.07 to 0.72 V, the final cascode MFP leaves saturation, and its source node FINAL_P and its gate node NCAS_FINAL, which also carries MCN and MFPD, move by 27 and 10 mV. The charge they return when the next stage starts is drawn from the new timing node. The bench copy of MFP in the ring block run has a gate node of its own and no other legs on its source, so its spikes are smaller (mean 0.13% over the steady current against 0.5%). Ring P alone on the extracted mirror, with NBIAS and PBIAS held at the core's voltages, ran at 103.19 µs against 103.11 µs in the core, where the law gave 103.42 µs. The model now reads each ring's current as its steady value over a period (a time-weighted median, which the mirror run's DC reading matches) and scales each ring's law by a path factor k = T_path/T_law(I), where T_path is the ring's period in a run of both rings on the mirror (a first path deck, since split into one a ring as below; gates at the mirror run's bias voltages) and I is the mirror run's current. ngspice draws mismatch in netlist order, so an unpowered generator stands before the mirror in that run, and the mirror then draws the mirror run's mismatch (at seed 7 the two runs' currents agreed within 1e-6, and without it they were 0.3% apart). With k taken at 35 C only, `signoff sim signoff/livetherm.toml agreement` read −0.050% at tt (model 1.7739, 1.7287 and 1.6848), +0.165% at slow (1.7357 against 1.7328 at 0 C) and +0.040% at fast. At slow the error moved from +0.006% at 35 C to +0.165% at 0 C, so the factor taken at 35 C does not hold over temperature there.
 
 Attempt 3 runs the path deck at 0, 35 and 70 C, and k is quadratic through them like Q and t0. The model fitted by ``fit_blocks`` in a working folder, on the tt header and netlists of the agreement bench, then gave 1.77355, 1.72868 and 1.68534 against the core's 1.7737, 1.7289 and 1.6857 from the tt agreement run, within −0.021%, and `signoff sim signoff/livetherm.toml agreement --corner slow` and `--corner fast` read −0.016% (model 1.7327, 1.6904 and 1.6449 against the core's 1.7328, 1.6903 and 1.6452) and −0.030% (1.8107, 1.7676 and 1.7257 against 1.8112, 1.7678 and 1.7261). In that form both rings ran on the mirror together, and each ring's single periods scattered by 1e-4 to 4e-4 as the other ring's edges fell at different points of its ramp. Read over two periods, that scatter gave each sample's k a random error at each temperature of a few 1e-4, or about 0.3 C, and the model's inaccuracy figures spread accordingly (`signoff sim signoff/livetherm.toml model --corner fast`: σ of 0.84 and 0.64 C, 3σ +4.11 and −4.92 C). Each ring now runs alone on the mirror (``benches/model_path.sp``, first as one deck a ring), the other output into a copy of its ring's switches as in the mirror run, and ring P alone settles within 1e-5 a period. The same working-folder fit at tt then gave 1.77352, 1.72862 and 1.68534, within −0.021% of the core. The two path runs cost about 125 s of CPU a sample, so one model run takes about 160 s at tt against 38 s before, over the 60 s a sample that the model was given. The path deck now runs one ring at one temperature, so the six path runs of a sample go side by side, and it solves with KLU, which reads the same periods (within 1e-6 at tt) in about 20% less time than the default solver; KLU gave the ring runs nothing (13.1 against 13.4 s). `signoff sim signoff/livetherm.toml model --corner tt --samples 2 -j 2` took 132.8 and 130.8 s of CPU a sample against 174.5 and 185.0 s with the two three-temperature path decks, and every path factor agreed within 3e-6. This is still over the 60 s a sample.
+
+Attempt 3 cost the sign-off most of its time, since the six path runs of every sample took about 80% of the model's CPU time. The path factor now comes from the die without mismatch, in a table per corner (``python/livetherm/path_factors.csv``, written by `make path-factors` from the path bench of each corner), and every sample of the corner takes it. The agreement bench still runs its own path decks, builds its prediction from the table, and prints the largest difference between the table and its own factors, which the project row path_table holds within 0.001%. A sample's path run also drew its ring's mismatch a second time, since ngspice draws mismatch in netlist order and the ring stands in another place than in the ring run. Over the 20 tt samples of the clean-clone CI run on e1c0621, the factor spread by 0.16% (ring P) and 0.17% (ring N), while each ring's own period at a fixed current spread by 0.35% and 0.42%. The mean factors at 35 C were 0.99774 and 1.00051, against 0.99776 and 1.00087 on the die without mismatch. With the table, each sample's ring keeps its own mismatch once, from its ring run, and its loading by the mirror's output path is that of the nominal die. In `signoff sim signoff/livetherm.toml model --corner fast -j 5` a sample then took 60 to 78 s of CPU (the model bench's own figure), against 117 to 156 s with the path runs in the CI run on 7c6b195 on a machine that ran ngspice about twice as fast.
 
 3.7 Supply settling
 -------------------

@@ -22,3 +22,19 @@ sweep: all
 	  echo "model at $$corner, $(MODEL_SAMPLES) samples: exit $$?"; \
 	done
 	@for log in $(MODEL_BUILD)/*.log; do echo "== $$log"; grep -v '^$$' $$log; done
+
+# ----------------------------------------------------------------------------
+# Path factors
+# ----------------------------------------------------------------------------
+
+# Regenerate after any change to the rings, the mirror or their layouts.
+# The agreement bench compares the table with its own path runs at the
+# sign-off corners.
+PATH_RUNS := signoff/livetherm.toml:tt signoff/livetherm.toml:slow signoff/livetherm.toml:fast \
+             benches/crossings.toml:sf benches/crossings.toml:fs \
+             benches/crossings.toml:ss_nominal benches/crossings.toml:ff_nominal
+
+.PHONY: path-factors
+
+path-factors: all
+	python3 scripts/path_factors.py $(PATH_RUNS)

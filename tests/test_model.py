@@ -88,6 +88,76 @@ def test_path_factor_scales_the_law():
     assert model.path_factor(scaled, 35.0, 1.8, 20e-9, 0.997 * on_law) == pytest.approx(0.997, rel=1e-12)
 
 
+TABLE_HEAD = "# generated\ncorner,ring,temp,factor\n"
+
+
+def table_lines(corner="tt", p=(0.997, 0.998, 0.999), n=(1.001, 1.0005, 1.0)):
+    rows = [f"{corner},ring_p,{temp:g},{value}" for temp, value in zip(blocks.TEMPERATURES, p)]
+    rows += [f"{corner},ring_n,{temp:g},{value}" for temp, value in zip(blocks.TEMPERATURES, n)]
+    return rows
+
+
+def test_path_table_gives_each_ring_its_factors_in_temperature_order(tmp_path):
+    table = tmp_path / "path_factors.csv"
+    rows = table_lines() + table_lines("slow", (0.99,) * 3, (1.01,) * 3)
+    table.write_text(TABLE_HEAD + "\n".join(reversed(rows)) + "\n")
+    factors = model.read_path_table("tt", table)
+    assert factors == {"ring_p": (0.997, 0.998, 0.999), "ring_n": (1.001, 1.0005, 1.0)}
+    assert model.read_path_table("slow", table)["ring_n"] == (1.01,) * 3
+
+
+@pytest.mark.parametrize("rows", [
+    table_lines()[:-1],
+    table_lines() + ["tt,ring_p,35,0.998"],
+    table_lines()[:1] + ["tt,ring_p,35"] + table_lines()[2:],
+    table_lines()[:1] + ["tt,ring_p,35,nan"] + table_lines()[2:],
+    table_lines()[:1] + ["tt,ring_q,35,0.998"] + table_lines()[2:],
+    table_lines()[:1] + ["tt,ring_p,35,0.5"] + table_lines()[2:],
+])
+def test_bad_path_table_fails(tmp_path, rows):
+    table = tmp_path / "path_factors.csv"
+    table.write_text(TABLE_HEAD + "\n".join(rows) + "\n")
+    with pytest.raises(ModelError):
+        model.read_path_table("tt", table)
+
+
+def test_path_table_without_the_corner_or_the_file_fails(tmp_path):
+    table = tmp_path / "path_factors.csv"
+    table.write_text(TABLE_HEAD + "\n".join(table_lines()) + "\n")
+    with pytest.raises(ModelError):
+        model.read_path_table("fast", table)
+    table.write_text("corner,ring,factor\n" + "\n".join(table_lines()) + "\n")
+    with pytest.raises(ModelError):
+        model.read_path_table("tt", table)
+    with pytest.raises(ModelError):
+        model.read_path_table("tt", tmp_path / "no_such.csv")
+
+
+def test_committed_path_table_holds_the_signoff_corners():
+    for corner in ("tt", "slow", "fast"):
+        factors = model.read_path_table(corner)
+        assert all(0.99 < value < 1.01 for values in factors.values() for value in values)
+
+
+def test_path_factors_scale_each_ring_of_a_fit():
+    fit = nominal_fit()
+    scaled = model.with_path_factors(fit, {"ring_p": (0.997,) * 3, "ring_n": (1.002,) * 3})
+    assert scaled.ring_p.period(35.0, 1.8, 20e-9) == pytest.approx(0.997 * fit.ring_p.period(35.0, 1.8, 20e-9), rel=1e-12)
+    assert scaled.ring_n.period(35.0, 1.8, 20e-9) == pytest.approx(1.002 * fit.ring_n.period(35.0, 1.8, 20e-9), rel=1e-12)
+    assert model.ratio(scaled, 35.0, 1.8) == pytest.approx(0.997 / 1.002 * model.ratio(fit, 35.0, 1.8), rel=1e-12)
+
+
+def test_path_table_error_is_the_largest_in_both_orders():
+    run = {"ring_p": (1.0, 1.0, 1.0), "ring_n": (1.0, 1.0, 1.0)}
+    high = {"ring_p": (1.0, 1.00002, 1.0), "ring_n": (0.99999, 1.0, 1.0)}
+    low = {"ring_p": (1.0, 0.99998, 1.0), "ring_n": (1.00001, 1.0, 1.0)}
+    assert model.path_factor_error_pct(high, run) == pytest.approx(0.002, rel=1e-9)
+    assert model.path_factor_error_pct(low, run) == pytest.approx(0.002, rel=1e-9)
+    assert model.path_factor_error_pct(run, run) == 0
+    with pytest.raises(ValueError):
+        model.path_factor_error_pct({"ring_p": (1.0,), "ring_n": (1.0,)}, run)
+
+
 # ----------------------------------------------------------------------------
 # Mirror and ratio
 # ----------------------------------------------------------------------------
@@ -246,6 +316,22 @@ def test_ring_run_is_read():
     points = blocks.read_ring(CASES / "ring_p_run.txt", "ring_p", 35.0, 1.8, 380e-6, 640e-6, 0.0)
     assert [point.period for point in points] == pytest.approx([100e-6, 90e-6], rel=1e-6)
     assert [point.current for point in points] == pytest.approx([20e-9, 22e-9], rel=1e-6)
+
+
+def test_ring_run_skips_a_period_that_starts_inside_the_current_ramp(tmp_path):
+    # 100 us at 20 nA, the step to 22 nA ramps from 480 to 485 us, and the
+    # first rise after it, at 482 us, starts a 91 us period partly at 20 nA
+    rises = [82e-6, 182e-6, 282e-6, 382e-6, 482e-6, 573e-6, 663e-6, 753e-6]
+    rows = []
+    for rise in rises:
+        for time, level in ((rise - 1e-9, 0.0), (rise + 1e-9, 1.8), (rise + 20e-6, 1.8), (rise + 20.002e-6, 0.0)):
+            current = 20e-9 if time < 480e-6 else 22e-9 if time > 485e-6 else 20e-9 + 2e-9 * (time - 480e-6) / 5e-6
+            rows.append((time, level, current))
+    run = tmp_path / "ring_run.txt"
+    run.write_text("time out i(vmeas)\n" + "".join(f"{t:.9e} {v:.6e} {i:.6e}\n" for t, v, i in sorted(rows)))
+    points = blocks.read_ring(run, "ring_p", 35.0, 1.8, 480e-6, 740e-6, 0.0)
+    assert [point.period for point in points] == pytest.approx([100e-6, 90e-6], rel=1e-6)
+    assert points[1].current == pytest.approx(22e-9, rel=1e-6)
 
 
 @pytest.mark.parametrize("name", ["ring_p_run_garbled.txt", "no_such.txt"])

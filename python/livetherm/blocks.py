@@ -34,6 +34,9 @@ SETTLED_POSITION = {"ring_p": 3.6, "ring_n": 4.3}
 # Bench currents reach this far beyond the mirror's at each temperature
 CURRENT_SPAN = 0.01
 
+# Length of the ring runs' current and supply ramps, as in their decks
+RAMP = 5e-6
+
 TOKEN = re.compile(r"@[A-Z_]+@")
 
 
@@ -299,9 +302,10 @@ def read_ring(path, ring, temp, vdd, step, stop, hold, supplies=()):
     """Settled periods of one ring run: low current, high current, then each supply.
 
     The low-current period is the last whole one before the current step,
-    and it must end on the settled rise or later. The first whole period
-    after the current step is within 2e-5 of the settled one, and a supply
-    step needs one period more.
+    and it must end on the settled rise or later. The high-current period is
+    the first whole one that starts after the current ramp has ended, which
+    is within 2e-5 of the settled one, and a supply step needs one period
+    more.
     """
     try:
         wave = waves.read_wrdata(path, ["time", "out", "i(vmeas)"])
@@ -322,7 +326,7 @@ def read_ring(path, ring, temp, vdd, step, stop, hold, supplies=()):
     low_start, low_end = before[-2], before[-1]
     points = [RingPoint(temp, vdd, steady_current(time, current, low_start, low_end), low_end - low_start)]
 
-    period, steady = whole_period(time, current, rises[rises < stop], step, 0, f"in {path} after the current step")
+    period, steady = whole_period(time, current, rises[rises < stop], step + RAMP, 0, f"in {path} after the current step")
     points.append(RingPoint(temp, vdd, steady, period))
     for k, supply in enumerate(supplies):
         window = rises[rises < stop + (k + 1) * hold]

@@ -86,6 +86,66 @@ def path_factor(law, temp, vdd, current, period):
     return period / dataclasses.replace(law, path=(1.0,) * len(law.temps)).period(temp, vdd, current)
 
 
+# ----------------------------------------------------------------------------
+# Path factors of the die without mismatch
+# ----------------------------------------------------------------------------
+
+PATH_TABLE = pathlib.Path(__file__).with_name("path_factors.csv")
+PATH_COLUMNS = ["corner", "ring", "temp", "factor"]
+
+
+def read_path_table(corner, table=PATH_TABLE):
+    """Path factors k of both rings at the block-run temperatures of one corner.
+
+    Each sample's rings take the factors of the die without mismatch at its
+    corner, so a sample's ring mismatch enters once, through its own ring run.
+    """
+    try:
+        lines = [line for line in pathlib.Path(table).read_text().splitlines() if line and not line.startswith("#")]
+    except OSError as error:
+        raise ModelError(f"cannot read the path factors: {error}") from None
+    if not lines or lines[0].split(",") != PATH_COLUMNS:
+        raise ModelError(f"{table}: the first line is not {','.join(PATH_COLUMNS)}")
+
+    found = {}
+    for line in lines[1:]:
+        fields = line.split(",")
+        try:
+            if len(fields) != len(PATH_COLUMNS):
+                raise ValueError
+            name, ring, temp, factor = fields[0], fields[1], float(fields[2]), float(fields[3])
+        except ValueError:
+            raise ModelError(f"{table}: garbled line {line!r}") from None
+        if name != corner:
+            continue
+        if ring not in ("ring_p", "ring_n") or not 0.9 < factor < 1.1:
+            raise ModelError(f"{table}: bad path factor line {line!r}")
+        if (ring, temp) in found:
+            raise ModelError(f"{table}: two factors for {ring} at {temp:g} C at {corner}")
+        found[(ring, temp)] = factor
+
+    factors = {}
+    for ring in ("ring_p", "ring_n"):
+        missing = [temp for temp in blocks.TEMPERATURES if (ring, temp) not in found]
+        if missing:
+            raise ModelError(f"{table}: no path factor for {ring} at {corner or 'an unnamed corner'}, "
+                             f"{', '.join(f'{temp:g}' for temp in missing)} C (make path-factors)")
+        factors[ring] = tuple(found[(ring, temp)] for temp in blocks.TEMPERATURES)
+    return factors
+
+
+def with_path_factors(fit, factors):
+    """The fit with each ring's law scaled by the given path factors."""
+    return dataclasses.replace(fit, ring_p=dataclasses.replace(fit.ring_p, path=tuple(factors["ring_p"])),
+                               ring_n=dataclasses.replace(fit.ring_n, path=tuple(factors["ring_n"])))
+
+
+def path_factor_error_pct(table, run):
+    """Largest |k_table/k_run - 1| in % over both rings and the block-run temperatures."""
+    errors = [abs(held / found - 1) for ring in ("ring_p", "ring_n") for held, found in zip(table[ring], run[ring], strict=True)]
+    return 100 * max(errors)
+
+
 def fit_ring(points, vdd):
     """RingLaw from the settled periods of one ring's block run.
 
@@ -395,17 +455,19 @@ def ring_currents(runs, temp, vdd):
     return {"ring_p": (seen[:, 0].min(), seen[:, 0].max()), "ring_n": (seen[:, 1].min(), seen[:, 1].max())}
 
 
-def fit_blocks(folder, environ=None):
+def fit_blocks(folder, environ=None, path_runs=False):
     """Run the block decks of this corner and sample in folder and fit the model.
 
     The mirror runs first, because the ring runs bracket the currents that
-    it delivers at each temperature. The path runs come last, because their
-    lengths follow the rings' laws.
+    it delivers at each temperature. Each ring's law is scaled by the path
+    factors of the corner's table, or with path_runs by those of its own
+    path runs, which come last because their lengths follow the laws.
     """
     folder = pathlib.Path(folder)
     settings = blocks.environment(environ)
     vdd = settings["vdd"]
     supplies = blocks.other_supplies(vdd)
+    table = None if path_runs else read_path_table(settings["corner"])
 
     deck = blocks.render("model_mirror.sp", folder, settings, {"SUPPLY_A": supplies[0], "SUPPLY_B": supplies[1]})
     runs = blocks.read_mirror(blocks.run(deck), vdd, supplies)
@@ -442,6 +504,11 @@ def fit_blocks(folder, environ=None):
             points += blocks.read_ring(folder / f"model_{ring}_{index}.txt", ring, temp, vdd, step, stop, hold, extra)
         laws[ring] = fit_ring(points, vdd)
 
+    noise = (frequency, density, current)
+    if not path_runs:
+        fit = Fit(laws["ring_p"], laws["ring_n"], mirror, settings, noise)
+        return with_path_factors(fit, table)
+
     # One path deck for each ring and temperature, all side by side
     started = []
     for side, ring in enumerate(("ring_p", "ring_n")):
@@ -460,4 +527,4 @@ def fit_blocks(folder, environ=None):
             current = mirror.currents(temp, vdd, 16, 0, 0)[side]
             factors.append(path_factor(laws[ring], temp, vdd, current, on_path.period))
         laws[ring] = dataclasses.replace(laws[ring], path=tuple(factors))
-    return Fit(laws["ring_p"], laws["ring_n"], mirror, settings, (frequency, density, current))
+    return Fit(laws["ring_p"], laws["ring_n"], mirror, settings, noise)

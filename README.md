@@ -89,9 +89,10 @@ The ring figures at typical are given in the following table (TRIM = 16).
 The project needs the `signoff` command, which is its sign-off: `signoff run signoff/livetherm.toml` runs every bench at the typical, slow and fast corners and holds each figure to the specification. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item stands in `signoff/pending`. The other tools are xschem, ngspice, Magic, Netgen, KLayout, Yosys, Icarus Verilog and OpenROAD with the stock OpenROAD-flow-scripts under `/opt/orfs/flow` (or `FLOW_HOME`), the sky130A PDK under `PDK_ROOT`, and Python 3 with numpy, scipy and pytest (matplotlib for the datasheet plots).
 
 ```
-make            # netlists, controller, and the typical sensor bench at 0, 35 and 70 C
-make check      # unit and logic tests, then the whole sign-off (the test command of CI)
-make crossings  # block benches at the corner crossings, once and outside CI
-make sweep      # error model over 300 mismatch samples at tt and the skewed corners, outside CI
-make flow       # controller through the stock OpenROAD flow on sky130hd
+make               # netlists, controller, and the typical sensor bench at 0, 35 and 70 C
+make check         # unit and logic tests, then the whole sign-off (the test command of CI)
+make crossings     # block benches at the corner crossings, once and outside CI
+make sweep         # error model over 300 mismatch samples at tt and the skewed corners, outside CI
+make path-factors  # the model's table of ring path factors, after any change to the rings or the mirror
+make flow          # controller through the stock OpenROAD flow on sky130hd
 ```
