@@ -11,12 +11,13 @@
 * controller netlist runs the whole search.
 .model livetherm_ctrl_rtl d_cosim simulation="ivlng" delay=100p sim_args=["$ROOT/build/ctrl/ctrl_one_pair_cosim.vvp"]
 
-* The bench runs two circuits in one ngspice process. The first is the
-* sensor bench, core on the measured supply. The second is the controller
-* netlist alone, clocked at the ring periods that the first one measured,
-* and is this deck with the other bench subcircuit placed. The whole sensor
-* with the netlist as transistors takes over 30 minutes of CPU, and ngspice
-* flips the netlist's flip-flops wherever a ring event cuts the time step.
+* The bench runs two circuits side by side, each in its own ngspice
+* process. The first is the sensor bench, core on the measured supply. The
+* second is the controller netlist alone, on ideal clocks at the core's ring
+* periods as the control section states them, and is this deck with the
+* other bench subcircuit placed. The whole sensor with the netlist as
+* transistors takes over 30 minutes of CPU, and ngspice flips the netlist's
+* flip-flops wherever a ring event cuts the time step.
 
 .subckt pinload node
 c1 node 0 5f
@@ -61,8 +62,9 @@ xlc  cal_done pinload
 .subckt power_controller_bench clk_p clk_n swap done
 + code15 code14 code13 code12 code11 code10 code9 code8
 + code7 code6 code5 code4 code3 code2 code1 code0 vdd
-+ params: period_p=0 period_n=0
 
+* Its ring clocks are PWL sources on clk_p and clk_n at the top of the
+* controller deck, written when the run starts.
 vrst  rst_drive 0  pwl(0 0 20u 0 20.001u {vdd})
 rrst  rst_drive rst_n  1k
 
@@ -71,15 +73,6 @@ rlen3  length3 0    1k
 rlen2  length2 vdd  1k
 rlen1  length1 0    1k
 rlen0  length0 0    1k
-
-* Ring clocks, 0.3 ns edges
-* The netlist's run time follows its clock edges, and only the conversion
-* is read. Ring N's clock is therefore held low through the wait and the
-* search, which ring P's edges alone step through, and starts in the last
-* turnaround (ring P edges 37 to 39 at LENGTH 4), so the synchroniser has
-* settled when the conversion opens on edge 39.
-vclk_p  clk_p 0  pulse(0 {vdd} 30u 0.3n 0.3n {period_p / 2 - 0.3n} {period_p})
-vclk_n  clk_n 0  pulse(0 {vdd} {30u + 37.5 * period_p} 0.3n 0.3n {period_n / 2 - 0.3n} {period_n})
 
 xctrl clk_p clk_n rst_n length3 length2 length1 length0
 + code15 code14 code13 code12 code11 code10 code9 code8
@@ -138,6 +131,61 @@ cmark  done_late 0  0.1p
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
+
+* Clocks of the controller netlist
+* Count-window ring periods of the core at tt, 27 C and 1.8 V, from this bench's core run on commit e1c0621.
+let period_p  = 108.574e-6
+let period_n  = 62.1957e-6
+let start_p   = 30e-6
+let start_n   = start_p + 37.5 * period_p
+let stop_time = 20e-6 + 66 * period_p
+
+* Controller netlist run
+* The controller deck sets controller_netlist and stops at the end of this
+* block. Its run stops at 66 ring P periods, eight more than the wait, the
+* search and the first conversion need at LENGTH 4.
+if $?controller_netlist
+
+  * Settings of the controller runs that counted right
+  option reltol=1e-4 abstol=1e-15 gmin=1e-15 method=gear klu bypass=1
+  save v(clk_p) v(clk_n) v(swap) v(done) v(done_late) i(vdd)
+  save v(code15) v(code14) v(code13) v(code12) v(code11) v(code10) v(code9) v(code8)
+  save v(code7) v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0)
+  stop when v(done_late) > 0.8
+  tran 1u $&stop_time 0 uic
+
+  let ctrl_current = -i(vdd)
+  wrdata power_ctrl.txt clk_p clk_n swap done ctrl_current code15 code14 code13 code12 code11 code10 code9 code8 code7 code6 code5 code4 code3 code2 code1 code0
+  quit 0
+end
+
+* Files of the controller run
+* A marker left in this folder by an earlier run would end the wait at once.
+shell 'rm -f power_clocks.spice power_controller.cir power_controller.log power_controller.end power_controller.status power_ctrl.txt'
+
+* Ring clocks, 0.3 ns edges
+* Pulse sources let ngspice cross a clock edge in one time step, and the
+* netlist's ring N counter then miscounts (the design notes, section 3.3).
+* Each edge of these PWL clocks has a corner at both ends, which ngspice
+* takes as breakpoints. The netlist's run time follows its clock edges, and
+* only the conversion is read. Ring N's clock is therefore held low through
+* the wait and the search, which ring P's edges alone step through, and
+* starts in the last turnaround (ring P edges 37 to 39 at LENGTH 4), so the
+* synchroniser has settled when the conversion opens on edge 39. A failed
+* clock leaves no clock file, so that the controller deck cannot load.
+shell 'python3 $ROOT/benches/clock_pwl.py vclk_p clk_p $&start_p $&period_p $&stop_time > power_clocks.spice && python3 $ROOT/benches/clock_pwl.py vclk_n clk_n $&start_n $&period_n $&stop_time >> power_clocks.spice || rm power_clocks.spice'
+
+* Controller deck
+* It is the run deck as signoff wrote it, with the controller bench and the
+* clocks placed. Only the core's cells are in cells.spice, so the kit's cell
+* library takes its place.
+shell 'sed -e "/^\.include cells\.spice$/d" -e "s|^\.include \(.*\)/libs\.tech/combined/continuous/models_fet\.spice$|&\n.include \1/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice|" -e "/^xbench /i .include power_clocks.spice" -e "/^xbench /s/ power_core_bench$/ power_controller_bench/" -e "s/^\.control$/&\nset controller_netlist/" run.sp > power_controller.cir'
+
+* Controller run, in the background
+* ngspice's shell command reads every dollar sign as one of its own
+* variables, so the script that keeps ngspice's exit status goes to sh with
+* that sign written as \044.
+shell 'printf "ngspice -b power_controller.cir > power_controller.log 2>&1\necho \044? > power_controller.end\n" | sh > /dev/null 2>&1 &'
 
 * Core, settings of the sensor bench
 option reltol=1e-5 abstol=1e-15 method=gear
@@ -200,27 +248,28 @@ let typical_n = (second_n - first_n + last_n - before_last_n) / 2
 let periods_n = floor((last_n - first_n) / typical_n + 0.5)
 let clock_p = (window_end - window_start) / 16
 let clock_n = (last_n - first_n) / periods_n
+echo "ring periods of the core run: $&clock_p s and $&clock_n s, controller clocks: $&period_p s and $&period_n s"
 
-* Controller circuit
-* It is the run deck as signoff wrote it, flattened, with the controller
-* bench placed and no control block. Only the core's cells are in
-* cells.spice, so the kit's cell library takes its place. The run stops at
-* 66 ring P periods, eight more than the wait, the search and the first
-* conversion need at LENGTH 4.
-let stop_time = 20u + 66 * clock_p
-set stop_time = "$&stop_time"
-shell 'sed -e "/^\.control/,/^\.endc/d" -e "/^\.include cells\.spice$/d" -e "s|^\.include \(.*\)/libs\.tech/combined/continuous/models_fet\.spice$|&\n.include \1/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice|" -e "/^xbench /s/ power_core_bench$/ power_controller_bench period_p=$&clock_p period_n=$&clock_n/" run.sp > power_controller.cir'
-source power_controller.cir
-delete all
+* Wait for the controller run
+* Its log goes into this one, so that its errors void the run as the
+* core's do.
+shell 'while [ ! -s power_controller.end ]; do sleep 10; done'
+shell 'cat power_controller.log'
 
-* Settings of the controller runs that counted right
-option reltol=1e-4 abstol=1e-15 gmin=1e-15 method=gear klu bypass=1
-save v(clk_p) v(clk_n) v(swap) v(done) v(done_late) i(vdd)
-save v(code15) v(code14) v(code13) v(code12) v(code11) v(code10) v(code9) v(code8)
-save v(code7) v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0)
-stop when v(done_late) > 0.8
-tran 1u $stop_time 0 uic
-let ctrl_current = -i(vdd)
-wrdata power_ctrl.txt clk_p clk_n swap done ctrl_current code15 code14 code13 code12 code11 code10 code9 code8 code7 code6 code5 code4 code3 code2 code1 code0
+* Controller run status
+let controller_exit = -1
+let controller_rows = 0
+shell 'echo "*ng_script" > power_controller.status'
+shell 'sed "s/^/let controller_exit = /" power_controller.end >> power_controller.status'
+shell 'cat power_ctrl.txt 2>/dev/null | wc -l | sed "s/^/let controller_rows = /" >> power_controller.status'
+source power_controller.status
+if controller_exit ne 0
+  echo "error: the controller netlist run exited with $&controller_exit, see power_controller.log"
+  quit 1
+end
+if controller_rows lt 3
+  echo "error: the controller netlist run wrote no data to power_ctrl.txt"
+  quit 1
+end
 .endc
 .end

@@ -17,7 +17,8 @@ from livetherm.bench import conversion, emit, fail, run_folder  # noqa: E402
 # Reset rises here in the core run, and edges are checked from then on.
 RESET_RELEASE = 300e-6
 
-# The controller run's clocks must follow the core's periods this closely.
+# The deck states the controller run's clock periods, and they must follow
+# the core's ring periods this closely.
 CLOCK_TOLERANCE_PCT = 0.2
 
 # Larger spread of single periods marks a clock that is not an ideal source.
@@ -92,7 +93,10 @@ def figures(core_wave, controller_wave, vdd, periods):
     clock_error = 100 * max(abs(controller["period_p"] / core["period_p"] - 1),
                             abs(controller["period_n"] / core["period_n"] - 1))
     if clock_error > CLOCK_TOLERANCE_PCT:
-        raise measure.MeasureError(f"the controller run's clocks are {clock_error:.3g}% off the core's ring periods")
+        raise measure.MeasureError(
+            f"the controller run's clocks are {clock_error:.3g}% off the core's ring periods: "
+            f"core {core['period_p'] * 1e6:.6g} and {core['period_n'] * 1e6:.6g} us, "
+            f"controller {controller['period_p'] * 1e6:.6g} and {controller['period_n'] * 1e6:.6g} us")
 
     error = controller["code"] - controller["reference"]
     return {

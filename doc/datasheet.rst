@@ -507,7 +507,7 @@ The power bench runs the core with the controller's RTL through d_cosim, then th
      - 0.335
      - specification at most 1.5 µW
 
-The figures are from the power bench in the clean-clone CI runs on commits 63e28d0, 445b7b5 and 7c6b195, which read the same. In those runs the controller netlist's CODE was 36 against 27.93 from its clocks, so the bench's own count check (row power_count) is missed and listed in ``signoff/pending``. The controller's share does not depend on its count, but the miss means that its netlist run is not yet shown to behave as the RTL does (livetherm design notes, section 3.3).
+The figures are from the power bench in `signoff sim signoff/livetherm.toml power --corner tt` on the schematic of this release, which read 0.335 µW (core 0.317 µW, controller 0.018 µW). Its controller netlist runs on PWL clocks with a breakpoint at each edge and counted CODE 28 against 27.93 from its clocks (row power_count, 0.069 LSB); on pulse clocks it had counted 36, where ngspice crossed a clock edge in one step (livetherm design notes, section 3.3).
 
 8 Error budget
 ==============
@@ -633,6 +633,6 @@ The following limits of this release are known.
 - Inaccuracy after the 35 C trim is met at tt (3σ +0.87 and −2.24 C) and missed at slow (+3.49 C) and fast (+4.30 and −5.00 C) in the model of the CI run on commit 7c6b195. The slope at ss differs from the nominal line's, and the curvature and supply dependence at ff add up past 2.5 C (livetherm design notes, section 3.5).
 - The swap row, A/B against x² from the mirror's DC currents, is missed at slow and fast by up to 0.29% (design notes, section 3.4). The swap-averaged conversion cancels the first-order effect of x, so this bears on the search's end point and not on the conversion.
 - One model run took 60 to 78 s of CPU a sample in `signoff sim signoff/livetherm.toml model --corner fast`, on a machine that runs ngspice about half as fast as that of the CI run on 7c6b195, against the 60 s a sample aimed at (design notes, sections 3.6 and 6).
-- The power bench takes the controller from the Yosys netlist, and the routed netlist of the flow is not yet simulated. In its netlist run the controller counted 36 where its clocks give 27.93, while the RTL on the same clocks counts 28. The miss comes where ngspice crosses a pulse clock's edge in one step; a run of the same netlist on PWL clocks with a breakpoint at each edge counted 28, but the bench itself still uses pulse clocks (design notes, section 3.3).
+- The power bench takes the controller from the Yosys netlist, and the routed netlist of the flow is not yet simulated.
 - At LENGTH 4 to 7 the search's windows resolve less than a trim step and the wait is 4 ring P periods. These lengths serve the benches only.
 - The host must assert RST_N after every supply dip, because a falling RST_N is what re-arms the generator's start-up.

@@ -299,7 +299,7 @@ With the start-up search in the controller (572 cells against 184 before), the c
 
 Attempt 2 re-ran the netlist part of that CI run's deck alone, with the counter's bits saved and the bench's settings (reltol 1e-4, gear, KLU, bypass). Ring N's counter stepped by one at every ring N edge except one, at 5283 µs, where it went from 15 to 24: bit 3 kept its 1. At that edge ngspice took a single step of 640 ps from before the clock's 0.3 ns ramp to after it, so no time point fell inside the ramp. 11 of the run's 69 ring N edges and 5 of its 115 ring P edges were crossed in one step in that way, and the miscount came at one of them. With bypass off the run stepped over the same edges and miscounted at the same one. The netlist driven by ring N's clock alone counted all 41 of its edges at the bench's settings, with 3 of them stepped over, and again with 50 ps edges. The gate netlist on the same clocks in Icarus counts 28, and the count flip-flops take CLK_N straight from the pin, with no clock gate between; the flow's timing of the routed netlist at slow and fast gives a worst hold slack of 0.206 ns. A first reading laid the miss to those stepped-over edges, but a further run rules that out. With each clock driven through 2 kΩ and 20 fF, every one of the 69 ring N and 115 ring P edges was resolved, and the counter still went from 15 to 24 at the same edge, and from 25 to 27 at another. With 10 kΩ, SWAP and the phase flip-flop never changed in 7.2 ms. The counter's failure therefore lies in the transistor netlist as simulated with both clock domains running. It could be a race in the circuit or a fault of its conversion to SPICE; which one has not been found. The row stays open with this attempt. The next attempt must save the count flip-flops' D inputs and internal nodes around the 15 to 16 step in the 2 kΩ run.
 
-Attempt 3 re-ran the deck of attempt 2 at the bench's settings (reltol 1e-4, gear, KLU, bypass) with both clocks' edges slowed from 0.3 to 3 ns (26 minutes of CPU), to see whether slower edges make ngspice resolve every clock edge. It did not: all 115 ring P edges had time points inside their ramp, but 8 of the 35 ring N rises were still crossed in a single step of 3.5 to 7.8 ns, and the counter again went from 15 to 24 at the rise at 5283.25 µs, which was crossed in one step of 4.6 ns. The other seven stepped-over rises counted right. Reading the bits of attempt 2's run at the bench's 0.3 ns edges the same way, each bit changed only within 5 ns of a ring N rise, so no flip-flop changed state at rest in that run, and the miss came at a rise crossed in one 650 ps step. The saved data of the 2 kΩ run of attempt 2, in which every edge was reported resolved, was not kept, so that reading could not be checked again here. A third run of the same deck drove both clocks from PWL sources with a corner at each end of every 0.3 ns edge (the bench's edges and periods), so that each edge's corners are breakpoints of the time step (34 minutes of CPU). Every one of the 69 ring N and 115 ring P edges then had time points inside its ramp, the rise at 5283.24 µs was taken in 30 ps steps, and the counter stepped by one at every ring N rise, from 1 to 28 through the conversion window; the held code bits at the end of the run read as 28 does, against 27.93 from the clocks. The miscount is therefore an artefact of ngspice crossing a pulse source's clock edge in one step, and not a race in the circuit. The power bench still drives the netlist from pulse sources, so the row stays open with this attempt; the fix is to drive its clocks from PWL sources with a breakpoint at each edge, which has not yet been run in the bench.
+Attempt 3 re-ran the deck of attempt 2 at the bench's settings (reltol 1e-4, gear, KLU, bypass) with both clocks' edges slowed from 0.3 to 3 ns (26 minutes of CPU), to see whether slower edges make ngspice resolve every clock edge. It did not: all 115 ring P edges had time points inside their ramp, but 8 of the 35 ring N rises were still crossed in a single step of 3.5 to 7.8 ns, and the counter again went from 15 to 24 at the rise at 5283.25 µs, which was crossed in one step of 4.6 ns. The other seven stepped-over rises counted right. Reading the bits of attempt 2's run at the bench's 0.3 ns edges the same way, each bit changed only within 5 ns of a ring N rise, so no flip-flop changed state at rest in that run, and the miss came at a rise crossed in one 650 ps step. The saved data of the 2 kΩ run of attempt 2, in which every edge was reported resolved, was not kept, so that reading could not be checked again here. A third run of the same deck drove both clocks from PWL sources with a corner at each end of every 0.3 ns edge (the bench's edges and periods), so that each edge's corners are breakpoints of the time step (34 minutes of CPU). Every one of the 69 ring N and 115 ring P edges then had time points inside its ramp, the rise at 5283.24 µs was taken in 30 ps steps, and the counter stepped by one at every ring N rise, from 1 to 28 through the conversion window; the held code bits at the end of the run read as 28 does, against 27.93 from the clocks. The miscount is therefore an artefact of ngspice crossing a pulse source's clock edge in one step, and not a race in the circuit. The bench now drives the netlist's clocks from PWL sources of that form (``benches/clock_pwl.py``), and runs the netlist in a second ngspice process beside the core, on clocks at the core's count-window periods as the deck states them (108.574 and 62.1957 µs, from the bench's core run on e1c0621); ``benches/power_figures.py`` fails the run if the core's periods move from them by more than 0.2%. `signoff sim signoff/livetherm.toml power --corner tt` then read CODE 28 against 27.93 (0.069 LSB, row met), 0.335 µW (core 0.317 µW, controller 0.018 µW), no false edge and a clock error of 0.0004%, in 39 minutes of wall time, the netlist's own run time, against about 46 minutes for the two circuits in series.
 
 3.4 Swap
 --------
@@ -600,3 +600,6 @@ The clean-clone CI run on 445b7b5 did not finish within the 120 minutes that a C
 Fewer temperatures were tried on the same netlist by feeding subsets of the CI run's eight settled runs to ``benches/linearity_figures.py`` (each temperature starts from 0 V on its own, so a subset equals a shorter run of the same deck). None agrees with the eight-temperature figure within 0.05 C, because the residual is not a smooth bow. At tt the eight temperatures give 0.575 C, against 0.461 C for 0, 20, 50 and 70 C, 0.432 C for 0, 30, 40 and 70 C, 0.440 C for five temperatures 20 C apart and 0.419 C for 0, 10, 30, 50 and 70 C. At slow the same sets give 1.102, 0.945, 0.792, 0.883 and 0.850 C, and at fast 0.439, 0.423, 0.349, 0.334 and 0.393 C. The bench therefore keeps its eight temperatures.
 
 The supply bench now runs three starts of 3.2 ms in one deck where it ran one run of 3.1 ms, so at the speed of the run on 7c6b195 it would take about three times its 143 to 169 s. The clean-clone CI run on e98e517 ran on a machine on which the same ngspice work took three to five times as long: the model took 364 to 688 s of CPU a sample (117 to 156 s on 7c6b195), the supply runs 2713, 2245 and 2789 s at tt, slow and fast, the start-up runs 415, 306 and 612 s (79, 59 and 114 s on 7c6b195), and the earlier one-run supply deck, re-run at tt beside two other ngspice runs, 468 s against 154 s. That run had every bench time-out doubled (patience = 2). Even so, the linearity run at fast was cut off at its 60 minutes with 6 of its 8 temperatures done, so a clean-clone CI run on that machine cannot pass, and the setting was taken out again. The run was stopped after 2 hours 29 minutes, with the model, agreement, mirror, start-up, supply and linearity runs ended, the sensor runs going and the power run not started.
+
+
+The CI run on e1c0621 did not finish within the 120 minutes that a CI run may take. The machine of this release runs one ngspice job at about half the speed of the machine of the run on 7c6b195: the start-up bench at tt took 163 s of CPU alone and 166 to 201 s with eight copies side by side, against 79 s in that CI run, so its eight cores scale well and the e98e517 figures above were taken under other load. Three changes cut the sign-off for it. The model takes its path factors from a table of the die without mismatch (section 3.6), which takes the model's 60 runs from about 150 to about 35 s of CPU each at the speed of the run on 7c6b195. The power bench runs its core and its controller netlist side by side (section 3.3). The sensor, linearity and supply benches, whose runs at fast would take about 26, 26 and 20 minutes on this machine by the times of the run on 7c6b195 at half the speed, have a time-out of 45 minutes in place of 30, so that a run at the edge of its limit is not cut off.

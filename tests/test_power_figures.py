@@ -175,6 +175,11 @@ def test_clocks_a_tenth_of_a_percent_off_pass_and_one_percent_fails():
         figures(controller=controller_run(period_p=1.01 * PERIOD_P))
 
 
+def test_clocks_off_the_core_periods_fail_naming_both_periods():
+    with pytest.raises(MeasureError, match=r"off the core's ring periods: core 100 and 57 us, controller 100 and 57.2 us"):
+        figures(controller=controller_run(period_n=57.2e-6))
+
+
 def test_a_controller_run_with_ring_clocks_fails():
     controller = controller_run()
     time = controller["time"]
