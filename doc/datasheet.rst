@@ -174,7 +174,7 @@ The ring P, ring N and mirror cells are drawn in Magic by the Tcl scripts named 
 5.1 Rows of the specification
 -----------------------------
 
-Every row of the specification is given in the following table at the three sign-off corners, from the clean-clone CI run on commit 7c6b195 (``bash .ci/run``, which runs ``signoff run signoff/livetherm.toml``). Its spec check ended OPEN with 33 of 38 items passed. The supply bench has since been changed, and its rows supply_sensitivity and supply_settling are from the clean-clone CI run on commit e98e517, entered by hand from that bench's output; that run was stopped before its end (stopped after 2 hours 29 minutes on a machine three to five times slower than that of the run on 7c6b195, with its sensor runs still going and its power run not started), so the other rows were not judged in it. The rows that these runs miss are listed in ``signoff/pending``. Where a row has mismatch samples, a range covers the samples, and a 3σ row gives the mean less and plus three standard deviations. The corners are tt (1.8 V, 27 C), slow (ss, 1.62 V, 0 C, high R and C) and fast (ff, 1.98 V, 70 C, low R and C). The sensor, supply and agreement benches set their own temperatures. Rows that are missed stand in ``signoff/pending`` with their attempts in the livetherm design notes, section 3.
+Every row of the specification is given in the following table at the three sign-off corners, from the clean-clone CI run on commit 7c6b195 (``bash .ci/run``, which runs ``signoff run signoff/livetherm.toml``). Its spec check ended OPEN with 33 of 38 items passed. The supply bench has since been changed, and its rows supply_sensitivity and supply_settling are from the clean-clone CI run on commit e98e517, entered by hand from that bench's output; that run was stopped before its end (stopped after 2 hours 29 minutes on a machine three to five times slower than that of the run on 7c6b195, with its sensor runs still going and its power run not started), so the other rows were not judged in it. The power bench and the error model have since been changed too (livetherm design notes, sections 3.3, 3.5 and 3.6). Their new figures come from `signoff sim` runs on the schematic flow of this release and are given in sections 7 and 11, while this table keeps the figures of the run on 7c6b195 for those rows, including power_count, which that run missed at 8.07 LSB and the changed bench meets at 0.069 LSB. No clean-clone CI run has judged the release as a whole. The rows that these runs miss are listed in ``signoff/pending``. Where a row has mismatch samples, a range covers the samples, and a 3σ row gives the mean less and plus three standard deviations. The corners are tt (1.8 V, 27 C), slow (ss, 1.62 V, 0 C, high R and C) and fast (ff, 1.98 V, 70 C, low R and C). The sensor, supply and agreement benches set their own temperatures. Rows that are missed stand in ``signoff/pending`` with their attempts in the livetherm design notes, section 3.
 
 .. list-table::
    :header-rows: 1
@@ -630,7 +630,7 @@ The peers are "A CMOS-Thyristor Based Temperature Sensor with +0.37 °C/−0.32 
 The following limits of this release are known.
 
 - The project row supply_settling, the change of the supply figure between the last two 0.75 ms windows, reads +0.252 C/V at fast against ±0.25 C/V. That run shows no settling trend, and the figure of a single window scatters by 0.05 to 0.13 C/V from window to window, whose source has not been found (design notes, section 3.7). The supply row is met at slow by 0.02 C/V, within that scatter. The same deck at reltol 3e-6 in place of 1e-5 moved R by +0.25% at slow and −0.24% at fast, and the supply figure to −1.47 and −1.11 C/V there (design notes, section 2).
-- Inaccuracy after the 35 C trim is met at tt (3σ +0.87 and −2.24 C) and missed at slow (+3.49 C) and fast (+4.30 and −5.00 C) in the model of the CI run on commit 7c6b195. The slope at ss differs from the nominal line's, and the curvature and supply dependence at ff add up past 2.5 C (livetherm design notes, section 3.5).
+- Inaccuracy after the 35 C trim is met at tt (3σ +0.83 and −2.02 C) and slow (+1.98 and −0.58 C) and missed at fast (+3.01 and −4.05 C) in `signoff sim` runs of the model with the path factors of the die without mismatch. The curvature and supply dependence at ff add up past 2.5 C (livetherm design notes, section 3.5).
 - The swap row, A/B against x² from the mirror's DC currents, is missed at slow and fast by up to 0.29% (design notes, section 3.4). The swap-averaged conversion cancels the first-order effect of x, so this bears on the search's end point and not on the conversion.
 - One model run took 60 to 78 s of CPU a sample in `signoff sim signoff/livetherm.toml model --corner fast`, on a machine that runs ngspice about half as fast as that of the CI run on 7c6b195, against the 60 s a sample aimed at (design notes, sections 3.6 and 6).
 - The power bench takes the controller from the Yosys netlist, and the routed netlist of the flow is not yet simulated.

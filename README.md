@@ -16,7 +16,7 @@ livetherm is a clock-free temperature sensor IP for SKY130, made for the laser-d
 
 ## Results
 
-The figures below come from the clean-clone CI run on commit 7c6b195 (`bash .ci/run` with an empty HOME, which runs `signoff run` on each configuration in `signoff/`; 66 minutes 25 seconds in all). Its spec check ended OPEN with 33 of 38 items passed, and all four planted faults were caught. The supply bench has since been changed, and its two rows, supply_sensitivity and supply_settling, come from the clean-clone CI run on commit e98e517, entered by hand from that bench's output; that run was stopped before its end (stopped after 2 hours 29 minutes on a machine three to five times slower than that of the run on 7c6b195, with its sensor runs still going and its power run not started), so no values.csv of it exists. The rows that those runs miss (inaccuracy_high, inaccuracy_low, swap, power_count and supply_settling) are listed in `signoff/pending` with their figures. Every transistor bench simulates the extracted netlists of ring_p, ring_n and the mirror (capacitance only) with the bias and buffer schematics. The model rows come from the error model built from block runs of the same corner and sample, the logic rows from the RTL and the gate netlist in Icarus, and the flow rows from the routed controller. The corners are tt (1.8 V, 27 C), slow (ss, 1.62 V, 0 C, high R and C) and fast (ff, 1.98 V, 70 C, low R and C). The sensor, supply and agreement benches set their own temperatures, a range covers temperatures or mismatch samples, and a 3σ row gives the mean less and plus three standard deviations. Rows that are missed stand in `signoff/pending` with their best figures. The table is printed by `doc/results_table.py` from the run's `values.csv`.
+The figures below come from the clean-clone CI run on commit 7c6b195 (`bash .ci/run` with an empty HOME, which runs `signoff run` on each configuration in `signoff/`; 66 minutes 25 seconds in all). Its spec check ended OPEN with 33 of 38 items passed, and all four planted faults were caught. The supply bench has since been changed, and its two rows, supply_sensitivity and supply_settling, come from the clean-clone CI run on commit e98e517, entered by hand from that bench's output; that run was stopped before its end (stopped after 2 hours 29 minutes on a machine three to five times slower than that of the run on 7c6b195, with its sensor runs still going and its power run not started), so no values.csv of it exists. The power bench and the error model have since been changed as well: `signoff sim` runs of this release read power_count 0.069 LSB (met; 8.07 in the table) and inaccuracy 3σ of +0.83/−2.02 C at tt, +1.98/−0.58 C at slow and +3.01/−4.05 C at fast, and no clean-clone CI run has judged the release as a whole. The rows still missed (inaccuracy_high and inaccuracy_low at fast, swap and supply_settling) are listed in `signoff/pending` with their figures. Every transistor bench simulates the extracted netlists of ring_p, ring_n and the mirror (capacitance only) with the bias and buffer schematics. The model rows come from the error model built from block runs of the same corner and sample, the logic rows from the RTL and the gate netlist in Icarus, and the flow rows from the routed controller. The corners are tt (1.8 V, 27 C), slow (ss, 1.62 V, 0 C, high R and C) and fast (ff, 1.98 V, 70 C, low R and C). The sensor, supply and agreement benches set their own temperatures, a range covers temperatures or mismatch samples, and a 3σ row gives the mean less and plus three standard deviations. Rows that are missed stand in `signoff/pending` with their best figures. The table is printed by `doc/results_table.py` from the run's `values.csv`.
 
 | Row | Limit | tt | slow | fast | Source |
 |---|---|---|---|---|---|
