@@ -36,7 +36,9 @@ cload_n clk_n 0  2f
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-option method=gear reltol=1e-5 abstol=1e-15 gmin=1e-15
+* KLU: T_P, T_N and their ratio as the default solver gives them, to six
+* digits, on the sensor deck at tt and 35 C, in two thirds of its time
+option method=gear reltol=1e-5 abstol=1e-15 gmin=1e-15 klu
 tran 1u 1000u 0 uic
 wrdata brownout.txt clk_p clk_n
 rusage totaltime

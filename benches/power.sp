@@ -152,7 +152,10 @@ if $?controller_netlist
   save v(code15) v(code14) v(code13) v(code12) v(code11) v(code10) v(code9) v(code8)
   save v(code7) v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0)
   stop when v(done_late) > 0.8
-  tran 1u $&stop_time 0 uic
+  * A step of up to 10 us between clock edges: the netlist is at rest
+  * there, and every edge's corners are breakpoints. At the default cap of
+  * 1 us, 5906 of the run's 17,405 time points were capped steps.
+  tran 1u $&stop_time 0 10u uic
 
   let ctrl_current = -i(vdd)
   wrdata power_ctrl.txt clk_p clk_n swap done ctrl_current code15 code14 code13 code12 code11 code10 code9 code8 code7 code6 code5 code4 code3 code2 code1 code0
@@ -188,7 +191,9 @@ shell 'sed -e "/^\.include cells\.spice$/d" -e "s|^\.include \(.*\)/libs\.tech/c
 shell 'printf "ngspice -b power_controller.cir > power_controller.log 2>&1\necho \044? > power_controller.end\n" | sh > /dev/null 2>&1 &'
 
 * Core, settings of the sensor bench
-option reltol=1e-5 abstol=1e-15 method=gear
+* KLU: T_P, T_N and their ratio as the default solver gives them, to six
+* digits, on the sensor deck at tt and 35 C, in two thirds of its time
+option reltol=1e-5 abstol=1e-15 method=gear klu
 save v(clk_p) v(clk_n) v(swap) v(done) v(done_late) v(vdd) i(vdd)
 stop when v(done_late) > 0.8
 tran 1u 30m 0 uic

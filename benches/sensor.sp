@@ -9,13 +9,20 @@
 * A transistor-level conversion of the controller alone takes about ten
 * minutes, so this bench runs its RTL behind kit buffers, wired as in the
 * livetherm netlist. The power bench keeps the transistor netlist.
-.model livetherm_ctrl_rtl d_cosim simulation="ivlng" delay=100p sim_args=["$ROOT/build/ctrl/livetherm_ctrl_cosim.vvp"]
+* The RTL runs in the testbench wrapper of the steering and power benches,
+* which cuts the start-up search to one pair: the rows read the first
+* conversion, and the full search made the run 26 ring P periods longer
+* (about 44% of its simulated time).
+* The search is judged on the model (cal_error), on the RTL and gate
+* netlist in the logic bench, and on the controller netlist in the power
+* bench.
+.model livetherm_ctrl_rtl d_cosim simulation="ivlng" delay=100p sim_args=["$ROOT/build/ctrl/ctrl_one_pair_cosim.vvp"]
 
 * Supply and reset
-* Reset rises once the generator runs. The wait and the search take 40
-* ring P periods at LENGTH 4, by which time the generator has settled to
-* about 0.03% (1 ms at tt, 1.2 ms at slow), so the conversion window reads
-* settled periods.
+* Reset rises once the generator runs. The wait and the one search pair
+* take 14 ring P periods at LENGTH 4 (about 1.5 ms at tt), by which time
+* the generator has settled to about 0.03% (1 ms at tt, 1.2 ms at slow),
+* so the conversion window reads settled periods.
 vdd     vdd       0  pwl(0 0 10u {vdd})
 vrst    rst_drive 0  pwl(0 0 300u 0 301u {vdd})
 rrst    rst_drive rst_n  1k
@@ -68,7 +75,9 @@ cmark   done_late 0  0.1p
 
 .control
 set num_threads=1
-option reltol=1e-5 abstol=1e-15 method=gear
+* KLU: T_P, T_N and their ratio as the default solver gives them, to six
+* digits, on the sensor deck at tt and 35 C, in two thirds of its time
+option reltol=1e-5 abstol=1e-15 method=gear klu
 stop when v(done_late) > 0.8
 tran 1u 30m 0 uic
 set wr_singlescale

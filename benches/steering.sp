@@ -39,11 +39,13 @@ vdd     vdd       0  pwl(0 0 10u {vdd})
 vrst    rst_drive 0  pwl(0 0 300u 0 301u {vdd})
 rrst    rst_drive rst_n  1k
 
-* LENGTH = 5, quarters of eight ring P periods
+* LENGTH = 4, quarters of four ring P periods, as in the sensor bench
+* LENGTH 5 showed the same states in 16 more ring P periods, a third of
+* the run, which the planted steering fault runs again.
 rlen3   length3 0    1k
 rlen2   length2 vdd  1k
 rlen1   length1 0    1k
-rlen0   length0 vdd  1k
+rlen0   length0 0    1k
 
 xdut rst_n length3 length2 length1 length0
 + code15 code14 code13 code12 code11 code10 code9 code8
@@ -60,7 +62,9 @@ cmark   done_late 0  0.1p
 
 .control
 set num_threads=1
-option reltol=1e-5 abstol=1e-15 method=gear
+* KLU: T_P, T_N and their ratio as the default solver gives them, to six
+* digits, on the sensor deck at tt and 35 C, in two thirds of its time
+option reltol=1e-5 abstol=1e-15 method=gear klu
 stop when v(done_late) > 0.8
 tran 1u 30m 0 uic
 set wr_singlescale

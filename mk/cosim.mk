@@ -20,7 +20,8 @@ $(COSIM_BUILD)/livetherm_ctrl_cosim.vvp: $(COSIM_SOURCES)
 	$(COSIM_IVERILOG) -s livetherm_ctrl_cosim -o $@ $(COSIM_SOURCES) \
 	  -l $(COSIM_KIT)/primitives.v -l $(COSIM_KIT)/sky130_fd_sc_hd.v
 
-# Steering and power benches: the same controller, search cut to one pair
+# Sensor, steering and power benches: the same controller, search cut to
+# one pair
 $(COSIM_BUILD)/ctrl_one_pair_cosim.vvp: benches/ctrl_one_pair_cosim.sv $(COSIM_SOURCES)
 	@mkdir -p $(COSIM_BUILD)
 	$(COSIM_IVERILOG) -s ctrl_one_pair_cosim -o $@ $< $(COSIM_SOURCES) \

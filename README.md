@@ -62,7 +62,7 @@ The figures below come from the clean-clone CI run on commit 7c6b195 (`bash .ci/
 
 The mirror bench also prints the largest and smallest single trim step of each sample. Over the 30 samples they span 0.240 to 0.447% and 0.122 to 0.220% at tt, 0.246 to 0.460% and 0.125 to 0.221% at slow, and 0.240 to 0.414% and 0.119 to 0.224% at fast, and every sample is monotonic.
 
-The power bench runs in two parts within one ngspice run. The core runs with the controller's RTL through d_cosim, behind a testbench wrapper that cuts the start-up search to one pair, and gives the core's supply power over the count window and the two ring periods. The synthesised controller netlist then runs alone as transistors, clocked by ideal clocks at those periods through the whole start-up search and one LENGTH 4 conversion, and gives its own power and its CODE. Ring N's clock starts in the search's last turnaround, because the netlist's run time goes with its clock edges and only the conversion is read. With the whole sensor in one transistor-level run, ngspice upsets the netlist's flip-flops wherever a ring edge cuts the time step, and one conversion takes about 35 minutes of CPU (design notes, section 3.3). The sensor and steering benches run the controller's RTL through ngspice's d_cosim behind transistor-level sky130_fd_sc_hd buffers.
+The power bench runs two circuits side by side, each in its own ngspice process. The core runs with the controller's RTL through d_cosim, behind a testbench wrapper that cuts the start-up search to one pair, and gives the core's supply power over the count window and the two ring periods. The synthesised controller netlist runs alone as transistors, on PWL clocks at the core's count-window periods as the deck states them (read from the bench's core run on e1c0621; the post script fails the run if the core's periods move from them by more than 0.2%), through the whole start-up search and one LENGTH 4 conversion, and gives its own power and its CODE. Ring N's clock starts in the search's last turnaround, because the netlist's run time goes with its clock edges and only the conversion is read. With the whole sensor in one transistor-level run, one conversion took about 35 minutes of CPU, and the netlist's ring N counter miscounted where ngspice crossed a clock edge in a single time step (design notes, section 3.3). The sensor and steering benches run the controller's RTL through ngspice's d_cosim behind transistor-level sky130_fd_sc_hd buffers, in the same wrapper, so each reads the first conversion after one search pair. The search itself is judged on the model (cal_error), on the RTL and gate netlist in the logic bench and on the controller netlist in the power bench.
 
 The controller, routed by `flow/run.sh` through the stock OpenROAD flow on sky130hd (slow and fast corners, 5% derate), takes a core of 17841 µm² (133.86 µm × 133.28 µm) with 785 standard cells of 8549 µm², besides 1736 fill, decap, tap and diode cells. Yosys alone maps it to 572 cells with 124 flip-flops and 5 clock gates.
 
