@@ -146,8 +146,11 @@ let stop_time = 20e-6 + 66 * period_p
 * search and the first conversion need at LENGTH 4.
 if $?controller_netlist
 
-  * Settings of the controller runs that counted right
-  option reltol=1e-4 abstol=1e-15 gmin=1e-15 method=gear klu bypass=1
+  * Settings of the controller runs that counted right. At reltol 1e-3 in
+  * place of 1e-4 the run took 6290 time points in place of 12,382 and
+  * about three quarters of the time, for the same CODE and a controller
+  * power 0.6% lower (0.01756 against 0.01767 uW).
+  option reltol=1e-3 abstol=1e-15 gmin=1e-15 method=gear klu bypass=1
   save v(clk_p) v(clk_n) v(swap) v(done) v(done_late) i(vdd)
   save v(code15) v(code14) v(code13) v(code12) v(code11) v(code10) v(code9) v(code8)
   save v(code7) v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0)

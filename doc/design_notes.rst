@@ -206,6 +206,9 @@ Each failure met while the first circuit was built is listed below with its caus
    * - In that run the supply_settling row read +0.252 C/V at fast, against ±0.25 C/V.
      - The figure of one 0.75 ms window scatters by 0.05 to 0.13 C/V (1σ) from window to window, and the change between two windows by more, while the run shows no settling trend. A tighter tolerance did not reduce it (section 3.7).
      - None yet. The row stays listed in ``signoff/pending`` with its figure.
+   * - The CI run of the release with the path-factor table (commits 8e44e98 to 450007c) did not finish within the 120 minutes that a CI run may take.
+     - On this machine eight ngspice runs side by side each take about twice their time alone (the sensor deck at tt and 35 C: 1250 s against 669 s), so the estimate of 100 to 110 minutes, made from runs timed alone or two or three side by side, was short. The sensor runs' full search made each run about 44% longer than its conversion needs.
+     - The sensor bench reads the first conversion after one search pair, the steering bench runs at LENGTH 4, the core decks solve with KLU, and the power netlist run takes steps of up to 10 µs between clock edges at reltol 1e-3 (section 6).
 
 1.5 Layout
 ----------
@@ -603,3 +606,11 @@ The supply bench now runs three starts of 3.2 ms in one deck where it ran one ru
 
 
 The CI run on e1c0621 did not finish within the 120 minutes that a CI run may take. The machine of this release runs one ngspice job at about half the speed of the machine of the run on 7c6b195: the start-up bench at tt took 163 s of CPU alone and 166 to 201 s with eight copies side by side, against 79 s in that CI run, so its eight cores scale well and the e98e517 figures above were taken under other load. Three changes cut the sign-off for it. The model takes its path factors from a table of the die without mismatch (section 3.6), which takes the model's 60 runs from about 150 to about 35 s of CPU each at the speed of the run on 7c6b195. The power bench runs its core and its controller netlist side by side (section 3.3). The sensor, linearity and supply benches, whose runs at fast would take about 26, 26 and 20 minutes on this machine by the times of the run on 7c6b195 at half the speed, have a time-out of 45 minutes in place of 30, so that a run at the edge of its limit is not cut off.
+The CI run on 450007c, the release with those three changes, did not finish within its 120 minutes either. The start-up bench is not typical of the core decks: the sensor deck at tt and 35 C took 1250 s with seven other ngspice runs beside it and 669 s with two, so eight runs side by side do about four runs' work, and the sign-off had been estimated at about half its length. Four more changes cut its CPU time, each checked by the runs named.
+
+- The sensor bench runs the controller's RTL in the one-pair wrapper of the steering and power benches, so its first conversion starts 14 ring P periods after reset in place of 40 (design review, row M5). `signoff sim signoff/livetherm.toml sensor --corner tt,fast -j 6` (schematic bias and buffer, extracted rings and mirror) read a count error of 0.54, 0.23 and 0.09 LSB at tt and 0.003, 0.40 and 0.73 LSB at fast (0, 35 and 70 C), a drift of 0.0046 to 0.017% and no false edge, in 1250 to 1324 s a run with eight runs side by side.
+- The steering bench runs at LENGTH 4, with quarters of four ring P periods. `signoff sim signoff/livetherm.toml steering --corner tt` read a step of 8.02% and a quarter spread of 0.804%, against 0.516% at LENGTH 5 in the CI run on 7c6b195, and no false edge, in 938 s beside two other runs. The spread comes from the swapped half (ratios 1.8209 and 1.8063). A quarter of four periods holds a larger share of the periods just after the state change than one of eight, which may explain the rise; that has not been checked.
+- The core decks (sensor, steering, swap, linearity, agreement, start-up, brown-out and the power bench's core) solve with KLU. The sensor deck at tt and 35 C, each run beside two others, read T_P 103.485 µs, T_N 59.6253 µs and ratio 1.73559 with both solvers and a count error of 0.230496 against 0.230572 LSB, in 441 s against 669 s. KLU with bypass took 371 s, but on the sensor deck at fast and 70 C it moved T_P by −0.19% and T_N by +0.18% (ratio 1.72653 against 1.7329), and was not taken. The supply deck keeps the default solver: with KLU (`signoff sim signoff/livetherm.toml supply --corner tt,slow,fast -j 3`) it read −1.284, −1.994 and −0.628 C/V and a settling change of +0.058, −0.048 and +0.273 C/V, in about 17 minutes a corner against 25 to 28, which would leave the supply row at slow 0.006 C/V inside its limit and redraw the scatter of section 3.7. The mirror deck keeps it too: with KLU its 30 runs at tt read the same figures and took 104 s a run on average beside seven others, against 47 s with the default solver in the CI run of the same release. The same deck run twice with the default solver read count errors of 0.230558 and 0.230572 LSB and drifts of 0.0065 and 0.0071%, so the core runs with d_cosim do not repeat to the last digit.
+- The power bench's controller netlist run takes steps of up to 10 µs between clock edges, where the default cap of 1 µs made 5906 of its 17,405 time points. `signoff sim signoff/livetherm.toml power --corner tt` then read CODE 28 against 27.93 (0.069 LSB), 0.33488 µW and a clock error of 0.00039%, as before, with 12,382 time points in 42.5 minutes of wall time beside seven other runs. The same netlist deck at reltol 1e-3 in place of 1e-4, run on its own beside four to seven other runs, took 6290 time points in 31.5 minutes and read the same CODE, with a controller power of 0.01756 µW against 0.01767 µW (0.33478 µW in all); the bench now runs it so.
+
+A clean-clone CI run on ac709dd, with the first four of these changes, was stopped 42 minutes into its sign-off, when an estimate from its run times put its end near 115 minutes. Its finished runs read, with eight runs side by side: model_agreement −0.0192, −0.0170 and −0.0298% at tt, slow and fast (745 to 980 s a corner); nonlinearity 0.561, 1.116 and 0.413 C (1619, 1491 and 1995 s); the supply rows equal to those of the CI run on e98e517 in every printed digit (1531 to 1697 s), so the supply deck repeats exactly; start-up 371, 465 and 339 µs for the bias; and the sensor at tt, 0 and 35 C, in 902 and 982 s. The model's 60 runs and the mirror's 90 took the first 21 minutes. The controller netlist's tolerance was loosened after it.

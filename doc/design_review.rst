@@ -217,10 +217,10 @@ The start-up search, the error model and the controller's flow were reviewed as 
      - The drift read leaves out the window's first ring P period. The steering rows judge the step.
      - Project row sensor_drift, and its unit test.
    * - M5
-     - A search at TRIM code 0 in the steering bench, or a full search before the power bench's conversion, adds about 5 ms of simulated time to runs that read only the conversion.
+     - A search at TRIM code 0 in the steering bench, or a full search before the power bench's conversion, adds about 5 ms of simulated time to runs that read only the conversion. In the sensor bench the full search made each run 26 ring P periods, about 44% of it, longer.
      - minor
-     - A testbench wrapper (``benches/ctrl_one_pair_cosim.sv``) holds the RTL's pair counter at the last pair, so one pair runs. The product is unchanged, and the power bench's controller netlist runs the whole search.
-     - Rows steering_step, steering_spread and power. Row power_count, on PWL clocks with a breakpoint at each edge: CODE 28 against 27.93 (design notes, section 3.3).
+     - A testbench wrapper (``benches/ctrl_one_pair_cosim.sv``) holds the RTL's pair counter at the last pair, so one pair runs, in the sensor, steering and power benches. The product is unchanged, and the power bench's controller netlist runs the whole search.
+     - Rows function_tt, function, sensor_drift, steering_step, steering_spread and power. Row power_count, on PWL clocks with a breakpoint at each edge: CODE 28 against 27.93 (design notes, section 3.3).
    * - M6
      - A circuit slip in one block that the swap-averaged conversion hides (one unit of LP left out) moves no inaccuracy figure.
      - major
