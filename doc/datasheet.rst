@@ -174,7 +174,7 @@ The ring P, ring N and mirror cells are drawn in Magic by the Tcl scripts named 
 5.1 Rows of the specification
 -----------------------------
 
-Every row of the specification is given in the following table at the three sign-off corners, from the clean-clone CI run on commit 7c6b195 (``bash .ci/run``, which runs ``signoff run signoff/livetherm.toml``). Its spec check ended OPEN with 33 of 38 items passed. The supply bench has since been changed, and its rows supply_sensitivity and supply_settling are from the clean-clone CI run on commit e98e517, entered by hand from that bench's output; that run was stopped before its end (stopped after 2 hours 29 minutes on a machine three to five times slower than that of the run on 7c6b195, with its sensor runs still going and its power run not started), so the other rows were not judged in it. The power bench and the error model have since been changed too (livetherm design notes, sections 3.3, 3.5 and 3.6). Their new figures come from `signoff sim` runs on the schematic flow of this release and are given in sections 7 and 11, while this table keeps the figures of the run on 7c6b195 for those rows, including power_count, which that run missed at 8.07 LSB and the changed bench meets at 0.069 LSB. No clean-clone CI run has judged the release as a whole. The rows that these runs miss are listed in ``signoff/pending``. Where a row has mismatch samples, a range covers the samples, and a 3σ row gives the mean less and plus three standard deviations. The corners are tt (1.8 V, 27 C), slow (ss, 1.62 V, 0 C, high R and C) and fast (ff, 1.98 V, 70 C, low R and C). The sensor, supply and agreement benches set their own temperatures. Rows that are missed stand in ``signoff/pending`` with their attempts in the livetherm design notes, section 3.
+Every row of the specification is given in the following table at the three sign-off corners, from the clean-clone CI run on commit fa7cff1 (``bash .ci/run``, which runs ``signoff run signoff/livetherm.toml``; 97 minutes 15 seconds in all). Its spec check ended OPEN with 36 of 40 items passed, and every planted fault was caught. The rows that it misses are listed in ``signoff/pending``. Where a row has mismatch samples, a range covers the samples, and a 3σ row gives the mean less and plus three standard deviations. The corners are tt (1.8 V, 27 C), slow (ss, 1.62 V, 0 C, high R and C) and fast (ff, 1.98 V, 70 C, low R and C). The sensor, supply and agreement benches set their own temperatures. Rows that are missed stand in ``signoff/pending`` with their attempts in the livetherm design notes, section 3.
 
 .. list-table::
    :header-rows: 1
@@ -187,27 +187,27 @@ Every row of the specification is given in the following table at the three sign
      - Source
    * - inaccuracy_high
      - ≥ -2.5 and ≤ 2.5 C
-     - 0.207 to 0.866
-     - -0.271 to 3.49
-     - -0.729 to 4.3
+     - 0.194 to 0.829
+     - 0.398 to 1.98
+     - -0.101 to 3.01
      - model from block runs (extracted rings and mirror)
    * - inaccuracy_low
      - ≥ -2.5 and ≤ 2.5 C
-     - -2.24 to -0.812
-     - -1.01 to 0.14
-     - -5 to -1.17
+     - -2.02 to -0.838
+     - -0.584 to -0.0678
+     - -4.05 to -1.67
      - model from block runs (extracted rings and mirror)
    * - cal_error
      - ≥ -0.2 and ≤ 0.2 %
-     - -0.133 to 0.122
-     - -0.152 to 0.11
+     - -0.133 to 0.115
+     - -0.152 to 0.0957
      - -0.128 to 0.151
      - model from block runs (extracted rings and mirror)
    * - model_agreement
      - ≥ -0.1 and ≤ 0.1 %
-     - -0.0196
-     - -0.0177
-     - -0.0376
+     - -0.0192
+     - -0.017
+     - -0.0298
      - extracted core against the model
    * - mirror_spread
      - ≥ -3 and ≤ 3 %
@@ -235,9 +235,9 @@ Every row of the specification is given in the following table at the three sign
      - extracted rings and mirror, bias and buffer schematics
    * - nonlinearity
      - ≤ 1.2 C
-     - 0.575
-     - 1.1
-     - 0.439
+     - 0.561
+     - 1.12
+     - 0.413
      - extracted rings and mirror, bias and buffer schematics
    * - supply_sensitivity
      - ≥ -2 and ≤ 2 C/V
@@ -248,7 +248,7 @@ Every row of the specification is given in the following table at the three sign
    * - startup_bias
      - ≤ 1000 us
      - 371
-     - 466
+     - 465
      - 339
      - extracted rings and mirror, bias and buffer schematics
    * - startup_rings
@@ -259,15 +259,15 @@ Every row of the specification is given in the following table at the three sign
      - extracted rings and mirror, bias and buffer schematics
    * - function_tt
      - ≤ 1 LSB
-     - 0.0858 to 0.523
+     - 0.0922 to 0.541
      -
      -
      - extracted rings and mirror, bias and buffer schematics
    * - function
      - ≤ 1 LSB
-     - 0.0858 to 0.523
-     - 0.154 to 0.836
-     - 0.0947 to 0.728
+     - 0.0922 to 0.541
+     - 0.146 to 0.573
+     - 0.00267 to 0.726
      - extracted rings and mirror, bias and buffer schematics
    * - power
      - ≤ 1.5 uW
@@ -313,7 +313,7 @@ Every row of the specification is given in the following table at the three sign
      - routed controller (OpenROAD)
    * - steering_step
      - ≥ 4 %
-     - 7.82
+     - 8.02
      -
      -
      - extracted rings and mirror, bias and buffer schematics
@@ -325,7 +325,7 @@ Every row of the specification is given in the following table at the three sign
      - extracted rings and mirror, bias and buffer schematics
    * - steering_spread
      - ≤ 1 %
-     - 0.516
+     - 0.804
      -
      -
      - extracted rings and mirror, bias and buffer schematics
@@ -343,9 +343,9 @@ Every row of the specification is given in the following table at the three sign
      - model from block runs (extracted rings and mirror)
    * - sensor_drift
      - ≤ 0.05 %
-     - 0.00602 to 0.0164
-     - 0.00889 to 0.0244
-     - 0.00254 to 0.0124
+     - 0.005 to 0.0168
+     - 0.0137 to 0.0211
+     - 0.0051 to 0.00846
      - extracted rings and mirror, bias and buffer schematics
    * - sensor_edges
      - ≤ 0
@@ -371,6 +371,12 @@ Every row of the specification is given in the following table at the three sign
      - 0
      - 0
      - extracted rings and mirror, bias and buffer schematics
+   * - path_table
+     - ≤ 0.001 %
+     - 2.87e-08
+     - 4.81e-08
+     - 4.56e-08
+     - extracted core against the model
    * - agreement_edges
      - ≤ 0
      - 0
@@ -403,13 +409,13 @@ Every row of the specification is given in the following table at the three sign
      - extracted rings and mirror, bias and buffer schematics
    * - swap
      - ≥ -0.1 and ≤ 0.1 %
-     - 0.0758
+     - 0.0765
      - 0.288
-     - 0.168
+     - 0.156
      - extracted rings and mirror, bias and buffer schematics
    * - power_count
      - ≤ 1 LSB
-     - 8.07
+     - 0.0691
      -
      -
      - extracted rings and mirror, bias and buffer schematics
@@ -501,13 +507,13 @@ The power bench runs the core with the controller's RTL through d_cosim, then th
      - 0.317
      - core run with the controller's RTL, extracted rings and mirror
    * - Controller
-     - 0.017
+     - 0.018
      - synthesised netlist as transistors on ideal clocks at the core's ring periods
    * - Total
      - 0.335
      - specification at most 1.5 µW
 
-The figures are from the power bench in `signoff sim signoff/livetherm.toml power --corner tt` on the schematic of this release, which read 0.335 µW (core 0.317 µW, controller 0.018 µW). Its controller netlist runs on PWL clocks with a breakpoint at each edge and counted CODE 28 against 27.93 from its clocks (row power_count, 0.069 LSB); on pulse clocks it had counted 36, where ngspice crossed a clock edge in one step (livetherm design notes, section 3.3).
+The figures are from the power bench in the clean-clone CI run on fa7cff1 (schematic bias and buffer, extracted rings and mirror), which read 0.3348 µW (core 0.3172 µW, controller 0.0175 µW). Its controller netlist runs on PWL clocks with a breakpoint at each edge, at reltol 1e-3, and counted CODE 28 against 27.93 from its clocks (row power_count, 0.069 LSB); on pulse clocks it had counted 36, where ngspice crossed a clock edge in one step (livetherm design notes, section 3.3).
 
 8 Error budget
 ==============
@@ -630,9 +636,10 @@ The peers are "A CMOS-Thyristor Based Temperature Sensor with +0.37 °C/−0.32 
 The following limits of this release are known.
 
 - The project row supply_settling, the change of the supply figure between the last two 0.75 ms windows, reads +0.252 C/V at fast against ±0.25 C/V. That run shows no settling trend, and the figure of a single window scatters by 0.05 to 0.13 C/V from window to window, whose source has not been found (design notes, section 3.7). The supply row is met at slow by 0.02 C/V, within that scatter. The same deck at reltol 3e-6 in place of 1e-5 moved R by +0.25% at slow and −0.24% at fast, and the supply figure to −1.47 and −1.11 C/V there (design notes, section 2).
-- Inaccuracy after the 35 C trim is met at tt (3σ +0.83 and −2.02 C) and slow (+1.98 and −0.58 C) and missed at fast (+3.01 and −4.05 C) in `signoff sim` runs of the model with the path factors of the die without mismatch. The curvature and supply dependence at ff add up past 2.5 C (livetherm design notes, section 3.5).
+- Inaccuracy after the 35 C trim is met at tt (3σ +0.83 and −2.02 C) and slow (+1.98 and −0.58 C) and missed at fast (+3.01 and −4.05 C) in the clean-clone CI run on fa7cff1, with the path factors of the die without mismatch. The curvature and supply dependence at ff add up past 2.5 C (livetherm design notes, section 3.5).
 - The swap row, A/B against x² from the mirror's DC currents, is missed at slow and fast by up to 0.29% (design notes, section 3.4). The swap-averaged conversion cancels the first-order effect of x, so this bears on the search's end point and not on the conversion.
 - One model run took 60 to 78 s of CPU a sample in `signoff sim signoff/livetherm.toml model --corner fast`, on a machine that runs ngspice about half as fast as that of the CI run on 7c6b195, against the 60 s a sample aimed at (design notes, sections 3.6 and 6).
+- The clean-clone CI run on fa7cff1 took 97 minutes on an 8-core machine (sign-off 5609 s of wall time and 37,249 s of CPU), against the 30 minutes that CI aims at and within the 120 minutes that it may take (design notes, section 6).
 - The power bench takes the controller from the Yosys netlist, and the routed netlist of the flow is not yet simulated.
 - At LENGTH 4 to 7 the search's windows resolve less than a trim step and the wait is 4 ring P periods. These lengths serve the benches only.
 - The host must assert RST_N after every supply dip, because a falling RST_N is what re-arms the generator's start-up.

@@ -614,3 +614,5 @@ The CI run on 450007c, the release with those three changes, did not finish with
 - The power bench's controller netlist run takes steps of up to 10 µs between clock edges, where the default cap of 1 µs made 5906 of its 17,405 time points. `signoff sim signoff/livetherm.toml power --corner tt` then read CODE 28 against 27.93 (0.069 LSB), 0.33488 µW and a clock error of 0.00039%, as before, with 12,382 time points in 42.5 minutes of wall time beside seven other runs. The same netlist deck at reltol 1e-3 in place of 1e-4, run on its own beside four to seven other runs, took 6290 time points in 31.5 minutes and read the same CODE, with a controller power of 0.01756 µW against 0.01767 µW (0.33478 µW in all); the bench now runs it so.
 
 A clean-clone CI run on ac709dd, with the first four of these changes, was stopped 42 minutes into its sign-off, when an estimate from its run times put its end near 115 minutes. Its finished runs read, with eight runs side by side: model_agreement −0.0192, −0.0170 and −0.0298% at tt, slow and fast (745 to 980 s a corner); nonlinearity 0.561, 1.116 and 0.413 C (1619, 1491 and 1995 s); the supply rows equal to those of the CI run on e98e517 in every printed digit (1531 to 1697 s), so the supply deck repeats exactly; start-up 371, 465 and 339 µs for the bias; and the sensor at tt, 0 and 35 C, in 902 and 982 s. The model's 60 runs and the mirror's 90 took the first 21 minutes. The controller netlist's tolerance was loosened after it.
+
+The clean-clone CI run on fa7cff1 (empty HOME), with all five changes, exited 0 in 97 minutes 15 seconds. `signoff run signoff/livetherm.toml` took 5609 s of wall time and 37,249 s of CPU and ended OPEN, with its spec runs in 5084 s, the four planted faults caught in 525 s, and every missed row under ``signoff/pending``; the mirror, ring_n and ring_p configurations passed in 32, 31 and 66 s. Its longest runs, read from their folders as above, were linearity at fast, tt and slow (1913, 1691 and 1460 s), supply at fast, tt and slow (1888, 1675 and 1525 s), power (1391 s, the controller netlist included) and the sensor at fast (1046 to 1110 s a temperature). The power run started 58 minutes into the sign-off and no longer ran alone at its end. The margin to 120 minutes is about 23 minutes on this machine; a machine with fewer cores would not finish.

@@ -16,24 +16,24 @@ livetherm is a clock-free temperature sensor IP for SKY130, made for the laser-d
 
 ## Results
 
-The figures below come from the clean-clone CI run on commit 7c6b195 (`bash .ci/run` with an empty HOME, which runs `signoff run` on each configuration in `signoff/`; 66 minutes 25 seconds in all). Its spec check ended OPEN with 33 of 38 items passed, and all four planted faults were caught. The supply bench has since been changed, and its two rows, supply_sensitivity and supply_settling, come from the clean-clone CI run on commit e98e517, entered by hand from that bench's output; that run was stopped before its end (stopped after 2 hours 29 minutes on a machine three to five times slower than that of the run on 7c6b195, with its sensor runs still going and its power run not started), so no values.csv of it exists. The power bench and the error model have since been changed as well: `signoff sim` runs of this release read power_count 0.069 LSB (met; 8.07 in the table) and inaccuracy 3σ of +0.83/−2.02 C at tt, +1.98/−0.58 C at slow and +3.01/−4.05 C at fast, and no clean-clone CI run has judged the release as a whole. The rows still missed (inaccuracy_high and inaccuracy_low at fast, swap and supply_settling) are listed in `signoff/pending` with their figures. Every transistor bench simulates the extracted netlists of ring_p, ring_n and the mirror (capacitance only) with the bias and buffer schematics. The model rows come from the error model built from block runs of the same corner and sample, the logic rows from the RTL and the gate netlist in Icarus, and the flow rows from the routed controller. The corners are tt (1.8 V, 27 C), slow (ss, 1.62 V, 0 C, high R and C) and fast (ff, 1.98 V, 70 C, low R and C). The sensor, supply and agreement benches set their own temperatures, a range covers temperatures or mismatch samples, and a 3σ row gives the mean less and plus three standard deviations. Rows that are missed stand in `signoff/pending` with their best figures. The table is printed by `doc/results_table.py` from the run's `values.csv`.
+The figures below come from the clean-clone CI run on commit fa7cff1 (`bash .ci/run` with an empty HOME, which runs `signoff run` on each configuration in `signoff/`; 97 minutes 15 seconds in all on an 8-core machine). Its spec check ended OPEN with 36 of 40 items passed, all four planted faults were caught, and the mirror, ring_n and ring_p configurations ended in SIGNOFF PASS. The rows still missed (inaccuracy_high and inaccuracy_low at fast, swap at slow and fast, and supply_settling at fast) are listed in `signoff/pending` with their figures. Every transistor bench simulates the extracted netlists of ring_p, ring_n and the mirror (capacitance only) with the bias and buffer schematics. The model rows come from the error model built from block runs of the same corner and sample, the logic rows from the RTL and the gate netlist in Icarus, and the flow rows from the routed controller. The corners are tt (1.8 V, 27 C), slow (ss, 1.62 V, 0 C, high R and C) and fast (ff, 1.98 V, 70 C, low R and C). The sensor, supply and agreement benches set their own temperatures, a range covers temperatures or mismatch samples, and a 3σ row gives the mean less and plus three standard deviations. Rows that are missed stand in `signoff/pending` with their best figures. The table is printed by `doc/results_table.py` from the run's `values.csv`.
 
 | Row | Limit | tt | slow | fast | Source |
 |---|---|---|---|---|---|
-| inaccuracy_high | ≥ -2.5 and ≤ 2.5 C | 0.207 to 0.866 | -0.271 to 3.49 | -0.729 to 4.3 | model from block runs (extracted rings and mirror) |
-| inaccuracy_low | ≥ -2.5 and ≤ 2.5 C | -2.24 to -0.812 | -1.01 to 0.14 | -5 to -1.17 | model from block runs (extracted rings and mirror) |
-| cal_error | ≥ -0.2 and ≤ 0.2 % | -0.133 to 0.122 | -0.152 to 0.11 | -0.128 to 0.151 | model from block runs (extracted rings and mirror) |
-| model_agreement | ≥ -0.1 and ≤ 0.1 % | -0.0196 | -0.0177 | -0.0376 | extracted core against the model |
+| inaccuracy_high | ≥ -2.5 and ≤ 2.5 C | 0.194 to 0.829 | 0.398 to 1.98 | -0.101 to 3.01 | model from block runs (extracted rings and mirror) |
+| inaccuracy_low | ≥ -2.5 and ≤ 2.5 C | -2.02 to -0.838 | -0.584 to -0.0678 | -4.05 to -1.67 | model from block runs (extracted rings and mirror) |
+| cal_error | ≥ -0.2 and ≤ 0.2 % | -0.133 to 0.115 | -0.152 to 0.0957 | -0.128 to 0.151 | model from block runs (extracted rings and mirror) |
+| model_agreement | ≥ -0.1 and ≤ 0.1 % | -0.0192 | -0.017 | -0.0298 | extracted core against the model |
 | mirror_spread | ≥ -3 and ≤ 3 % | -1.94 to 1.64 | -2.16 to 1.65 | -1.83 to 1.49 | extracted rings and mirror, bias and buffer schematics |
 | trim_step | ≥ 0.2 and ≤ 0.25 % | 0.224 to 0.233 | 0.224 to 0.232 | 0.226 to 0.234 | extracted rings and mirror, bias and buffer schematics |
 | trim_range_low | ≤ -3.2 % | -3.8 to -3.56 | -3.8 to -3.56 | -3.8 to -3.57 | extracted rings and mirror, bias and buffer schematics |
 | trim_range_high | ≥ 3.2 % | 3.37 to 3.52 | 3.36 to 3.52 | 3.4 to 3.55 | extracted rings and mirror, bias and buffer schematics |
-| nonlinearity | ≤ 1.2 C | 0.575 | 1.1 | 0.439 | extracted rings and mirror, bias and buffer schematics |
+| nonlinearity | ≤ 1.2 C | 0.561 | 1.12 | 0.413 | extracted rings and mirror, bias and buffer schematics |
 | supply_sensitivity | ≥ -2 and ≤ 2 C/V | -1.28 | -1.98 | -0.653 | extracted rings and mirror, bias and buffer schematics |
-| startup_bias | ≤ 1000 us | 371 | 466 | 339 | extracted rings and mirror, bias and buffer schematics |
+| startup_bias | ≤ 1000 us | 371 | 465 | 339 | extracted rings and mirror, bias and buffer schematics |
 | startup_rings | ≤ 1000 us | 68.1 | 212 | 24.8 | extracted rings and mirror, bias and buffer schematics |
-| function_tt | ≤ 1 LSB | 0.0858 to 0.523 |  |  | extracted rings and mirror, bias and buffer schematics |
-| function | ≤ 1 LSB | 0.0858 to 0.523 | 0.154 to 0.836 | 0.0947 to 0.728 | extracted rings and mirror, bias and buffer schematics |
+| function_tt | ≤ 1 LSB | 0.0922 to 0.541 |  |  | extracted rings and mirror, bias and buffer schematics |
+| function | ≤ 1 LSB | 0.0922 to 0.541 | 0.146 to 0.573 | 0.00267 to 0.726 | extracted rings and mirror, bias and buffer schematics |
 | power | ≤ 1.5 uW | 0.335 |  |  | extracted rings and mirror, bias and buffer schematics |
 | logic_bench | ≤ 0 | 0 |  |  | RTL and gate netlist (Icarus) |
 | logic_checks | ≥ 1 | 606 |  |  | RTL and gate netlist (Icarus) |
@@ -41,23 +41,24 @@ The figures below come from the clean-clone CI run on commit 7c6b195 (`bash .ci/
 | flow_setup | ≥ 0 ns | 15.7 |  |  | routed controller (OpenROAD) |
 | flow_hold | ≥ 0 ns | 0.206 |  |  | routed controller (OpenROAD) |
 | flow_drc | ≤ 0 | 0 |  |  | routed controller (OpenROAD) |
-| steering_step | ≥ 4 % | 7.82 |  |  | extracted rings and mirror, bias and buffer schematics |
+| steering_step | ≥ 4 % | 8.02 |  |  | extracted rings and mirror, bias and buffer schematics |
 | steering_edges | ≤ 0 | 0 |  |  | extracted rings and mirror, bias and buffer schematics |
-| steering_spread | ≤ 1 % | 0.516 |  |  | extracted rings and mirror, bias and buffer schematics |
+| steering_spread | ≤ 1 % | 0.804 |  |  | extracted rings and mirror, bias and buffer schematics |
 | leakage | ≥ -0.02 and ≤ 0.02 % |  |  | 0.0041 | extracted rings and mirror, bias and buffer schematics |
 | cal_error_nominal | ≥ -0.2 and ≤ 0.2 % | 0.0472 | -0.0577 | 0.0457 | model from block runs (extracted rings and mirror) |
-| sensor_drift | ≤ 0.05 % | 0.00602 to 0.0164 | 0.00889 to 0.0244 | 0.00254 to 0.0124 | extracted rings and mirror, bias and buffer schematics |
+| sensor_drift | ≤ 0.05 % | 0.005 to 0.0168 | 0.0137 to 0.0211 | 0.0051 to 0.00846 | extracted rings and mirror, bias and buffer schematics |
 | sensor_edges | ≤ 0 | 0 | 0 | 0 | extracted rings and mirror, bias and buffer schematics |
 | linearity_edges | ≤ 0 | 0 | 0 | 0 | extracted rings and mirror, bias and buffer schematics |
 | supply_settling | ≥ -0.25 and ≤ 0.25 C/V | -0.0188 | -0.0561 | 0.252 | extracted rings and mirror, bias and buffer schematics |
 | supply_edges | ≤ 0 | 0 | 0 | 0 | extracted rings and mirror, bias and buffer schematics |
+| path_table | ≤ 0.001 % | 2.87e-08 | 4.81e-08 | 4.56e-08 | extracted core against the model |
 | agreement_edges | ≤ 0 | 0 | 0 | 0 | extracted core against the model |
 | swap_edges | ≤ 0 | 0 | 0 | 0 | extracted rings and mirror, bias and buffer schematics |
 | startup_edges | ≤ 0 | 0 | 0 | 0 | extracted rings and mirror, bias and buffer schematics |
 | brownout_rings | ≤ 1000 us | 217 | 609 | 69.1 | extracted rings and mirror, bias and buffer schematics |
 | brownout_edges | ≤ 0 | 0 | 0 | 0 | extracted rings and mirror, bias and buffer schematics |
-| swap | ≥ -0.1 and ≤ 0.1 % | 0.0758 | 0.288 | 0.168 | extracted rings and mirror, bias and buffer schematics |
-| power_count | ≤ 1 LSB | 8.07 |  |  | extracted rings and mirror, bias and buffer schematics |
+| swap | ≥ -0.1 and ≤ 0.1 % | 0.0765 | 0.288 | 0.156 | extracted rings and mirror, bias and buffer schematics |
+| power_count | ≤ 1 LSB | 0.0691 |  |  | extracted rings and mirror, bias and buffer schematics |
 | power_edges | ≤ 0 | 0 |  |  | extracted rings and mirror, bias and buffer schematics |
 
 The mirror bench also prints the largest and smallest single trim step of each sample. Over the 30 samples they span 0.240 to 0.447% and 0.122 to 0.220% at tt, 0.246 to 0.460% and 0.125 to 0.221% at slow, and 0.240 to 0.414% and 0.119 to 0.224% at fast, and every sample is monotonic.
