@@ -7,8 +7,9 @@
 // The sensor, steering and power benches read the first conversion and
 // not the search. This testbench wrapper holds the controller's pair
 // counter at the neighbour pair, so one A and B pair runs after the wait,
-// and holds the code that pair falls back to at 16. The first conversion then starts 14
-// ring P periods after reset at LENGTH 4 and 5, with TRIM at 16.
+// and holds the code that pair falls back to at 16. The first conversion
+// then starts 14 ring P periods after reset at LENGTH 4 and 5, with TRIM
+// at 16.
 module ctrl_one_pair_cosim (
   input  logic        clk_p,
   input  logic        clk_n,
